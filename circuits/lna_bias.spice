@@ -29,24 +29,25 @@ Cwpbias pbias vss 30f $ wire load estimate, pbias line along the mirror row
 
 * output mirrors, Iref/2 (6.3 uA at tt) per finger
 * Retune the output currents here by the finger count (nf, with W = 4*nf).
-xpcg vcg pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=88 nf=22 ad=12.8 as=13.9 pd=94.4 ps=103 $ 140 uA, three M1 fingers
+xpcg vcg pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=88 nf=22 ad=12.8 as=13.9 pd=94.4 ps=103 $ 140 uA, the M1 replica
 xpbn3 vbn3 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1 $ 80 uA into the vbn3 diode
 xpbn4 vbn4 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=64 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 $ 108 uA into the vbn4 diode
 xpcasc vcasc pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1 $ 80 uA into the vcasc stack, slews the decap in about 20 ns
 
 * vcg replica of M1
-* Two of the 16 M1 fingers on 8 x R_B, so M1 runs at 8 x the replica current.
-* The 1/8 scale (not 1/16) is needed to settle the 2 pF vcg decap in 30 ns.
-xncg vcg vcg scg vss sky130_fd_pr__nfet_01v8 L=0.15 W=15 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ 3 x 5 um M1 fingers
-xrcg1 scg rcg1 vss sky130_fd_pr__res_high_po_5p73 l=15.4 $ 3 x 933 ohm = 8 x R_B, head share close to R_B
-xrcg2 rcg1 rcg2 vss sky130_fd_pr__res_high_po_5p73 l=15.4
-xrcg3 rcg2 vss vss sky130_fd_pr__res_high_po_5p73 l=15.4
+* Five of the 40 M1 fingers on 8 x R_B, so M1 runs at 8 x the replica current.
+* The 1/8 scale (not 1/16) is needed to settle the vcg decap in 30 ns.
+xncg vcg vcg scg vss sky130_fd_pr__nfet_01v8 L=0.25 W=25 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 5 x 5 um M1 fingers, L as M1
+xrcg1 scg rcg1 vss sky130_fd_pr__res_high_po_5p73 l=18.7 $ 3 x 1120 ohm = 8 x R_B, head share close to R_B
+xrcg2 rcg1 rcg2 vss sky130_fd_pr__res_high_po_5p73 l=18.7
+xrcg3 rcg2 vss vss sky130_fd_pr__res_high_po_5p73 l=18.7
 
 * vbn3, vbn4 diodes
-* Widths are trimmed to give 0.55 mA in M3 and 3.9 mA in M4 at tt, because the
-* diodes sit at Vds = Vgs and M3/M4 at 0.45 V.
-xnbn3 vbn3 vbn3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=3 ad=0.677 as=0.677 pd=5.83 ps=5.83 $ 80 uA
-xnbn4 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12.6 nf=4 ad=1.83 as=2.74 pd=13.8 ps=20.6 $ 108 uA
+* Widths are trimmed to give 0.53 mA in M3 and 4.35 mA in M4 at tt, because the
+* diodes sit at Vds = Vgs and M3/M4 at 0.45 V. M4 takes what the power limit
+* leaves, since its term is two thirds of F - 1.
+xnbn3 vbn3 vbn3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=3 ad=0.6767 as=0.6767 pd=5.827 ps=5.827 $ 80 uA
+xnbn4 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15.4 nf=4 ad=2.233 as=3.349 pd=16.56 ps=24.84 $ 108 uA
 
 * vcasc replica of M5
 * The resistor sits under the diode, so vcasc carries M5's body effect at nc = 0.45 V.

@@ -20,16 +20,23 @@ XCvcasc vcasc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRf5 vcasc gate5 vss sky130_fd_pr__res_high_po_0p35 l=9.7
 XCf5 gate5 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* RL 90 ohm, nine stripes for 4.7 mA at under 100 uA/um
-XRL1 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=13.22
-XRL2 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=13.22
-XRL3 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=13.22
-XRL4 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=13.22
-XRL5 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=13.22
-XRL6 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=13.22
-XRL7 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=13.22
-XRL8 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=13.22
-XRL9 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=13.22
+* RL 105 ohm, sixteen stripes, 92 uA/um at ff_hot (8.4 mA)
+XRL1 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL2 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL3 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL4 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL5 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL6 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL7 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL8 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL9 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL10 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL11 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL12 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL13 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL14 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL15 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
+XRL16 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
 
 * wire load estimate
 Cwg3 g3 vss 5f

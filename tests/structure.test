@@ -43,6 +43,7 @@ set kitDevices {
     sky130_fd_pr__res_high_po_0p35 sky130_fd_pr__res_high_po_0p69
     sky130_fd_pr__res_high_po_1p41 sky130_fd_pr__res_high_po_2p85
     sky130_fd_pr__res_high_po_5p73
+    sky130_fd_pr__res_generic_po
 }
 
 # Faults of one cell file, as a list of messages
@@ -99,9 +100,9 @@ proc faults {path} {
     return $found
 }
 
-test structure-1.1 {five leaf cells are listed} -body {
+test structure-1.1 {six leaf cells are listed} -body {
     llength [entries schematic]
-} -result 5
+} -result 6
 
 set number 0
 foreach schematic [entries schematic] {
