@@ -2,8 +2,9 @@
 
 .subckt lna_combiner vdd vss n1 g3 nc rfout vbn3 vcasc
 
-* C_c3 1 pF, M3 gate is only about 40 fF
-XCc3 n1 g3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* C_c3 1 pF, M3 gate is only about 40 fF. Top plate on g3, because a fF on
+* g3 costs twice the noise figure of one on n1
+XCc3 g3 n1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * R_g3 20 kohm, 20 ns with C_c3 so a 100 pF DC block still settles
 XRg3 vbn3 g3 vss sky130_fd_pr__res_high_po_0p35 l=20.5
