@@ -51,6 +51,73 @@ and at 85 C every device term is 1.2 times larger against a source held at
      - 4.41 dB at ff_hot_low, met at every corner
      - ``noise``, all corners
 
+Noise figure before drawing
+---------------------------
+
+The landed circuit met the noise row with 4.38 dB at ff_hot_low and 4.45 dB at
+the ss, 85 C, low-resistor crossing, and the drawn core was estimated to add
+0.13 to 0.17 dB of capacitance and 0.1 to 0.3 dB of M4 gate resistance. The
+schematic therefore had to reach 4.2 dB at every corner and crossing first.
+A breakdown of F - 1 at ss_hot_rlow (the worst crossing) gave M4 0.65, R_B
+0.11, R1 0.06, M3 0.05 and RL 0.05 of the total, so M4 was the lever. Every
+figure below is the worst spot NF at 600 MHz over the five corners and four
+crossings, schematic, from ``signoff sim benches/crossings.toml noise``, and
+S11 from ``ac`` in the same configuration. The attempts, in order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - Change
+     - Worst NF, S11
+     - Corner
+   * - Landed circuit
+     - 4.45 dB, -8.90 dB
+     - ss_hot_rlow
+   * - 1: C_c4 8 to 16.4 pF (nine 30 um units), R_g4 5 to 2.7 kohm, so
+       that 95% of rfin reaches the M4 gate instead of 90%
+     - 4.32 dB
+     - ss_hot_rlow
+   * - 2: M4 660 to 880 um with its diode scaled, then 0.35 mA more M4
+       current, 11.6 mW at tt
+     - 4.24 dB
+     - ss_hot_rlow
+   * - 3: M1 180 um at 1.0 mA with R_B 450 and R1 494 ohm, for a higher
+       gm1/Id. Reverted, because M1's output resistance at L = 0.15 um is
+       only about 1 kohm at 0.5 V of Vds, which raised the input resistance
+       to 82 ohm at 300 MHz
+     - 4.21 dB, -7.78 dB
+     - ff_hot_low_rhigh
+   * - 4: M4 1100 um and C_c4 21.8 pF. Reverted to 880 um, because Cgs4
+       loads rfin through C_c4 and S11 failed at 1 GHz
+     - 4.17 dB, -7.35 dB
+     - ff_hot_low_rhigh
+   * - 5: M1 and its replica at L = 0.25 um (M1 200 um), which brought the
+       input resistance back to 51 ohm at 300 MHz, with M4 880 um and C_c4
+       21.8 pF
+     - 4.30 dB, -9.86 dB
+     - ss_hot_rlow
+   * - 6: R_B 350 to 420 ohm, which the better output resistance of M1
+       allows at 0.41 V of Vds, and RL 90 to 105 ohm in sixteen stripes
+     - 4.17 dB, -9.65 dB
+     - ss_hot_rlow
+   * - 7: M3 24 to 40 um at 0.42 mA, so that M3 and M4 run nearer one
+       current density and gm4/gm3 tracks over the corners. Reverted,
+       because the spread of gm4/gm3 (10.5 to 15.4) did not narrow
+     - 4.21 dB
+     - ss_hot_rlow
+   * - 8: attempt 6 with R_g4 1.9 kohm (42 ns with 21.8 pF) and the
+       damped supply decap
+     - 4.18 dB, -9.54 dB
+     - ss_hot_rlow
+
+The largest remaining term is the spread of gm4/gm3 against R1/(Rs || R_B).
+The design ratio moves with the poly corner (10.0 to 13.7) while gm4/gm3
+moves the other way (10.5 to 15.4), so M1 leaves 2.4% of the output noise at
+ss_hot_rlow and under 0.2% at tt. A 30-sample mismatch run at ff_hot_low
+(``signoff sim signoff/lna.toml noise --corner ff_hot_low --samples 30``, not
+a row) gave 3.95 to 4.20 dB, and the same at tt gave 3.35 to 3.70 dB.
+
 Mismatch
 --------
 
