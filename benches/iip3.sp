@@ -1,4 +1,4 @@
-* watcg iip3: two tones at 500 and 510 MHz, -30 dBm each, available power
+* watcg iip3: two tones at 500 and 510 MHz, -45 and -40 dBm each, available power
 .include benches/fixture.spice
 .include circuits/lna_core.spice
 .include circuits/lna.spice
@@ -7,17 +7,35 @@ vdd vdd 0 {vdd}
 ven enx 0 {vdd}
 Ren enx en 100
 
-* 20 mV EMF per tone is -30 dBm available, 18 dB under the limit
-vtone1 emf tone2 sin(0 20m 500e6)
-vtone2 tone2 0 sin(0 20m 510e6)
+* available power of one tone is EMF^2 / (8 Rs), EMF as amplitude
+.param level_dbm=-45
+.param emf={sqrt(8 * 50 * 1e-3 * pow(10, level_dbm / 10))}
+vtone1 emf tone2 sin(0 {emf} 500e6)
+vtone2 tone2 0 sin(0 {emf} 510e6)
 xinput emf rfin 0 fixture_input
 xlna vdd 0 en rfin rfout lna
 xload rfout 0 fixture_load
 
+* Both levels lie where IM3 still rises 3 dB per dB, and the post script
+* checks the slope between them.
+
+* R_g4 C_c4 (40 ns) is the slowest coupling constant ahead of rfout, so the
+* last beat period (200 to 300 ns) starts after five of them. The mixer
+* coupling behind rfout is not in the path.
+* The output is written less its mean, so that the resolution check of the
+* post script weighs the IM3 products against the swing and not the bias.
 .control
 save v(emf) v(rfout)
-tran 10p 130n 0 10p
+tran 10p 300n 190n 10p
 linearize v(emf) v(rfout)
-wrdata iip3.dat v(emf) v(rfout)
+let rfout_ac = v(rfout) - mean(v(rfout))
+wrdata iip3_m45.dat v(emf) rfout_ac
+
+alterparam level_dbm=-40
+reset
+tran 10p 300n 190n 10p
+linearize v(emf) v(rfout)
+let rfout_ac = v(rfout) - mean(v(rfout))
+wrdata iip3_m40.dat v(emf) rfout_ac
 .endc
 .end

@@ -149,6 +149,14 @@ test wave-4.1 {read returns time and vectors} -body {
         [relative [lindex $first end] 2e-9 1e-6] [relative [lindex $second end] -1e-9 1e-6]
 } -result {1 1 1}
 
+# Two levels 5 dB apart on a cubic with a1 = 4 and a3 = 1
+set weakAmplitude 0.1
+set strongAmplitude [expr {$weakAmplitude * 10.0 ** 0.25}]
+set weakGood [file join $scratch good_weak.dat]
+set strongGood [file join $scratch good_strong.dat]
+signals::polynomial $weakGood $f1 $f2 $rs $weakAmplitude 4.0 1.0
+signals::polynomial $strongGood $f1 $f2 $rs $strongAmplitude 4.0 1.0
+
 # Malformed inputs
 
 set malformed {
@@ -166,16 +174,17 @@ foreach {name message} $malformed {
     test wave-5.$number "read rejects $name data" -body {
         wave::read $path 2
     } -returnCodes error -match glob -result "*$message*"
-    test iip3-5.$number "iip3 rejects $name data" -body {
-        refused iip3.tcl $path $f1 $f2 $rs
-    } -match glob -result "failed: iip3: *$message*"
+    test iip3-5.$number "iip3 rejects $name data in either file" -body {
+        list [refused iip3.tcl $path $strongGood $f1 $f2 $rs] \
+            [refused iip3.tcl $weakGood $path $f1 $f2 $rs]
+    } -match glob -result [list "failed: iip3: *$message*" "failed: iip3: *$message*"]
     test settle-5.$number "settle rejects $name data" -body {
         refused settle.tcl $path 1e9
     } -match glob -result "failed: settle: *$message*"
 }
 
 test iip3-5.10 {iip3 rejects a file shorter than the beat period} -body {
-    refused iip3.tcl [file join $cases short.dat] $f1 $f2 $rs
+    refused iip3.tcl $weakGood [file join $cases short.dat] $f1 $f2 $rs
 } -match glob -result {failed: iip3: *not covered*}
 
 test settle-5.10 {settle rejects a file that ends too soon after the edge} -body {
@@ -183,77 +192,158 @@ test settle-5.10 {settle rejects a file that ends too soon after the edge} -body
 } -match glob -result {failed: settle: *too soon*}
 
 test iip3-5.11 {iip3 rejects bad arguments} -body {
-    list [refused iip3.tcl $f1 $f2] [refused iip3.tcl x.dat $f1 fast $rs] \
-        [refused iip3.tcl x.dat $f2 $f1 $rs]
-} -match glob -result {{failed: iip3: usage*} {failed: iip3: F2 must be a number*} {failed: iip3: tones must*}}
+    list [refused iip3.tcl $weakGood $f1 $f2 $rs] \
+        [refused iip3.tcl x.dat y.dat $f1 fast $rs] \
+        [refused iip3.tcl x.dat y.dat $f2 $f1 $rs] \
+        [refused iip3.tcl "" $strongGood $f1 $f2 $rs]
+} -match glob -result {{failed: iip3: usage*} {failed: iip3: F2 must be a number*} {failed: iip3: tones must*} {failed: iip3: empty data file name*}}
 
-test iip3-5.12 {iip3 without a file or run folder fails} -setup {
-    set saved [array get env SIGNOFF_DIR]
-    unset -nocomplain env(SIGNOFF_DIR)
-} -body {
-    refused iip3.tcl $f1 $f2 $rs
-} -cleanup {
-    array set env $saved
-} -match glob -result {failed: iip3: SIGNOFF_DIR is not set*}
+test iip3-5.12 {iip3 rejects tones whose beat period holds no whole periods} -body {
+    refused iip3.tcl $weakGood $strongGood $f1 507e6 $rs
+} -match glob -result {failed: iip3: *whole periods*}
+
+test iip3-5.13 {iip3 rejects the same level twice} -body {
+    refused iip3.tcl $weakGood $weakGood $f1 $f2 $rs
+} -match glob -result {failed: iip3: input levels * less than 2 dB apart*}
 
 # Intercept
 
 test iip3-1.1 {cubic with compressive sign matches the closed form} -body {
-    set path [file join $scratch cubic.dat]
-    set amplitude 0.15
-    set expected [signals::cubic $path $f1 $f2 $rs $amplitude 4.0 1.0]
-    set result [figures iip3.tcl $path $f1 $f2 $rs]
-    set pin [expr {10.0 * log10((2.0 * $amplitude) ** 2 / (8.0 * $rs) / 1e-3)}]
-    set gain [expr {20.0 * log10(4.0 - 2.25 * $amplitude ** 2)}]
-    list [near [dict get $result iip3_dbm] $expected 0.3] \
-        [near [dict get $result iip3_low_dbm] $expected 0.3] \
-        [near [dict get $result iip3_high_dbm] $expected 0.3] \
-        [near [dict get $result pin_dbm] $pin 0.01] \
-        [near [dict get $result gain_tone_db] $gain 0.02]
-} -result {1 1 1 1 1}
+    set result [figures iip3.tcl $weakGood $strongGood $f1 $f2 $rs]
+    set checks {}
+    set readings {}
+    foreach level {weak strong} amplitude [list $weakAmplitude $strongAmplitude] {
+        set reading [signals::reading 4.0 1.0 $rs $amplitude]
+        lappend readings $reading
+        set pin [expr {10.0 * log10((2.0 * $amplitude) ** 2 / (8.0 * $rs) / 1e-3)}]
+        set gain [expr {20.0 * log10(4.0 - 2.25 * $amplitude ** 2)}]
+        lappend checks [near [dict get $result ${level}_iip3_low_dbm] $reading 0.015] \
+            [near [dict get $result ${level}_iip3_high_dbm] $reading 0.015] \
+            [near [dict get $result ${level}_pin_dbm] $pin 0.001] \
+            [near [dict get $result ${level}_gain_tone_db] $gain 0.001]
+    }
+    list [near [dict get $result iip3_dbm] [tcl::mathfunc::min {*}$readings] 0.015] \
+        [near [dict get $result iip3_dbm] [signals::intercept 4.0 1.0 $rs] 0.1] \
+        [near [dict get $result im3_low_slope] 3.0 0.005] \
+        [near [dict get $result im3_high_slope] 3.0 0.005] {*}$checks
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test iip3-1.2 {cubic with expansive sign gives the same intercept} -body {
-    set path [file join $scratch cubic.dat]
-    signals::cubic $path $f1 $f2 $rs 0.15 4.0 -1.0
-    dict get [figures iip3.tcl $path $f1 $f2 $rs] iip3_dbm
-} -match near -result [list [signals::intercept 4.0 1.0 $rs] 0.3]
+    set weak [file join $scratch expansive_weak.dat]
+    set strong [file join $scratch expansive_strong.dat]
+    signals::polynomial $weak $f1 $f2 $rs $weakAmplitude 4.0 -1.0
+    signals::polynomial $strong $f1 $f2 $rs $strongAmplitude 4.0 -1.0
+    set result [figures iip3.tcl $weak $strong $f1 $f2 $rs]
+    list [near [dict get $result iip3_dbm] [signals::reading 4.0 -1.0 $rs $weakAmplitude] 0.015] \
+        [near [dict get $result strong_iip3_low_dbm] \
+            [signals::reading 4.0 -1.0 $rs $strongAmplitude] 0.015] \
+        [near [dict get $result iip3_dbm] [signals::intercept 4.0 1.0 $rs] 0.1]
+} -result {1 1 1}
+
+test iip3-1.3 {strong fifth-order term steepens IM3 past 3.2 and fails} -body {
+    set weak [file join $scratch fifth_weak.dat]
+    set strong [file join $scratch fifth_strong.dat]
+    signals::polynomial $weak $f1 $f2 $rs $weakAmplitude 4.0 1.0 -2.8
+    signals::polynomial $strong $f1 $f2 $rs $strongAmplitude 4.0 1.0 -2.8
+    set message [refused iip3.tcl $weak $strong $f1 $f2 $rs]
+    set expected [signals::slope 1.0 -2.8 $weakAmplitude $strongAmplitude]
+    list [expr {$expected > 3.2}] \
+        [regexp {^failed: iip3: IM3 at 2 F1 - F2 rises (\S+) dB per dB} $message -> slope] \
+        [near $slope $expected 0.01]
+} -result {1 1 1}
+
+test iip3-1.4 {linear output has no products to read and fails} -body {
+    set weak [file join $scratch linear_weak.dat]
+    set strong [file join $scratch linear_strong.dat]
+    signals::polynomial $weak $f1 $f2 $rs $weakAmplitude 4.0 0.0
+    signals::polynomial $strong $f1 $f2 $rs $strongAmplitude 4.0 0.0
+    refused iip3.tcl $weak $strong $f1 $f2 $rs
+} -match glob -result {failed: iip3: * output at 2 F1 - F2 amplitude * below the resolution*}
 
 test iip3-2.1 {larger low product sets the intercept} -body {
-    set path [file join $scratch products.dat]
-    lassign [signals::products $path $f1 $f2 $rs 0.01 5.0 2e-3 2e-4] low high
-    set result [figures iip3.tcl $path $f1 $f2 $rs]
-    list [near [dict get $result iip3_low_dbm] $low 0.1] \
-        [near [dict get $result iip3_high_dbm] $high 0.1] \
-        [expr {[dict get $result iip3_dbm] == [dict get $result iip3_low_dbm]}]
-} -result {1 1 1}
+    set weak [file join $scratch products_weak.dat]
+    set strong [file join $scratch products_strong.dat]
+    set expected [signals::levels $weak $strong $f1 $f2 $rs 0.01 5.0 5.0 2e-3 2e-4 3.0 3.0]
+    set result [figures iip3.tcl $weak $strong $f1 $f2 $rs]
+    list [near [dict get $result weak_iip3_low_dbm] [lindex $expected 0] 0.01] \
+        [near [dict get $result weak_iip3_high_dbm] [lindex $expected 1] 0.01] \
+        [near [dict get $result strong_iip3_low_dbm] [lindex $expected 2] 0.01] \
+        [near [dict get $result strong_iip3_high_dbm] [lindex $expected 3] 0.01] \
+        [near [dict get $result iip3_dbm] [lindex $expected 0] 0.01]
+} -result {1 1 1 1 1}
 
 test iip3-2.2 {larger high product sets the intercept} -body {
-    set path [file join $scratch products.dat]
-    lassign [signals::products $path $f1 $f2 $rs 0.01 5.0 2e-4 2e-3] low high
-    set result [figures iip3.tcl $path $f1 $f2 $rs]
-    list [near [dict get $result iip3_low_dbm] $low 0.1] \
-        [near [dict get $result iip3_high_dbm] $high 0.1] \
-        [expr {[dict get $result iip3_dbm] == [dict get $result iip3_high_dbm]}]
+    set weak [file join $scratch products_weak.dat]
+    set strong [file join $scratch products_strong.dat]
+    set expected [signals::levels $weak $strong $f1 $f2 $rs 0.01 5.0 5.0 2e-4 2e-3 3.0 3.0]
+    set result [figures iip3.tcl $weak $strong $f1 $f2 $rs]
+    list [near [dict get $result weak_iip3_high_dbm] [lindex $expected 1] 0.01] \
+        [near [dict get $result strong_iip3_high_dbm] [lindex $expected 3] 0.01] \
+        [near [dict get $result iip3_dbm] [lindex $expected 1] 0.01]
 } -result {1 1 1}
 
-test iip3-3.1 {default file in the run folder} -setup {
+# Slopes of 2.9 make the strong level read 0.25 dB high and slopes of 3.1 the
+# weak level, so the worst intercept moves between the files.
+set number 0
+foreach {slope worst} {2.9 0 3.1 2} {
+    foreach order {weak strong} {
+        incr number
+        test iip3-2.[expr {$number + 2}] "slope $slope, $order level first, worst intercept is taken" -body {
+            set weak [file join $scratch order_weak.dat]
+            set strong [file join $scratch order_strong.dat]
+            set expected [signals::levels $weak $strong $f1 $f2 $rs 0.01 5.0 5.0 \
+                2e-3 2e-4 $slope $slope]
+            set files [expr {$order eq "weak" ? [list $weak $strong] : [list $strong $weak]}]
+            set result [figures iip3.tcl {*}$files $f1 $f2 $rs]
+            list [near [dict get $result iip3_dbm] [lindex $expected $worst] 0.01] \
+                [near [dict get $result weak_iip3_low_dbm] [lindex $expected 0] 0.01] \
+                [near [dict get $result strong_iip3_low_dbm] [lindex $expected 2] 0.01] \
+                [near [expr {[lindex $expected 2] - [lindex $expected 0]}] \
+                    [expr {2.5 * (3.0 - $slope)}] 0.01] \
+                [near [dict get $result im3_low_slope] $slope 0.01] \
+                [near [dict get $result im3_high_slope] $slope 0.01] \
+                [near [expr {[dict get $result strong_pin_dbm] - [dict get $result weak_pin_dbm]}] \
+                    5.0 0.01]
+        } -result {1 1 1 1 1 1 1}
+    }
+}
+
+# Slopes outside 3 +/- 0.2, on either product
+set number 0
+foreach {slopeLow slopeHigh product} {
+    2.7 3.0 {2 F1 - F2}
+    3.0 3.3 {2 F2 - F1}
+    1.0 1.0 {2 F1 - F2}
+    0.0 3.0 {2 F1 - F2}
+    3.0 0.0 {2 F2 - F1}
+} {
+    incr number
+    test iip3-4.$number "IM3 slopes $slopeLow and $slopeHigh fail" -body {
+        set weak [file join $scratch slope_weak.dat]
+        set strong [file join $scratch slope_strong.dat]
+        signals::levels $weak $strong $f1 $f2 $rs 0.01 5.0 5.0 2e-3 2e-4 $slopeLow $slopeHigh
+        list [refused iip3.tcl $weak $strong $f1 $f2 $rs] \
+            [refused iip3.tcl $strong $weak $f1 $f2 $rs]
+    } -match glob -result [lrepeat 2 "failed: iip3: IM3 at $product rises *outside 3 +/- 0.2*"]
+}
+
+test iip3-3.1 {relative names are read in the run folder} -setup {
     set saved [array get env SIGNOFF_DIR]
     set env(SIGNOFF_DIR) $scratch
 } -body {
-    signals::cubic [file join $scratch iip3.dat] $f1 $f2 $rs 0.15 4.0 1.0
-    dict get [figures iip3.tcl $f1 $f2 $rs] iip3_dbm
+    dict get [figures iip3.tcl [file tail $weakGood] [file tail $strongGood] $f1 $f2 $rs] iip3_dbm
 } -cleanup {
     unset env(SIGNOFF_DIR)
     array set env $saved
-} -match near -result [list [signals::intercept 4.0 1.0 $rs] 0.3]
+} -match near -result [list [signals::reading 4.0 1.0 $rs $strongAmplitude] 0.015]
 
 test iip3-3.2 {silent output fails} -body {
     set times [signals::grid 120e-9 [expr {1.0 / ($f2 * 64)}]]
     set emf [signals::tones $times {{500e6 0.2 0.0} {510e6 0.2 0.0}}]
     set path [signals::write [file join $scratch silent.dat] $times $emf \
         [lmap time $times {expr {0.6}}]]
-    refused iip3.tcl $path $f1 $f2 $rs
-} -match glob -result {failed: iip3: output at F1 amplitude * below the resolution*}
+    refused iip3.tcl $path $strongGood $f1 $f2 $rs
+} -match glob -result {failed: iip3: silent.dat output at F1 amplitude * below the resolution*}
 
 # Settling
 

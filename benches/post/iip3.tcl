@@ -1,33 +1,19 @@
 #!/usr/bin/env tclsh
-# Two-tone input intercept from the iip3 testbench waveforms
+# Two-tone input intercept from the iip3 testbench waveforms at two levels
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
-wave::main iip3 {
-    switch [llength $argv] {
-        3 {
-            set path ""
-            lassign $argv f1Text f2Text rsText
-        }
-        4 {
-            lassign $argv path f1Text f2Text rsText
-        }
-        default {
-            wave::fail "usage: iip3.tcl ?FILE? F1 F2 RS"
-        }
-    }
-    set f1 [wave::positive F1 $f1Text]
-    set f2 [wave::positive F2 $f2Text]
-    set rs [wave::positive RS $rsText]
-    if {!($f2 > $f1 && 2.0 * $f1 > $f2)} {
-        wave::fail "tones must satisfy F1 < F2 < 2 F1, got $f1 and $f2"
-    }
+namespace eval iip3 {
+    variable slopeTolerance 0.2
+    variable leastStep 2.0
+}
+
+# Tones, products and intercepts of one data file, over its last beat period
+proc iip3::level {path waves f1 f2 rs} {
+    lassign $waves times emf output
     set lowProduct [expr {2.0 * $f1 - $f2}]
     set highProduct [expr {2.0 * $f2 - $f1}]
 
-    lassign [wave::read [wave::datafile $path iip3.dat] 2] times emf output
-
-    # Last beat period
     set stop [lindex $times end]
     set start [expr {$stop - 1.0 / ($f2 - $f1)}]
 
@@ -38,27 +24,95 @@ wave::main iip3 {
     set out2 [wave::tone $times $output $f2 $start $stop]
     set outLow [wave::tone $times $output $lowProduct $start $stop]
     set outHigh [wave::tone $times $output $highProduct $start $stop]
-    wave::resolved "EMF at F1" $emf1 $emf
-    wave::resolved "EMF at F2" $emf2 $emf
-    wave::resolved "output at F1" $out1 $output
-    wave::resolved "output at F2" $out2 $output
+    set name [file tail $path]
+    wave::resolved "$name EMF at F1" $emf1 $emf
+    wave::resolved "$name EMF at F2" $emf2 $emf
+    wave::resolved "$name output at F1" $out1 $output
+    wave::resolved "$name output at F2" $out2 $output
+    wave::resolved "$name output at 2 F1 - F2" $outLow $output
+    wave::resolved "$name output at 2 F2 - F1" $outHigh $output
 
     # Available power per tone
     set pin1 [wave::dbm [expr {$emf1 ** 2 / (8.0 * $rs)}]]
     set pin2 [wave::dbm [expr {$emf2 ** 2 / (8.0 * $rs)}]]
 
-    # Intercepts from each side
-    set iip3Low [expr {$pin1 + [wave::db20 $out1 $outLow] / 2.0}]
-    set iip3High [expr {$pin2 + [wave::db20 $out2 $outHigh] / 2.0}]
-
     # Gain from the matched input, where the pad sees half the EMF
     set gain1 [wave::db20 $out1 [expr {0.5 * $emf1}]]
     set gain2 [wave::db20 $out2 [expr {0.5 * $emf2}]]
 
+    dict create \
+        pin [expr {0.5 * ($pin1 + $pin2)}] \
+        iip3Low [expr {$pin1 + [wave::db20 $out1 $outLow] / 2.0}] \
+        iip3High [expr {$pin2 + [wave::db20 $out2 $outHigh] / 2.0}] \
+        im3Low [wave::db20 $outLow 1.0] \
+        im3High [wave::db20 $outHigh 1.0] \
+        gain [expr {0.5 * ($gain1 + $gain2)}]
+}
+
+# IM3 slope in dB per dB between the weak and the strong level
+proc iip3::slope {weak strong product label} {
+    variable slopeTolerance
+    set rise [expr {[dict get $strong $product] - [dict get $weak $product]}]
+    set slope [expr {$rise / ([dict get $strong pin] - [dict get $weak pin])}]
+    if {!(abs($slope - 3.0) <= $slopeTolerance)} {
+        wave::fail [format "IM3 at %s rises %.3g dB per dB from %.2f to %.2f dBm,\
+            outside 3 +/- %g, so neither level reads an intercept" $label $slope \
+            [dict get $weak pin] [dict get $strong pin] $slopeTolerance]
+    }
+    return $slope
+}
+
+wave::main iip3 {
+    if {[llength $argv] != 5} {
+        wave::fail "usage: iip3.tcl FILE1 FILE2 F1 F2 RS"
+    }
+    lassign $argv firstPath secondPath f1Text f2Text rsText
+    set f1 [wave::positive F1 $f1Text]
+    set f2 [wave::positive F2 $f2Text]
+    set rs [wave::positive RS $rsText]
+    if {!($f2 > $f1 && 2.0 * $f1 > $f2)} {
+        wave::fail "tones must satisfy F1 < F2 < 2 F1, got $f1 and $f2"
+    }
+
+    set paths {}
+    set waves {}
+    foreach path [list $firstPath $secondPath] {
+        if {$path eq ""} {
+            wave::fail "empty data file name"
+        }
+        lappend paths [wave::datafile $path ""]
+        lappend waves [wave::read [lindex $paths end] 2]
+    }
+    set levels [lmap path $paths wave $waves {iip3::level $path $wave $f1 $f2 $rs}]
+
+    # Either file may hold the weaker level
+    lassign [lsort -command {apply {{a b} {
+        expr {[dict get $a pin] < [dict get $b pin] ? -1 : 1}
+    }}} $levels] weak strong
+    set step [expr {[dict get $strong pin] - [dict get $weak pin]}]
+    if {$step < $iip3::leastStep} {
+        wave::fail [format "input levels %.2f and %.2f dBm are less than %g dB apart" \
+            [dict get $weak pin] [dict get $strong pin] $iip3::leastStep]
+    }
+
+    set slopeLow [iip3::slope $weak $strong im3Low "2 F1 - F2"]
+    set slopeHigh [iip3::slope $weak $strong im3High "2 F2 - F1"]
+
+    # The figure is the worst of the four intercepts. A slope a little under 3
+    # makes the strong level read high, one a little over 3 the weak level.
+    set worst [expr {min([dict get $weak iip3Low], [dict get $weak iip3High],
+        [dict get $strong iip3Low], [dict get $strong iip3High])}]
+
     wave::report [list \
-        iip3_dbm [expr {min($iip3Low, $iip3High)}] \
-        iip3_low_dbm $iip3Low \
-        iip3_high_dbm $iip3High \
-        pin_dbm [expr {0.5 * ($pin1 + $pin2)}] \
-        gain_tone_db [expr {0.5 * ($gain1 + $gain2)}]]
+        iip3_dbm $worst \
+        im3_low_slope $slopeLow \
+        im3_high_slope $slopeHigh \
+        weak_pin_dbm [dict get $weak pin] \
+        weak_iip3_low_dbm [dict get $weak iip3Low] \
+        weak_iip3_high_dbm [dict get $weak iip3High] \
+        weak_gain_tone_db [dict get $weak gain] \
+        strong_pin_dbm [dict get $strong pin] \
+        strong_iip3_low_dbm [dict get $strong iip3Low] \
+        strong_iip3_high_dbm [dict get $strong iip3High] \
+        strong_gain_tone_db [dict get $strong gain]]
 }

@@ -3,6 +3,9 @@
 namespace eval signals {
     variable seed 1
     variable pi [expr {acos(-1)}]
+    # Two-tone grids are fine enough that the jittered trapezoid sums leak
+    # the tones into the product bins at about -115 dB only
+    variable twoTonePoints 192
 }
 
 # Step jitter
@@ -62,18 +65,19 @@ proc signals::write {path times args} {
     return $path
 }
 
-# Two-tone test of a memoryless cubic
+# Two-tone test of a memoryless odd polynomial
 #
-# The cubic acts on the pad voltage, half the EMF of the matched source.
-# Returns the closed-form intercept.
-proc signals::cubic {path f1 f2 rs amplitude a1 a3 {stop 120e-9}} {
-    set times [grid $stop [expr {1.0 / ($f2 * 64)}]]
+# The polynomial acts on the pad voltage, half the EMF of the matched source,
+# as a1 x - a3 x^3 + a5 x^5. Returns the closed-form intercept of its cubic.
+proc signals::polynomial {path f1 f2 rs amplitude a1 a3 {a5 0.0}} {
+    variable twoTonePoints
+    set times [grid 105e-9 [expr {1.0 / ($f2 * $twoTonePoints)}]]
     set emf [tones $times [list [list $f1 [expr {2.0 * $amplitude}] 0.0] \
         [list $f2 [expr {2.0 * $amplitude}] 0.7]]]
     set output {}
     foreach value $emf {
         set pad [expr {0.5 * $value}]
-        lappend output [expr {0.6 + $a1 * $pad - $a3 * $pad ** 3}]
+        lappend output [expr {0.6 + $a1 * $pad - $a3 * $pad ** 3 + $a5 * $pad ** 5}]
     }
     write $path $times $emf $output
     intercept $a1 $a3 $rs
@@ -85,11 +89,30 @@ proc signals::intercept {a1 a3 rs} {
     expr {10.0 * log10($amplitude ** 2 / (2.0 * $rs) / 1e-3)}
 }
 
+# Intercept that one level of the cubic reads, with the fundamental
+# compressed by 9/4 a3 A^3 at pad amplitude A
+proc signals::reading {a1 a3 rs amplitude} {
+    set pin [expr {10.0 * log10((2.0 * $amplitude) ** 2 / (8.0 * $rs) / 1e-3)}]
+    set fundamental [expr {abs($a1 * $amplitude - 2.25 * $a3 * $amplitude ** 3)}]
+    set product [expr {abs(0.75 * $a3 * $amplitude ** 3)}]
+    expr {$pin + 10.0 * log10($fundamental / $product)}
+}
+
+# IM3 slope of the polynomial between two pad amplitudes, in dB per dB. Each
+# product is 3/4 a3 A^3 from the cube and 25/8 a5 A^5 from the fifth power.
+proc signals::slope {a3 a5 weak strong} {
+    set products [lmap amplitude [list $weak $strong] {
+        expr {abs(-0.75 * $a3 * $amplitude ** 3 + 3.125 * $a5 * $amplitude ** 5)}
+    }]
+    expr {log10([lindex $products 1] / [lindex $products 0]) / log10($strong / $weak)}
+}
+
 # Two tones with products of chosen size on each side
 #
 # Returns {low high}, the intercept in dBm on each side.
 proc signals::products {path f1 f2 rs amplitude gain low high} {
-    set times [grid 120e-9 [expr {1.0 / ($f2 * 64)}]]
+    variable twoTonePoints
+    set times [grid 105e-9 [expr {1.0 / ($f2 * $twoTonePoints)}]]
     set emf [tones $times [list [list $f1 [expr {2.0 * $amplitude}] 0.0] \
         [list $f2 [expr {2.0 * $amplitude}] 0.3]]]
     set output [tones $times [list \
@@ -102,6 +125,19 @@ proc signals::products {path f1 f2 rs amplitude gain low high} {
     set fundamental [expr {$gain * $amplitude}]
     list [expr {$pin + 10.0 * log10($fundamental / $low)}] \
         [expr {$pin + 10.0 * log10($fundamental / $high)}]
+}
+
+# Two levels of the same tones whose products rise with chosen slopes
+#
+# The strong level is step dB above the weak one, the fundamentals rise 1:1
+# and each product by its slope in dB per dB. Returns the four intercepts
+# {weakLow weakHigh strongLow strongHigh} in dBm.
+proc signals::levels {weakPath strongPath f1 f2 rs amplitude step gain low high slopeLow slopeHigh} {
+    set scale [expr {10.0 ** ($step / 20.0)}]
+    set strongLow [expr {$low * $scale ** $slopeLow}]
+    set strongHigh [expr {$high * $scale ** $slopeHigh}]
+    concat [products $weakPath $f1 $f2 $rs $amplitude $gain $low $high] \
+        [products $strongPath $f1 $f2 $rs [expr {$amplitude * $scale}] $gain $strongLow $strongHigh]
 }
 
 # Enable edge and enveloped tone
