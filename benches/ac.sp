@@ -1,4 +1,4 @@
-* watcg ac: gain from the pad node and S11 at the source
+* watcg ac: gain from the pad node into the mixer load and S11 at the source
 .include benches/fixture.spice
 .include circuits/lna_core.spice
 .include circuits/lna.spice
@@ -11,9 +11,10 @@ xinput emf rfin 0 fixture_input
 xlna vdd 0 en rfin rfout lna
 xload rfout 0 fixture_load
 
+* 10 MHz steps with points exactly on both band edges
 .control
-ac dec 50 1e8 3e9
-let gain = db(v(rfout)/v(rfin))
+ac lin 71 0.3e9 1.0e9
+let gain = db(v(xload.mix)/v(rfin))
 let s11 = db(2*v(xinput.src) - 1)
 meas ac gain_min_db min gain from=0.3e9 to=1.0e9
 meas ac s11_max_db max s11 from=0.3e9 to=1.0e9
