@@ -1,4 +1,4 @@
-* watcg noise: spot noise figure at 600 MHz, source at 290 K
+* watcg noise: spot noise figure at 600 MHz and across the band, source at 290 K
 .include benches/fixture.spice
 .include circuits/lna_core.spice
 .include circuits/lna.spice
@@ -18,24 +18,24 @@ Rtemp tkelvin 0 1meg
 .control
 op
 set tcircuit = $&v(tkelvin)
-let i1 = @m.xlna.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[id]
-let r1 = (v(vdd) - v(xlna.xcore.n1)) / i1
-let rb = v(rfin) / i1
-let ratio_design = r1 / (50 * rb / (50 + rb))
-let gm_ratio = @m.xlna.xcore.xcancel.xm4.msky130_fd_pr__nfet_01v8[gm] / @m.xlna.xcore.xcombiner.xm3.msky130_fd_pr__nfet_01v8[gm]
-echo "ratio_design = $&ratio_design"
-echo "gm_ratio = $&gm_ratio"
+
+* 50 MHz steps, so 0.3, 0.6 and 1.0 GHz are points 0, 6 and 14
+noise v(xload.mix) vsource lin 15 0.3e9 1.0e9
+setplot noise1
 
 * Rsource is at the circuit temperature, so its own share is replaced by 290 K
-noise v(rfout) vsource lin 3 599e6 601e6 1
-setplot noise1
-let f = 1 + (inoise_spectrum[1]^2 - 4*1.380649e-23*$tcircuit*50) / (4*1.380649e-23*290*50)
-let nf_db = 10*log10(f)
+let f = 1 + (inoise_spectrum^2 - 4*1.380649e-23*$tcircuit*50) / (4*1.380649e-23*290*50)
+let nf = 10*log10(f)
+let grid_error = abs(frequency[0] - 0.3e9) + abs(frequency[6] - 0.6e9) + abs(frequency[14] - 1.0e9)
+if grid_error > 1
+  echo "noise grid misses the band points"
+  quit 1
+end
+let nf_db = nf[6]
+let nf_300m_db = nf[0]
+let nf_1g_db = nf[14]
 echo "nf_db = $&nf_db"
-setplot noise2
-let m1_share_pct = 100 * (onoise_total.m.xlna.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8 / onoise_total)^2
-let m4_share_pct = 100 * (onoise_total.m.xlna.xcore.xcancel.xm4.msky130_fd_pr__nfet_01v8 / onoise_total)^2
-echo "m1_share_pct = $&m1_share_pct"
-echo "m4_share_pct = $&m4_share_pct"
+echo "nf_300m_db = $&nf_300m_db"
+echo "nf_1g_db = $&nf_1g_db"
 .endc
 .end
