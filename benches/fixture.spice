@@ -14,3 +14,9 @@ Ccouple rfout mix 50p
 Cmix mix vss 400f
 Rmix mix vss 2k
 .ends
+
+* bond wire on each rail, board supply to the chip's vdd and vss
+.subckt fixture_supply board_vdd board_vss chip_vdd chip_vss lrail=1n
+Lvdd board_vdd chip_vdd {lrail}
+Lvss board_vss chip_vss {lrail}
+.ends
