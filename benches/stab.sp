@@ -9,19 +9,18 @@ xsupply vdd 0 vddchip vsschip fixture_supply lrail={lrail}
 ven enx 0 {vdd}
 Ren enx en 100
 
-* The ports and the enable driver see board ground, and so does the mixer
-* load, because port 2 stands for the mixer input and must share its
-* reference. Split between the two grounds, the load and the port would close
-* a loop around the vss bond wire that no mixer has. The pad capacitance is
-* to the chip substrate.
+* Port 1 and the enable driver see board ground, because the source is off
+* chip. Port 2 and the mixer load are on chip vss, because the mixer sits on
+* the same die and ground. With port 2 on board ground instead the output
+* return would run through the vss bond wire, which no on-chip mixer does.
 * 10 nF port blocks keep the DC point and are transparent from 10 MHz up.
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 Cblock1 port1 rfin 10n
 Cpad rfin vsschip 150f
 xlna vddchip vsschip en rfin rfout lna
-xload rfout 0 fixture_load
+xload rfout vsschip fixture_load
 Cblock2 rfout port2 10n
-vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
+vport2 port2 vsschip dc 0 ac 0 portnum 2 z0 50
 
 * up to 100 GHz, well past the frequency where the devices stop giving power gain
 .control
