@@ -19,21 +19,21 @@ xload rfout 0 fixture_load
 * Both levels lie where IM3 still rises 3 dB per dB, and the post script
 * checks the slope between them.
 
-* R_g4 C_c4 (40 ns) is the slowest coupling constant ahead of rfout, so the
-* last beat period (200 to 300 ns) starts after five of them. The mixer
+* R_g4 C_c4 (42 ns) is the slowest coupling constant ahead of rfout, so the
+* last beat period (220 to 320 ns) starts after five of them. The mixer
 * coupling behind rfout is not in the path.
 * The output is written less its mean, so that the resolution check of the
 * post script weighs the IM3 products against the swing and not the bias.
 .control
 save v(emf) v(rfout)
-tran 10p 300n 190n 10p
+tran 10p 320n 210n 10p
 linearize v(emf) v(rfout)
 let rfout_ac = v(rfout) - mean(v(rfout))
 wrdata iip3_m45.dat v(emf) rfout_ac
 
 alterparam level_dbm=-40
 reset
-tran 10p 300n 190n 10p
+tran 10p 320n 210n 10p
 linearize v(emf) v(rfout)
 let rfout_ac = v(rfout) - mean(v(rfout))
 wrdata iip3_m40.dat v(emf) rfout_ac
