@@ -3,6 +3,7 @@
 SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 TCLSH ?= tclsh
+MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 BAND ?= 0.3:1.0G
 BENCHES = ac noise iip3 function wake off startup stab devices
@@ -46,7 +47,23 @@ check: test
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 
-layout post model datasheet:
+# lna_core drawn from an empty folder, then DRC, LVS, extraction and its row
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 || { tail magic.log; exit 1; }
+	@test -s build/layout/lna_core.gds || { tail build/layout/magic.log; exit 1; }
+	@! grep '^DRC ' build/layout/magic.log
+	$(SIGNOFF) run signoff/lna_core.toml
+
+# The extracted core at every corner, gain, S11 and noise figure
+post:
+	$(SIGNOFF) sim signoff/lna.toml ac --samples 0 -j 2
+	$(SIGNOFF) sim signoff/lna.toml noise --samples 0 -j 2
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -26,7 +26,4 @@ XRg4 vbn4 g4 vss sky130_fd_pr__res_high_po_0p35 l=1.0
 * figure. Wider still costs S11 at 1 GHz, since Cgs4 loads rfin through C_c4.
 XM4 nc g4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=880 nf=176 ad=127.6 as=129 pd=931 ps=941.6
 
-* wire load estimate
-Cwg4 g4 vss 10f
-
 .ends

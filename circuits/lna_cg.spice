@@ -22,8 +22,4 @@ XR1c vdd n1 vss sky130_fd_pr__res_high_po_5p73 l=26.8
 * vcg decap, 1.8 pF against about 0.3 pF of Cgs
 XCvcg vcg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* wire load estimate
-Cwrfin rfin vss 25f
-Cwn1 n1 vss 15f
-
 .ends

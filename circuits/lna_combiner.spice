@@ -39,9 +39,4 @@ XRL14 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
 XRL15 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
 XRL16 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
 
-* wire load estimate
-Cwg3 g3 vss 5f
-Cwnc nc vss 20f
-Cwrfout rfout vss 25f
-
 .ends

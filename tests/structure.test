@@ -46,8 +46,20 @@ set kitDevices {
     sky130_fd_pr__res_generic_po
 }
 
-# Faults of one cell file, as a list of messages
-proc faults {path} {
+# Subcircuits defined in one file
+proc defined {path} {
+    set result {}
+    foreach card [cards $path] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $card -> name]} {
+            lappend result [string tolower $name]
+        }
+    }
+    return $result
+}
+
+# Faults of one cell file, as a list of messages. A level file may also
+# instantiate the blocks in "blocks".
+proc faults {path {blocks {}}} {
     set found {}
     set label ""
     foreach card [cards $path] {
@@ -71,7 +83,7 @@ proc faults {path} {
                         set model $word
                     }
                 }
-                if {$model ni $::kitDevices} {
+                if {$model ni $::kitDevices && [string tolower $model] ni $blocks} {
                     lappend found "$name uses $model"
                 }
                 if {[regexp -nocase {(^|\s)m\s*=} $card]} {
@@ -100,15 +112,41 @@ proc faults {path} {
     return $found
 }
 
-test structure-1.1 {six leaf cells are listed} -body {
-    llength [entries schematic]
-} -result 6
+# Schematic files of every cell, a lone string or an array of strings
+proc schematics {} {
+    set result {}
+    set pattern {^schematic\s*=\s*(\[[^\]]*\]|"[^"]*")}
+    foreach {whole value} [regexp -all -inline -lineanchor $pattern [slurp $::config]] {
+        foreach {quoted path} [regexp -all -inline {"([^"]+)"} $value] {
+            lappend result $path
+        }
+    }
+    return $result
+}
+
+test structure-1.1 {every block file is listed exactly once as a schematic} -body {
+    set blocks [lmap path [glob -directory [file join $root circuits] lna_*.spice] {
+        string cat circuits/ [file tail $path]
+    }]
+    set listed [schematics]
+    list [llength $listed] [expr {[lsort $listed] eq [lsort $blocks]}]
+} -result {7 1}
+
+# The core's level file wires the blocks listed beside it
+set levels {circuits/lna_core.spice}
+set blocks {}
+foreach schematic [schematics] {
+    if {$schematic ni $levels} {
+        lappend blocks {*}[defined [file join $root $schematic]]
+    }
+}
 
 set number 0
-foreach schematic [entries schematic] {
+foreach schematic [schematics] {
     incr number
+    set allowed [expr {$schematic in $levels ? $blocks : {}}]
     test structure-2.$number "$schematic holds kit devices and marked wire loads only" -body {
-        faults [file join $root $schematic]
+        faults [file join $root $schematic] $allowed
     } -result {}
 }
 
@@ -143,6 +181,21 @@ test structure-4.1 {an ideal source, a bare capacitor, a missing area and m= are
 } -cleanup {
     file delete $path
 } -result {{xm1 has no as} {xm2 has m=} {c1 is an ideal capacitor that is not a marked wire load} {e1 is an ideal element} {xr1 uses ideal_resistor}}
+
+test structure-4.3 {a level file may use listed blocks and nothing else} -setup {
+    set path [file join [temporaryDirectory] level.spice]
+    set channel [open $path w]
+    puts $channel ".subckt level a b vss"
+    puts $channel "x1 a b vss block_one"
+    puts $channel "x2 a b vss block_two"
+    puts $channel "x3 a b vss block_one m=2"
+    puts $channel ".ends"
+    close $channel
+} -body {
+    list [faults $path {block_one}] [faults $path]
+} -cleanup {
+    file delete $path
+} -result {{{x2 uses block_two} {x3 has m=}} {{x1 uses block_one} {x2 uses block_two} {x3 uses block_one} {x3 has m=}}}
 
 test structure-4.2 {a marked wire load passes} -setup {
     set path [file join [temporaryDirectory] good.spice]

@@ -1,0 +1,513 @@
+# lna_core drawn from the PDK device generators, run by magic in batch mode
+
+# Device sizes
+set m4 {w 5 l 0.15 nf 44 sections 4}
+set m1 {w 5 l 0.25 nf 40}
+set m3 {w 4 l 0.15 nf 6}
+set m5 {w 5 l 0.15 nf 40}
+set decap {w 10 l 10 nf 30 count 13}
+set rdamp {w 80 l 1.65}
+set rb {l 21.2 stripes 3}
+set r1 {l 26.8 stripes 3}
+set rl {l 28.6 stripes 16}
+set rg4 {l 1.0}
+set rg3 {l 20.5}
+set rf5 {l 9.7}
+set cc4 {w 30 l 30 columns 3 rows 4}
+set cc3 {w 22 l 22}
+set cvcg {w 30 l 30}
+set cvcasc {w 22 l 22}
+set cf5 {w 22 l 22}
+
+# Drawing helpers, coordinates in um
+proc snap5 {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Magic rescales its internal grid when a generator needs it, so boxes are
+# always given and read in um
+proc area {x1 y1 x2 y2} {
+    box [snap5 [expr {min($x1, $x2)}]]um [snap5 [expr {min($y1, $y2)}]]um \
+        [snap5 [expr {max($x1, $x2)}]]um [snap5 [expr {max($y1, $y2)}]]um
+}
+
+proc box_um {} {
+    set scale [cif scale out]
+    set result {}
+    foreach value [box values] {
+        lappend result [expr {$value * $scale}]
+    }
+    return $result
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Stacked vias from metal level "from" to "to" (0 is li), a w by h cut area at x y
+proc via {from to x y {w 0.4} {h 0.4}} {
+    set cuts {mcon via1 via2 via3 via4}
+    set metals {locali metal1 metal2 metal3 metal4 metal5}
+    for {set level $from} {$level <= $to} {incr level} {
+        set grow [expr {$level == 0 ? 0.08 : 0.12}]
+        rect [lindex $metals $level] [expr {$x - $w/2 - $grow}] [expr {$y - $h/2 - $grow}] \
+            [expr {$x + $w/2 + $grow}] [expr {$y + $h/2 + $grow}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $cuts $level] [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
+    }
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# Place a generated device with the lower left of its bounding box at x y.
+# The centre is kept in ::centre(NAME), because every terminal is drawn from it.
+proc device {name generator x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$args
+    select clear
+    select cell $name
+    move to [snap5 $x]um [snap5 $y]um
+    set bbox [box_um]
+    select clear
+    lassign $bbox x1 y1 x2 y2
+    set ::centre($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    set ::extent($name) $bbox
+    return $::centre($name)
+}
+
+# MOSFET with its own guard ring, pulled out by 1.2 um at the sides and 1 um
+# at the ends to leave room for gate straps and via stacks inside the ring
+proc fet {name generator x y w l nf args} {
+    device $name $generator $x $y w $w l $l nf $nf guard 1 set_x_to_guard 1.2 set_y_to_guard 1.0 \
+        viagl 100 viagr 100 {*}$args
+    lassign $::centre($name) cx cy
+    set p [expr {max($l + 0.29, 0.48)}]
+    set hs [expr {$nf * $p / 2.0}]
+    set ::fet($name) [dict create cx $cx cy $cy p $p hs $hs w $w l $l nf $nf \
+        ringx [expr {$hs + 1.345}] ringy [expr {$w / 2.0 + 1.44}]]
+}
+
+proc fet_get {name key} {
+    return [dict get $::fet($name) $key]
+}
+
+proc strip_x {name i} {
+    dict with ::fet($name) {
+        return [expr {$cx - $hs + $i * $p}]
+    }
+}
+
+proc finger_x {name j} {
+    dict with ::fet($name) {
+        return [expr {$cx - $hs + ($j + 0.5) * $p}]
+    }
+}
+
+# Gate straps along both ends of the fingers. Below 0.26 um the generator
+# contacts each finger at one end only, alternating, so "both" adds a second
+# staggered row of poly contacts to give every finger a contact at each end.
+proc gate_straps {name both} {
+    dict with ::fet($name) {
+        set first [expr {[finger_x $name 0] - 0.165}]
+        set last [expr {[finger_x $name [expr {$nf - 1}]] + 0.165}]
+        set outer [expr {$both ? 1.01 : 0.39}]
+        foreach side {1 -1} {
+            set edge [expr {$cy + $side * $w / 2.0}]
+            rect metal1 [expr {$cx - $hs - 0.85}] [expr {$edge + $side * 0.16}] \
+                [expr {$cx + $hs + 0.85}] [expr {$edge + $side * $outer}]
+            if {!$both} continue
+            rect locali $first [expr {$edge + $side * 0.19}] $last [expr {$edge + $side * 0.98}]
+            for {set j [expr {$side > 0 ? 0 : 1}]} {$j < $nf} {incr j 2} {
+                set fx [finger_x $name $j]
+                rect poly [expr {$fx - $l / 2.0}] [expr {$edge + $side * 0.11}] \
+                    [expr {$fx + $l / 2.0}] [expr {$edge + $side * 0.66}]
+                rect poly [expr {$fx - 0.165}] [expr {$edge + $side * 0.65}] \
+                    [expr {$fx + 0.165}] [expr {$edge + $side * 0.98}]
+                rect pc [expr {$fx - 0.085}] [expr {$edge + $side * 0.73}] \
+                    [expr {$fx + 0.085}] [expr {$edge + $side * 0.90}]
+            }
+        }
+    }
+}
+
+# Gate strap ends taken up to metal "level" inside the ring, on side -1 (left) or 1
+proc gate_exit {name side level} {
+    dict with ::fet($name) {
+        set x [expr {$cx + $side * ($hs + 0.6)}]
+        foreach end {1 -1} {
+            via 1 $level $x [expr {$cy + $end * ($w / 2.0 + 0.585)}] 0.3 0.45
+        }
+    }
+}
+
+# Via1 on every strip of one parity (0 even, 1 odd, 2 all) under a metal2 bar
+proc sd_bar {name parity y1 y2} {
+    dict with ::fet($name) {
+        set ya [expr {$cy + $y1}]
+        set yb [expr {$cy + $y2}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            if {$parity != 2 && $i % 2 != $parity} continue
+            set sx [strip_x $name $i]
+            rect metal1 [expr {$sx - 0.13}] $ya [expr {$sx + 0.13}] $yb
+            rect via1 [expr {$sx - 0.13}] [expr {$ya + 0.06}] [expr {$sx + 0.13}] [expr {$yb - 0.06}]
+        }
+        rect metal2 [expr {[strip_x $name 0] - 0.2}] $ya [expr {[strip_x $name $nf] + 0.2}] $yb
+    }
+}
+
+# Metal2 from a bar out over the ring on one side, with via1 onto the ring
+proc bar_to_ring {name side y1 y2 reach {tie 1}} {
+    dict with ::fet($name) {
+        set ya [expr {$cy + $y1}]
+        set yb [expr {$cy + $y2}]
+        set rx [expr {$cx + $side * $ringx}]
+        set vx [expr {$rx + $side * 0.6}]
+        rect metal2 [expr {$cx + $side * $hs}] $ya [expr {$rx + $side * $reach}] $yb
+        if {!$tie} return
+        rect metal1 $rx $ya [expr {$vx + $side * 0.13}] $yb
+        rect via1 [expr {$vx - 0.13}] [expr {$ya + 0.06}] [expr {$vx + 0.13}] [expr {$yb - 0.06}]
+    }
+}
+
+# Routing channel: one metal2 track a net, metal3 drops from the devices above.
+# Track order keeps g4 and nc apart and puts the power tracks at the edges.
+set tracks {
+    nc 0.8 rfout 0.8 gate5 0.6 vcasc 0.6 vdd 2.0 g4 0.6 vbn4 0.6 rfin 0.8 vcg 0.6
+    n1 0.6 g3 0.6 vbn3 0.6 en 0.6 enb 0.6 enbuf 0.6 delay 0.6 delay_b 0.6 pc_b 0.6
+    nand 0.6 pc 0.6 top3 0.6 foot3 0.6 top4 0.6 foot4 0.6 vss 3.0 top 1.0
+}
+
+proc track_y {net} {
+    return [dict get $::trackY $net]
+}
+
+# Metal3 drop from (x, y) down to the track of net, with via2 onto the track
+proc drop {net x y {width 0.4}} {
+    set ty [track_y $net]
+    rect metal3 [expr {$x - $width / 2.0}] [expr {$ty - 0.3}] [expr {$x + $width / 2.0}] $y
+    via 2 3 $x $ty [expr {max($width - 0.1, 0.3)}] 0.3
+    dict lappend ::trackX $net $x
+}
+
+# Via stack from metal1 at (x, y) to metal3, then a drop
+proc pin {net x y {width 0.4}} {
+    via 1 3 $x $y 0.3 0.3
+    drop $net $x $y $width
+}
+
+box values 0 0 0 0
+load lna_core
+box values 0 0 0 0
+
+# Supply decap bank
+# Gates ("top") leave on metal3 at the right, drains, sources and rings join
+# the metal2 vss bus at the left.
+set decapX 8.0
+set decapY 4.0
+set decapPitch 14.0
+dict with decap {
+    for {set k 0} {$k < $count} {incr k} {
+        set name decap[expr {$k + 1}]
+        fet $name sky130_fd_pr__nfet_01v8 $decapX [expr {$decapY + $k * $decapPitch}] $w $l $nf
+        gate_straps $name 0
+        gate_exit $name 1 3
+        sd_bar $name 2 [expr {-$w / 2.0 + 0.6}] [expr {$w / 2.0 - 0.6}]
+        bar_to_ring $name -1 [expr {-$w / 2.0 + 0.6}] [expr {$w / 2.0 - 0.6}] 3.0
+    }
+}
+set decapRight [expr {[fet_get decap1 cx] + [fet_get decap1 hs] + 0.6}]
+set topX [expr {[fet_get decap1 cx] + [fet_get decap1 ringx] + 1.5}]
+set decapTop [expr {[fet_get decap$count cy] + [fet_get decap$count ringy] + 0.3}]
+set vssBusX [expr {[fet_get decap1 cx] - [fet_get decap1 ringx] - 3.0}]
+rect metal2 [expr {$vssBusX - 1.5}] 1.0 [expr {$vssBusX + 0.5}] $decapTop
+for {set k 1} {$k <= $count} {incr k} {
+    set gy [expr {[fet_get decap$k cy]}]
+    set gw [fet_get decap$k w]
+    foreach end {1 -1} {
+        set y [expr {$gy + $end * ($gw / 2.0 + 0.585)}]
+        rect metal3 [expr {$decapRight - 0.3}] [expr {$y - 0.3}] [expr {$topX + 0.5}] [expr {$y + 0.3}]
+    }
+}
+rect metal3 [expr {$topX - 0.5}] [expr {$decapY}] [expr {$topX + 0.5}] $decapTop
+
+
+
+# Channel tracks above the decap bank, listed top down
+set trackY {}
+set trackWidth {}
+set y [expr {$decapTop + 2.0}]
+for {set k [expr {[llength $tracks] - 2}]} {$k >= 0} {incr k -2} {
+    set net [lindex $tracks $k]
+    set width [lindex $tracks [expr {$k + 1}]]
+    set y [expr {$y + $width / 2.0 + 0.35}]
+    dict set trackY $net $y
+    dict set trackWidth $net $width
+    set y [expr {$y + $width / 2.0 + 0.35}]
+}
+set rowY [expr {$y + 2.0}]
+set x 8.0
+
+# Resistor stripes, one generated device a group with a dummy stripe at
+# each end. Each drop list gives stripe index and net, top and bottom.
+proc stripes {name generator w l count top bottom} {
+    global x rowY
+    device $name $generator $x $rowY w $w l $l nx [expr {$count + 2}] guard 1
+    lassign $::centre($name) cx cy
+    set pitch [expr {$w + 0.48}]
+    set padTop [expr {$cy + $l / 2.0 + 1.0}]
+    set padBottom [expr {$cy - $l / 2.0 - 1.0}]
+    set half [expr {min($w / 2.0 - 0.02, 2.8)}]
+    set inner [expr {$w > 1.0 ? $w / 2.0 - 0.6 : 0.0}]
+    set firstX [expr {$cx - ($count - 1) / 2.0 * $pitch}]
+    set lastX [expr {$cx + ($count - 1) / 2.0 * $pitch}]
+    if {$count > 1} {
+        foreach padY [list $padTop $padBottom] {
+            rect metal1 [expr {$firstX - $half}] [expr {$padY - 0.5}] [expr {$lastX + $half}] [expr {$padY + 0.5}]
+        }
+    }
+    pin $top [expr {$firstX - $inner}] $padTop
+    pin $bottom [expr {$lastX + $inner}] $padBottom
+    foreach dummy [list [expr {$firstX - $pitch}] [expr {$lastX + $pitch}]] {
+        pin vss [expr {$dummy - $inner}] $padTop
+        pin vss [expr {$dummy + $inner}] $padBottom
+    }
+    set x [expr {[lindex $::extent($name) 2] + 2.0}]
+}
+
+# One narrow poly resistor, top terminal then bottom terminal
+proc resistor {name l top bottom} {
+    global x rowY
+    device $name sky130_fd_pr__res_high_po_0p35 $x $rowY l $l guard 1
+    lassign $::centre($name) cx cy
+    set padTop [expr {$cy + $l / 2.0 + 1.05}]
+    via 1 3 $cx $padTop 0.3 0.3
+    rect metal3 [expr {$cx - 0.2}] [expr {$padTop - 0.2}] [expr {$cx - 1.8}] [expr {$padTop + 0.2}]
+    set ext $::extent($name)
+    drop $top [expr {$cx - 1.6}] $padTop
+    pin $bottom $cx [expr {$cy - $l / 2.0 - 1.05}]
+    set x [expr {[lindex $ext 2] + 2.0}]
+}
+
+# One MIM unit, top plate then bottom plate
+proc mim {name w l top bottom} {
+    global x rowY
+    device $name sky130_fd_pr__cap_mim_m3_1 $x $rowY w $w l $l
+    lassign $::centre($name) cx cy
+    plates $name $cx $cy $w $l $top $bottom
+    set x [expr {[lindex $::extent($name) 2] + 2.0}]
+}
+
+# Plate drops of a MIM unit centred at cx cy: the bottom plate (metal3) goes
+# straight down, the top plate (metal4) leaves over the plate edge first
+proc plates {name cx cy w l top bottom} {
+    set edge [expr {$cy - $l / 2.0 - 0.2}]
+    rect metal3 [expr {$cx - $w / 4.0 - 0.5}] [expr {$edge + 0.5}] [expr {$cx - $w / 4.0 + 0.5}] $edge
+    drop $bottom [expr {$cx - $w / 4.0}] [expr {$edge + 0.1}] 1.0
+    set tx [expr {$cx + $w / 4.0 - 0.73}]
+    rect metal4 [expr {$tx - 0.5}] [expr {$edge + 0.6}] [expr {$tx + 0.5}] [expr {$edge - 2.0}]
+    via 3 4 $tx [expr {$edge - 1.8}] 0.4 0.4
+    drop $top $tx [expr {$edge - 1.8}] 1.0
+}
+
+# One MOSFET in the row, nets by terminal, with both-end gate contacts
+proc transistor {name generator w l nf drain gate source body {both 1}} {
+    global x rowY
+    fet $name $generator $x $rowY $w $l $nf
+    dict with ::fet($name) {}
+    gate_straps $name $both
+    gate_exit $name -1 3
+    set gx [expr {$cx - $hs - 0.6}]
+    rect metal3 [expr {$gx - 0.2}] [expr {$cy - $w / 2.0 - 0.585}] [expr {$gx + 0.2}] [expr {$cy + $w / 2.0 + 0.585}]
+    drop $gate $gx [expr {$cy - $w / 2.0 - 0.585}]
+    set lower [expr {-$w / 2.0 + min(0.3, $w / 20.0)}]
+    set upper [expr {$w / 2.0 - min(0.3, $w / 20.0)}]
+    set gap [expr {$w > 6.0 ? 0.15 : 0.07}]
+    sd_bar $name 0 $lower -$gap
+    sd_bar $name 1 $gap $upper
+    bar_to_ring $name -1 $lower -$gap 1.2 [expr {$source eq $body}]
+    bar_to_ring $name 1 $gap $upper 1.2 0
+    set sx [expr {$cx - $ringx - 1.0}]
+    set dx [expr {$cx + $ringx + 1.0}]
+    set sy [expr {$cy + ($lower - $gap) / 2.0}]
+    set dy [expr {$cy + ($upper + $gap) / 2.0}]
+    via 2 3 $sx $sy 0.3 [expr {max(-$gap - $lower - 0.3, 0.3)}]
+    via 2 3 $dx $dy 0.3 [expr {max($upper - $gap - 0.3, 0.3)}]
+    drop $source $sx $sy [expr {$nf > 8 ? 1.0 : 0.4}]
+    drop $drain $dx $dy [expr {$nf > 8 ? 1.0 : 0.4}]
+    set x [expr {[lindex $::extent($name) 2] + 4.0}]
+}
+
+# Input stage
+dict with rb { stripes rb sky130_fd_pr__res_high_po_5p73 5.73 $l $stripes rfin vss }
+dict with m1 { transistor m1 sky130_fd_pr__nfet_01v8 $w $l $nf n1 vcg rfin vss }
+dict with r1 { stripes r1 sky130_fd_pr__res_high_po_5p73 5.73 $l $stripes vdd n1 }
+dict with cvcg { mim cvcg $w $l vcg vss }
+
+# C_c4 array, bottom plates joined on metal3 and top plates on metal4
+dict with cc4 {
+    set unitX [expr {$w + 4.0}]
+    set unitY [expr {$l + 3.0}]
+    set arrayX $x
+    for {set c 0} {$c < $columns} {incr c} {
+        for {set r 0} {$r < $rows} {incr r} {
+            set name cc4_${c}_$r
+            device $name sky130_fd_pr__cap_mim_m3_1 [expr {$arrayX + $c * $unitX}] [expr {$rowY + $r * $unitY}] w $w l $l
+            lassign $::centre($name) cx cy
+            if {$r == 0} {
+                plates $name $cx $cy $w $l rfin g4
+            }
+            if {$c > 0} {
+                rect metal3 [expr {$cx - $unitX + $w / 2.0}] [expr {$cy - 3.0}] [expr {$cx - $w / 2.0}] [expr {$cy + 3.0}]
+            }
+            if {$r > 0} {
+                rect metal3 [expr {$cx - 3.0}] [expr {$cy - $unitY + $l / 2.0}] [expr {$cx + 3.0}] [expr {$cy - $l / 2.0}]
+                rect metal4 [expr {$cx - 3.0}] [expr {$cy - $unitY + $l / 2.0 - 0.5}] [expr {$cx + 3.0}] [expr {$cy - $l / 2.0 + 0.5}]
+            }
+        }
+    }
+    set x [expr {$arrayX + $columns * $unitX + 1.0}]
+}
+
+# Cancelling device, in sections side by side
+dict with m4 {
+    for {set k 1} {$k <= $sections} {incr k} {
+        transistor m4_$k sky130_fd_pr__nfet_01v8 $w $l $nf nc g4 vss vss
+    }
+}
+dict with rg4 { resistor rg4 $l vbn4 g4 }
+
+# Combiner and cascode
+dict with m3 { transistor m3 sky130_fd_pr__nfet_01v8 $w $l $nf nc g3 vss vss }
+dict with cc3 { mim cc3 $w $l g3 n1 }
+dict with rg3 { resistor rg3 $l vbn3 g3 }
+dict with m5 { transistor m5 sky130_fd_pr__nfet_01v8 $w $l $nf rfout gate5 nc vss }
+dict with rf5 { resistor rf5 $l vcasc gate5 }
+dict with cf5 { mim cf5 $w $l gate5 vss }
+dict with cvcasc { mim cvcasc $w $l vcasc vss }
+dict with rl { stripes rl sky130_fd_pr__res_high_po_5p73 5.73 $l $stripes vdd rfout }
+
+# Enable block, one line a device: name, type, total W, fingers, drain, gate, source
+set enableFets {
+    nb1 n 1 1 enb en vss
+    pb1 p 2 1 enb en vdd
+    nb2 n 1 1 enbuf enb vss
+    pb2 p 2 1 enbuf enb vdd
+    nd n 1 1 delay_b delay vss
+    pd p 2 1 delay_b delay vdd
+    nn1 n 2 1 pc_b enbuf nand
+    nn2 n 2 1 nand delay_b vss
+    pn1 p 2 1 pc_b enbuf vdd
+    pn2 p 2 1 pc_b delay_b vdd
+    np n 2 1 pc pc_b vss
+    pp p 4 1 pc pc_b vdd
+    ps3 p 4 1 top3 pc_b vdd
+    md3 n 2 1 g3 g3 foot3
+    ns3 n 4 1 foot3 pc vss
+    ps4 p 4 1 top4 pc_b vdd
+    md4 n 10 2 g4 g4 foot4
+    ns4 n 4 1 foot4 pc vss
+    no3 n 1 1 g3 enb vss
+    no4 n 1 1 g4 enb vss
+}
+set enableResistors {
+    rd 155 enbuf delay
+    rc3 13.8 top3 g3
+    rc4 14.4 top4 g4
+}
+set enableCaps {
+    cd 22 22 delay vss
+}
+set x [expr {$x + 4.0}]
+foreach {name type w nf drain gate source} $enableFets {
+    set body [expr {$type eq "p" ? "vdd" : "vss"}]
+    transistor x$name sky130_fd_pr__${type}fet_01v8 [expr {$w / double($nf)}] 0.15 $nf $drain $gate $source $body 0
+}
+foreach {name l top bottom} $enableResistors {
+    resistor x$name $l $top $bottom
+}
+foreach {name w l top bottom} $enableCaps {
+    mim x$name $w $l $top $bottom
+}
+
+# Decap damping resistor
+dict with rdamp {
+    device rdamp sky130_fd_pr__res_generic_po $x $rowY w $w l $l guard 1
+    lassign $::centre(rdamp) cx cy
+    pin vdd [expr {$cx - $w / 4.0}] [expr {$cy + $l / 2.0 + 1.08}] 1.0
+    pin top [expr {$cx + $w / 4.0}] [expr {$cy - $l / 2.0 - 1.08}] 1.0
+    set x [expr {[lindex $::extent(rdamp) 2] + 2.0}]
+}
+
+# Decap spine and vss bus into the channel
+rect metal3 [expr {$topX - 0.5}] $decapTop [expr {$topX + 0.5}] [track_y top]
+via 2 3 $topX [track_y top] 0.6 0.6
+dict lappend trackX top $topX
+rect metal2 [expr {$vssBusX - 1.5}] $decapTop [expr {$vssBusX + 0.5}] [track_y vss]
+dict lappend trackX vss [expr {$vssBusX - 1.0}]
+
+# Tracks
+foreach net [dict keys $trackX] {
+    set xs [lsort -real [dict get $trackX $net]]
+    set half [expr {[dict get $trackWidth $net] / 2.0}]
+    set y [track_y $net]
+    rect metal2 [expr {[lindex $xs 0] - 0.6}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.6}] [expr {$y + $half}]
+}
+
+# Tap ring, tied to the vss track and bus
+select top cell
+lassign [box_um] left bottom right upper
+select clear
+set left [expr {$left - 3.0}]
+set bottom [expr {$bottom - 3.0}]
+set right [expr {$right + 3.0}]
+set upper [expr {$upper + 3.0}]
+foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + 1.0}] \
+        $left [expr {$upper - 1.0}] $right $upper \
+        $left $bottom [expr {$left + 1.0}] $upper \
+        [expr {$right - 1.0}] $bottom $right $upper] {
+    rect psd $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+}
+set ringCentre [list [expr {$left + 0.5}] [expr {$bottom + 0.5}] [expr {$right - 0.5}] [expr {$upper - 0.5}]]
+lassign $ringCentre rl rb rr ru
+foreach {x1 y1 x2 y2} [list $rl $rb $rr $rb  $rl $ru $rr $ru  $rl $rb $rl $ru  $rr $rb $rr $ru] {
+    rect psc [expr {$x1 - 0.085 - 0.25}] [expr {$y1 - 0.085 - 0.25}] [expr {$x2 + 0.085 - 0.25}] [expr {$y2 + 0.085 - 0.25}]
+    rect mcon [expr {$x1 - 0.085 + 0.25}] [expr {$y1 - 0.085 + 0.25}] [expr {$x2 + 0.085 + 0.25}] [expr {$y2 + 0.085 + 0.25}]
+}
+foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + 1.0}] \
+        $left [expr {$upper - 1.0}] $right $upper \
+        $left $bottom [expr {$left + 1.0}] $upper \
+        [expr {$right - 1.0}] $bottom $right $upper] {
+    rect metal1 $x1 $y1 $x2 $y2
+}
+set vssY [track_y vss]
+rect metal2 $left [expr {$vssY - 1.5}] [expr {$vssBusX + 0.5}] [expr {$vssY + 1.5}]
+rect via1 [expr {$left + 0.3}] [expr {$vssY - 1.2}] [expr {$left + 0.7}] [expr {$vssY + 1.2}]
+rect metal2 [expr {$vssBusX - 1.5}] $bottom [expr {$vssBusX + 0.5}] $decapTop
+rect via1 [expr {$vssBusX - 1.2}] [expr {$bottom + 0.3}] [expr {$vssBusX + 0.2}] [expr {$bottom + 0.7}]
+
+# Port labels on the tracks, and vss on the ring
+foreach net {vdd en rfin rfout vbn3 vbn4 vcg vcasc} {
+    set xs [lsort -real [dict get $trackX $net]]
+    set y [track_y $net]
+    port_label $net metal2 [expr {[lindex $xs 0] - 0.6}] [expr {$y - 0.3}] [expr {[lindex $xs 0] + 0.2}] [expr {$y + 0.3}]
+}
+port_label vss metal1 $left $bottom [expr {$left + 1.0}] [expr {$bottom + 1.0}]
+
+select clear
+save lna_core
+
+# Magic's own rules, one line a rule, so that make stops before sign-off
+select top cell
+drc check
+drc catchup
+foreach {why boxes} [drc listall why] {
+    puts "DRC $why: [llength $boxes]"
+}
+gds write lna_core.gds
+quit -noprompt
