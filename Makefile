@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 TCLSH ?= tclsh
 MAGIC ?= magic
+PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 BAND ?= 0.3:1.0G
 BENCHES = ac noise iip3 function wake off startup stab devices
@@ -49,14 +50,19 @@ check: test
 
 # lna_core drawn from an empty folder, then DRC, LVS, extraction and its row
 layout:
+	$(MAKE) -B build/layout/lna_core.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/lna_core.gds \
+	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp build/layout/lna_core.png
+	$(SIGNOFF) run signoff/lna_core.toml
+
+build/layout/lna_core.gds: layout/lna_core.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 || { tail magic.log; exit 1; }
-	@test -s build/layout/lna_core.gds || { tail build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail build/layout/magic.log; exit 1; }
 	@! grep '^DRC ' build/layout/magic.log
-	$(SIGNOFF) run signoff/lna_core.toml
 
 # The extracted core at every corner, gain, S11 and noise figure
 post:

@@ -179,7 +179,7 @@ proc bar_to_ring {name side y1 y2 reach {tie 1}} {
 set tracks {
     nc 0.8 rfout 0.8 gate5 0.6 vcasc 0.6 vdd 2.0 g4 0.6 vbn4 0.6 rfin 0.8 vcg 0.6
     n1 0.6 g3 0.6 vbn3 0.6 en 0.6 enb 0.6 enbuf 0.6 delay 0.6 delay_b 0.6 pc_b 0.6
-    nand 0.6 pc 0.6 top3 0.6 foot3 0.6 top4 0.6 foot4 0.6 vss 3.0 top 1.0
+    nand 0.6 pc 0.6 top3 0.6 foot3 0.6 top4 0.6 foot4 0.6 top 1.0 vss 3.0
 }
 
 proc track_y {net} {
@@ -204,35 +204,42 @@ box values 0 0 0 0
 load lna_core
 box values 0 0 0 0
 
-# Supply decap bank
-# Gates ("top") leave on metal3 at the right, drains, sources and rings join
-# the metal2 vss bus at the left.
+# Supply decap bank, two mirrored columns
+# Gates ("top") leave on metal3 towards the spine between the columns, and
+# drains, sources and rings join a metal2 vss bus at the outer side.
 set decapX 8.0
 set decapY 4.0
 set decapPitch 14.0
 dict with decap {
+    set perColumn [expr {($count + 1) / 2}]
     for {set k 0} {$k < $count} {incr k} {
         set name decap[expr {$k + 1}]
-        fet $name sky130_fd_pr__nfet_01v8 $decapX [expr {$decapY + $k * $decapPitch}] $w $l $nf
+        set column [expr {$k / $perColumn}]
+        set y [expr {$decapY + ($k % $perColumn) * $decapPitch}]
+        if {$column == 0} {
+            fet $name sky130_fd_pr__nfet_01v8 $decapX $y $w $l $nf
+            set topX [expr {[fet_get $name cx] + [fet_get $name ringx] + 1.5}]
+        } else {
+            fet $name sky130_fd_pr__nfet_01v8 [expr {$topX + 1.2}] $y $w $l $nf
+        }
+        set side [expr {$column == 0 ? 1 : -1}]
         gate_straps $name 0
-        gate_exit $name 1 3
+        gate_exit $name $side 3
         sd_bar $name 2 [expr {-$w / 2.0 + 0.6}] [expr {$w / 2.0 - 0.6}]
-        bar_to_ring $name -1 [expr {-$w / 2.0 + 0.6}] [expr {$w / 2.0 - 0.6}] 3.0
+        bar_to_ring $name [expr {-$side}] [expr {-$w / 2.0 + 0.6}] [expr {$w / 2.0 - 0.6}] 3.0
+        lassign $::centre($name) cx cy
+        set hs [fet_get $name hs]
+        foreach end {1 -1} {
+            set gy [expr {$cy + $end * ($w / 2.0 + 0.585)}]
+            rect metal3 [expr {$cx + $side * ($hs + 0.3)}] [expr {$gy - 0.3}] [expr {$topX - $side * 0.5}] [expr {$gy + 0.3}]
+        }
     }
+    set decapTop [expr {[fet_get decap$perColumn cy] + [fet_get decap$perColumn ringy] + 0.3}]
+    set vssBusX [expr {[fet_get decap1 cx] - [fet_get decap1 ringx] - 3.0}]
+    set vssBusRight [expr {[fet_get decap$count cx] + [fet_get decap$count ringx] + 3.5}]
 }
-set decapRight [expr {[fet_get decap1 cx] + [fet_get decap1 hs] + 0.6}]
-set topX [expr {[fet_get decap1 cx] + [fet_get decap1 ringx] + 1.5}]
-set decapTop [expr {[fet_get decap$count cy] + [fet_get decap$count ringy] + 0.3}]
-set vssBusX [expr {[fet_get decap1 cx] - [fet_get decap1 ringx] - 3.0}]
 rect metal2 [expr {$vssBusX - 1.5}] 1.0 [expr {$vssBusX + 0.5}] $decapTop
-for {set k 1} {$k <= $count} {incr k} {
-    set gy [expr {[fet_get decap$k cy]}]
-    set gw [fet_get decap$k w]
-    foreach end {1 -1} {
-        set y [expr {$gy + $end * ($gw / 2.0 + 0.585)}]
-        rect metal3 [expr {$decapRight - 0.3}] [expr {$y - 0.3}] [expr {$topX + 0.5}] [expr {$y + 0.3}]
-    }
-}
+rect metal2 [expr {$vssBusRight - 0.5}] 1.0 [expr {$vssBusRight + 1.5}] $decapTop
 rect metal3 [expr {$topX - 0.5}] [expr {$decapY}] [expr {$topX + 0.5}] $decapTop
 
 
@@ -448,7 +455,8 @@ rect metal3 [expr {$topX - 0.5}] $decapTop [expr {$topX + 0.5}] [track_y top]
 via 2 3 $topX [track_y top] 0.6 0.6
 dict lappend trackX top $topX
 rect metal2 [expr {$vssBusX - 1.5}] $decapTop [expr {$vssBusX + 0.5}] [track_y vss]
-dict lappend trackX vss [expr {$vssBusX - 1.0}]
+rect metal2 [expr {$vssBusRight - 0.5}] $decapTop [expr {$vssBusRight + 1.5}] [track_y vss]
+dict lappend trackX vss [expr {$vssBusX - 1.0}] [expr {$vssBusRight + 1.0}]
 
 # Tracks
 foreach net [dict keys $trackX] {
@@ -488,8 +496,10 @@ foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + 1.0}] \
 set vssY [track_y vss]
 rect metal2 $left [expr {$vssY - 1.5}] [expr {$vssBusX + 0.5}] [expr {$vssY + 1.5}]
 rect via1 [expr {$left + 0.3}] [expr {$vssY - 1.2}] [expr {$left + 0.7}] [expr {$vssY + 1.2}]
-rect metal2 [expr {$vssBusX - 1.5}] $bottom [expr {$vssBusX + 0.5}] $decapTop
-rect via1 [expr {$vssBusX - 1.2}] [expr {$bottom + 0.3}] [expr {$vssBusX + 0.2}] [expr {$bottom + 0.7}]
+foreach busX [list [expr {$vssBusX - 0.5}] [expr {$vssBusRight + 0.5}]] {
+    rect metal2 [expr {$busX - 1.0}] $bottom [expr {$busX + 1.0}] $decapTop
+    rect via1 [expr {$busX - 0.7}] [expr {$bottom + 0.3}] [expr {$busX + 0.7}] [expr {$bottom + 0.7}]
+}
 
 # Port labels on the tracks, and vss on the ring
 foreach net {vdd en rfin rfout vbn3 vbn4 vcg vcasc} {

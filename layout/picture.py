@@ -1,0 +1,14 @@
+# PNG of a GDS with the PDK layer colours
+import sys
+
+import klayout.lay as lay
+
+gds, lyp, png = sys.argv[1:4]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1200, 560)
