@@ -4,5 +4,5 @@
 xcg vdd vss rfin n1 vcg lna_cg
 xcancel vss rfin g4 nc vbn4 lna_cancel
 xcombiner vdd vss n1 g3 nc rfout vbn3 vcasc lna_combiner
-xenable vdd vss en vbn3 g3 vbn4 g4 lna_enable
+xenable vdd vss en vbn3 g3 vbn4 g4 nc lna_enable
 .ends
