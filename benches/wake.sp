@@ -1,11 +1,17 @@
-* watcg wake: settling after enable with 47 pF and 100 pF DC blocks
+* watcg wake: settling after every enable edge with 47 pF and 100 pF DC blocks
 .include benches/fixture.spice
 .include circuits/lna_core.spice
 .include circuits/lna.spice
 
 .param cblock=47p
 vdd vdd 0 {vdd}
-ven enx 0 pulse(0 {vdd} 20n 1n 1n 1 2)
+
+* en rises from the off operating point, then after 20, 100 and 500 ns off,
+* with 300 ns on each time
+ven enx 0 pwl(0 0 20n 0 21n {vdd} 320n {vdd} 321n 0
++ 340n 0 341n {vdd} 640n {vdd} 641n 0
++ 740n 0 741n {vdd} 1040n {vdd} 1041n 0
++ 1540n 0 1541n {vdd})
 Ren enx en 100
 
 * -30 dBm available
@@ -16,8 +22,8 @@ xload rfout 0 fixture_load
 
 .control
 save v(en) v(rfout) v(vdd) i(vdd)
-tran 20p 500n 0 20p
-meas tran idd_avg avg i(vdd) from=450n to=500n
+tran 20p 1840n 0 20p
+meas tran idd_avg avg i(vdd) from=1790n to=1840n
 let p_mw = -1000*idd_avg*v(vdd)[0]
 echo "p_mw = $&p_mw"
 linearize v(en) v(rfout)
@@ -26,7 +32,7 @@ wrdata wake47.dat v(en) v(rfout)
 * the largest DC block that the datasheet allows
 alterparam cblock=100p
 reset
-tran 20p 500n 0 20p
+tran 20p 1840n 0 20p
 linearize v(en) v(rfout)
 wrdata wake100.dat v(en) v(rfout)
 .endc

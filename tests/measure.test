@@ -90,6 +90,7 @@ set envelopes {
     over     {t {expr {0.1 * (1.0 + exp(-$t / 20e-9))}}}
     ringHigh {t {expr {0.1 * (1.0 + exp(-$t / 25e-9) * cos(2.0 * acos(-1) * $t / 40e-9))}}}
     ringLow  {t {expr {0.1 * (1.0 - exp(-$t / 25e-9) * cos(2.0 * acos(-1) * $t / 40e-9))}}}
+    slow     {t {expr {0.1 * (1.0 - exp(-$t / 30e-9))}}}
     silent   {t {expr {0.0}}}
 }
 
@@ -268,8 +269,9 @@ foreach {name envelope} $envelopes {
         set result [figures settle.tcl $path 1e9]
         list [near [dict get $result settle_ns] \
                 [expr {1e9 * [signals::settled $envelope 0.1 1.0]}] 2.0] \
-            [relative [dict get $result final_amp_mv] 100.0 0.005]
-    } -result {1 1}
+            [relative [dict get $result final_amp_mv] 100.0 0.005] \
+            [expr {[dict get $result settle_wake_edge1_ns] == [dict get $result settle_ns]}]
+    } -result {1 1 1}
 }
 
 test settle-2.1 {wider tolerance settles sooner} -body {
@@ -284,11 +286,11 @@ test settle-2.2 {settled from the start reports one window} -body {
     dict get [figures settle.tcl $path 1e9] settle_ns
 } -match near -result {2.0 0.01}
 
-test settle-2.3 {falling enable fails} -body {
+test settle-2.3 {enable that only falls has no rising edge} -body {
     set path [signals::wake [file join $scratch falling.dat] 20e-9 1e9 \
         [dict get $envelopes rise] 200e-9 1]
     refused settle.tcl $path 1e9
-} -match glob -result {failed: settle: en does not start low*}
+} -match glob -result {failed: settle: en has no rising edge*}
 
 test settle-2.4 {silent output fails} -body {
     set path [signals::wake [file join $scratch wake.dat] 20e-9 1e9 \
@@ -325,9 +327,9 @@ test settle-4.1 {slower second file sets the figure} -body {
     set fast [signals::wake [file join $scratch fast.dat] 20e-9 1e9 [dict get $envelopes step]]
     set slow [signals::wake [file join $scratch slow.dat] 20e-9 1e9 [dict get $envelopes rise]]
     set result [figures settle.tcl $fast $slow 1e9]
-    list [expr {[dict get $result settle_ns] == [dict get $result settle_slow_ns]}] \
-        [expr {[dict get $result settle_fast_ns] < [dict get $result settle_slow_ns]}] \
-        [near [dict get $result settle_slow_ns] \
+    list [expr {[dict get $result settle_ns] == [dict get $result settle_slow_edge1_ns]}] \
+        [expr {[dict get $result settle_fast_edge1_ns] < [dict get $result settle_slow_edge1_ns]}] \
+        [near [dict get $result settle_slow_edge1_ns] \
             [expr {1e9 * [signals::settled [dict get $envelopes rise] 0.1 1.0]}] 2.0]
 } -result {1 1 1}
 
@@ -335,14 +337,130 @@ test settle-4.2 {slower first file sets the figure} -body {
     set fast [signals::wake [file join $scratch fast.dat] 20e-9 1e9 [dict get $envelopes step]]
     set slow [signals::wake [file join $scratch slow.dat] 20e-9 1e9 [dict get $envelopes rise]]
     set result [figures settle.tcl $slow $fast 1e9]
-    list [expr {[dict get $result settle_ns] == [dict get $result settle_slow_ns]}] \
-        [expr {[dict get $result settle_fast_ns] < [dict get $result settle_slow_ns]}]
+    list [expr {[dict get $result settle_ns] == [dict get $result settle_slow_edge1_ns]}] \
+        [expr {[dict get $result settle_fast_edge1_ns] < [dict get $result settle_slow_edge1_ns]}]
 } -result {1 1}
 
 test settle-4.3 {one bad file among several fails} -body {
     set good [signals::wake [file join $scratch fast.dat] 20e-9 1e9 [dict get $envelopes step]]
     refused settle.tcl $good [file join $cases garbled.dat] 1e9
-} -match glob -result {failed: settle: *}
+} -match glob -result {failed: settle: *not a finite number*}
+
+test settle-4.4 {two files of the same name fail} -setup {
+    file mkdir [file join $scratch other]
+} -body {
+    set first [signals::wake [file join $scratch fast.dat] 20e-9 1e9 [dict get $envelopes step]]
+    set second [signals::wake [file join $scratch other fast.dat] 20e-9 1e9 [dict get $envelopes step]]
+    refused settle.tcl $first $second 1e9
+} -match glob -result {failed: settle: two data files are both named fast*}
+
+# Several enable edges in one file. On times are 200 ns with 30 ns off
+# between them, and every edge is judged against the amplitude at the end.
+
+proc ontimes {args} {
+    set result {}
+    set rise 20e-9
+    foreach envelope [lrange $args 0 end-1] {
+        lappend result [list $rise [expr {$rise + 200e-9}] $envelope]
+        set rise [expr {$rise + 230e-9}]
+    }
+    lappend result [list $rise "" [lindex $args end]]
+    list [expr {$rise + 200e-9}] $result
+}
+
+proc expected {name {final 0.1}} {
+    expr {1e9 * [signals::settled [dict get $::envelopes $name] $final 1.0]}
+}
+
+# Runs settle.tcl on toggles.dat and returns {settle_ns edge1 edge2 ...}
+proc toggled {names} {
+    lassign [ontimes {*}[lmap name $names {dict get $::envelopes $name}]] stop ontimes
+    set path [signals::toggles [file join $::scratch toggles.dat] 1e9 $stop $ontimes]
+    set result [figures settle.tcl $path 1e9]
+    set values [list [dict get $result settle_ns]]
+    for {set edge 1} {$edge <= [llength $names]} {incr edge} {
+        lappend values [dict get $result settle_toggles_edge${edge}_ns]
+    }
+    if {[dict size $result] != [llength $names] + 3} {
+        error "unexpected figures: $result"
+    }
+    return $values
+}
+
+proc within {values expected} {
+    lmap value $values target $expected {near $value $target 2.0}
+}
+
+test settle-6.1 {two edges, slower first} -body {
+    within [toggled {slow step}] [list [expected slow] [expected slow] [expected step]]
+} -result {1 1 1}
+
+test settle-6.2 {two edges, slower last} -body {
+    within [toggled {step slow}] [list [expected slow] [expected step] [expected slow]]
+} -result {1 1 1}
+
+test settle-6.3 {three edges, slowest first} -body {
+    within [toggled {slow step rise}] \
+        [list [expected slow] [expected slow] [expected step] [expected rise]]
+} -result {1 1 1 1}
+
+test settle-6.4 {three edges, slowest last} -body {
+    within [toggled {rise step slow}] \
+        [list [expected slow] [expected rise] [expected step] [expected slow]]
+} -result {1 1 1 1}
+
+test settle-6.5 {en high at the start, falls and rises again} -body {
+    set path [signals::toggles [file join $scratch toggles.dat] 1e9 400e-9 [list \
+        [list "" 100e-9 {t {expr {0.1}}}] \
+        [list 150e-9 "" [dict get $envelopes rise]]]]
+    set result [figures settle.tcl $path 1e9]
+    list [dict size $result] [near [dict get $result settle_toggles_edge1_ns] [expected rise] 2.0] \
+        [expr {[dict get $result settle_ns] == [dict get $result settle_toggles_edge1_ns]}]
+} -result {4 1 1}
+
+test settle-6.6 {the final amplitude comes from the end of the last on time} -body {
+    set path [signals::toggles [file join $scratch toggles.dat] 1e9 430e-9 [list \
+        [list 20e-9 220e-9 [dict get $envelopes rise]] \
+        [list 250e-9 "" {t {expr {0.105}}}]]]
+    set result [figures settle.tcl $path 1e9]
+    list [near [dict get $result settle_toggles_edge1_ns] [expected rise 0.105] 2.0] \
+        [expr {[expected rise 0.105] > [expected rise] + 5.0}] \
+        [relative [dict get $result final_toggles_mv] 105.0 0.005]
+} -result {1 1 1}
+
+test settle-6.7 {edge figures carry the file name} -body {
+    lassign [ontimes [dict get $envelopes step] [dict get $envelopes rise]] stop ontimes
+    set path [signals::toggles [file join $scratch wake47.dat] 1e9 $stop $ontimes]
+    lsort [dict keys [figures settle.tcl $path 1e9]]
+} -result {final_amp_mv final_wake47_mv settle_ns settle_wake47_edge1_ns settle_wake47_edge2_ns}
+
+test settle-7.1 {en low at the end of the data fails} -body {
+    set path [signals::toggles [file join $scratch toggles.dat] 1e9 400e-9 [list \
+        [list 20e-9 220e-9 [dict get $envelopes rise]] \
+        [list 250e-9 350e-9 [dict get $envelopes rise]]]]
+    refused settle.tcl $path 1e9
+} -match glob -result {failed: settle: en falls at * after its last rising edge*}
+
+test settle-7.2 {an on time too short to judge fails} -body {
+    set path [signals::toggles [file join $scratch toggles.dat] 1e9 400e-9 [list \
+        [list 20e-9 110e-9 [dict get $envelopes slow]] \
+        [list 140e-9 "" [dict get $envelopes step]]]]
+    refused settle.tcl $path 1e9
+} -match glob -result {failed: settle: edge 1 at 20 ns: on time of 90 ns is too short to judge*}
+
+test settle-7.3 {an edge that never settles fails} -body {
+    set path [signals::toggles [file join $scratch toggles.dat] 1e9 480e-9 [list \
+        [list 20e-9 250e-9 {t {expr {0.05}}}] \
+        [list 280e-9 "" [dict get $envelopes step]]]]
+    refused settle.tcl $path 1e9
+} -match glob -result {failed: settle: edge 1 at 20 ns: *too short to judge*}
+
+test settle-7.4 {a last on time that ends too soon fails} -body {
+    set path [signals::toggles [file join $scratch toggles.dat] 1e9 280e-9 [list \
+        [list 20e-9 220e-9 [dict get $envelopes step]] \
+        [list 250e-9 "" [dict get $envelopes step]]]]
+    refused settle.tcl $path 1e9
+} -match glob -result {failed: settle: data ends at 280 ns, too soon after the enable edge at 250 ns}
 
 file delete -force $scratch
 cleanupTests

@@ -1,40 +1,40 @@
 #!/usr/bin/env tclsh
-# Output settling after the enable edge, from the wake testbench waveforms
+# Output settling after every enable edge, from the wake testbench waveforms
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
-# Settling of one wrdata file, as a list {seconds final_amplitude}
-proc settle_time {path frequency tolerance} {
-    lassign [wave::read $path 2] times enable output
+namespace eval settle {
+    # The output must be seen within the tolerance for this long before en
+    # falls again, or before the data end, for an edge to count as settled.
+    variable hold 50e-9
 
-    # Enable edge
-    set level [expr {0.5 * [tcl::mathfunc::max {*}$enable]}]
-    if {!($level > 0)} {
-        wave::fail "en never rises above zero"
-    }
-    if {[lindex $enable 0] >= $level} {
-        wave::fail "en does not start low"
-    }
-    set edge [wave::cross $times $enable $level rising]
+    # The final amplitude comes from whole periods in this span at the end
+    variable finalSpan 10e-9
+}
 
-    # Final amplitude over whole periods in the last 10 ns
+# Level crossings of en, as {rising falling} lists of times
+proc settle::crossings {times values level} {
+    set rising {}
+    set falling {}
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            x0 [lrange $values 0 end-1] x1 [lrange $values 1 end] {
+        if {$x0 < $level && $x1 >= $level} {
+            lappend rising [expr {$t0 + ($level - $x0) * ($t1 - $t0) / ($x1 - $x0)}]
+        } elseif {$x0 >= $level && $x1 < $level} {
+            lappend falling [expr {$t0 + ($level - $x0) * ($t1 - $t0) / ($x1 - $x0)}]
+        }
+    }
+    list $rising $falling
+}
+
+# Time from an edge until the output stays within the tolerance of final,
+# judged on windows that end by stop. Windows are two periods long and one
+# period apart. When no window is outside the tolerance we report one window
+# length, the resolution of this measure, rather than zero.
+proc settle::edge {times output frequency tolerance final edge stop number} {
+    variable hold
     set period [expr {1.0 / $frequency}]
     set window [expr {2.0 * $period}]
-    set finalPeriods [expr {int(floor(10e-9 * $frequency + 1e-9))}]
-    if {$finalPeriods < 1} {
-        wave::fail "FTONE $frequency Hz has no whole period in 10 ns"
-    }
-    set stop [lindex $times end]
-    if {$stop < $edge + 10e-9 + 4.0 * $period} {
-        wave::fail "data ends at $stop, too soon after the enable edge at $edge"
-    }
-    set final [wave::tone $times $output $frequency \
-        [expr {$stop - $finalPeriods * $period}] $stop]
-    wave::resolved final $final $output
-
-    # Sliding windows of two periods, one period apart. When no window is
-    # outside the tolerance we report one window length, the resolution of
-    # this measure, rather than zero.
     set settled [expr {$edge + $window}]
     for {set index 0} {1} {incr index} {
         set windowStart [expr {$edge + $index * $period}]
@@ -48,7 +48,68 @@ proc settle_time {path frequency tolerance} {
             set settled $windowStop
         }
     }
-    list [expr {$settled - $edge}] $final
+    if {$stop - $settled < $hold} {
+        wave::fail [format "edge %d at %.4g ns: on time of %.4g ns is too short\
+            to judge, the output is within %g dB only from %.4g ns after the edge" \
+            $number [expr {$edge * 1e9}] [expr {($stop - $edge) * 1e9}] $tolerance \
+            [expr {($settled - $edge) * 1e9}]]
+    }
+    expr {$settled - $edge}
+}
+
+# Settling of one wrdata file, as {final_amplitude seconds_edge1 ...}
+proc settle::measure {path frequency tolerance} {
+    variable hold
+    variable finalSpan
+    lassign [wave::read $path 2] times enable output
+
+    # Enable edges
+    set level [expr {0.5 * [tcl::mathfunc::max {*}$enable]}]
+    if {!($level > 0)} {
+        wave::fail "en never rises above zero"
+    }
+    lassign [crossings $times $enable $level] rising falling
+    if {[llength $rising] == 0} {
+        wave::fail "en has no rising edge"
+    }
+    set last [lindex $rising end]
+    set stop [lindex $times end]
+    if {$stop < $last + $hold + $finalSpan} {
+        wave::fail [format "data ends at %.4g ns, too soon after the enable edge at %.4g ns" \
+            [expr {$stop * 1e9}] [expr {$last * 1e9}]]
+    }
+    if {[llength $falling] > 0 && [lindex $falling end] > $last} {
+        wave::fail [format "en falls at %.4g ns after its last rising edge,\
+            so the data do not end in an on time" [expr {[lindex $falling end] * 1e9}]]
+    }
+
+    # Final amplitude, once, over whole periods at the end of the last on time.
+    # Every edge is judged against it, so that a slow drift from one on time
+    # to the next is not hidden.
+    set period [expr {1.0 / $frequency}]
+    set finalPeriods [expr {int(floor($finalSpan * $frequency + 1e-9))}]
+    if {$finalPeriods < 1} {
+        wave::fail "FTONE $frequency Hz has no whole period in [expr {$finalSpan * 1e9}] ns"
+    }
+    set final [wave::tone $times $output $frequency \
+        [expr {$stop - $finalPeriods * $period}] $stop]
+    wave::resolved final $final $output
+
+    # Each on time ends where en next falls, or at the end of the data
+    set result [list $final]
+    set number 0
+    foreach edge $rising {
+        incr number
+        set end $stop
+        foreach fall $falling {
+            if {$fall > $edge} {
+                set end $fall
+                break
+            }
+        }
+        lappend result [edge $times $output $frequency $tolerance $final $edge $end $number]
+    }
+    return $result
 }
 
 wave::main settle {
@@ -70,20 +131,27 @@ wave::main settle {
         lappend paths ""
     }
 
-    # With several files (one per DC block, say) the slowest one is the figure
+    # The slowest edge of any file (one per DC block, say) is the figure
     set figures {}
+    set roots {}
     set slowest -1.0
     foreach path $paths {
-        lassign [settle_time [wave::datafile $path wake.dat] $frequency $tolerance] \
-            seconds final
-        if {[llength $paths] > 1} {
-            set root [file rootname [file tail $path]]
-            lappend figures settle_${root}_ns [expr {$seconds * 1e9}] \
-                final_${root}_mv [expr {$final * 1e3}]
+        set data [wave::datafile $path wake.dat]
+        set root [file rootname [file tail $data]]
+        if {$root in $roots} {
+            wave::fail "two data files are both named $root"
         }
-        if {$seconds > $slowest} {
-            set slowest $seconds
-            set slowestFinal $final
+        lappend roots $root
+        set times [lassign [settle::measure $data $frequency $tolerance] final]
+        lappend figures final_${root}_mv [expr {$final * 1e3}]
+        set number 0
+        foreach seconds $times {
+            incr number
+            lappend figures settle_${root}_edge${number}_ns [expr {$seconds * 1e9}]
+            if {$seconds > $slowest} {
+                set slowest $seconds
+                set slowestFinal $final
+            }
         }
     }
     wave::report [list settle_ns [expr {$slowest * 1e9}] \

@@ -140,3 +140,35 @@ proc signals::settled {envelope final tolerance {stop 200e-9}} {
     }
     return $last
 }
+
+# Enable toggled several times
+#
+# Each on time is {rise fall envelope}. An empty rise means en is high from
+# the start, and an empty fall that it stays high to the end. The envelope is
+# a lambda of the time since the rise, and the output is silent while en is
+# low. Every edge ramps over 1 ns with its midpoint at the given time.
+proc signals::toggles {path frequency stop ontimes} {
+    variable pi
+    set times [grid $stop [expr {1.0 / ($frequency * 40)}]]
+    set enable {}
+    set output {}
+    foreach time $times {
+        set level 0.0
+        set amplitude 0.0
+        foreach ontime $ontimes {
+            lassign $ontime rise fall envelope
+            set up [expr {$rise eq "" ? 1.0
+                : min(1.0, max(0.0, ($time - $rise) / 1e-9 + 0.5))}]
+            set down [expr {$fall eq "" ? 1.0
+                : min(1.0, max(0.0, ($fall - $time) / 1e-9 + 0.5))}]
+            set level [expr {max($level, $up * $down)}]
+            set since [expr {$rise eq "" ? $time : $time - $rise}]
+            if {$since > 0 && ($fall eq "" || $time < $fall)} {
+                set amplitude [apply $envelope $since]
+            }
+        }
+        lappend enable [expr {1.8 * $level}]
+        lappend output [expr {0.9 + $amplitude * sin(2.0 * $pi * $frequency * $time)}]
+    }
+    write $path $times $enable $output
+}
