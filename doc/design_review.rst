@@ -78,3 +78,26 @@ otherwise.
        100 pF, against 218 ns with 47 pF.
      - ``wake`` runs with 47 pF and with 100 pF and reports the slower
        settling as ``settle_ns``
+   * - After a short off time the pulse delay had not discharged, because
+       it emptied through its 145 kohm resistor alone. A re-enable after 20
+       or 100 ns off got a short pulse or none and settled in 245 and 208
+       ns at ss_hot. A bench that enabled once from the operating point
+       could not see it.
+     - serious
+     - An NMOS on ``enb`` resets the delay within 3 ns of ``en`` falling,
+       so every re-enable after 5 ns or more off gets a full pulse.
+     - ``wake`` re-enables after 20, 100 and 500 ns off with 47 and 100 pF
+       and reports the slowest edge of all as ``settle_ns``
+   * - After a short off time the bias does not restart at ss_cold. The
+       start-up kick waits for ``vcglow``, which recharges through a weak
+       pull-up at about 0.4 V per us, and the LNA stays off for about 2.2
+       us after 20 ns off. Even with ``vcglow`` reset while ``en`` is low,
+       off times of 1 to 3 ns miss 200 ns at most corners (and 5 ns at
+       ss_hot), because ``vcg`` is still above the kick threshold on its
+       decap.
+     - serious
+     - Open, in the bias block. A pull-up on ``vcglow`` while ``en`` is
+       low mends off times of 10 ns or more (at most 122 ns at any corner
+       or crossing in a copy of the block). To cover shorter ones the
+       kick must not depend on ``vcg`` alone.
+     - ``wake`` at ss_cold and ss_cold_rlow, which gives no figure yet

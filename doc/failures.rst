@@ -106,3 +106,140 @@ gave 50 ns at tt. After the later bias changes the g3 copy sits about 20 mV
 above vbn3 at tt. Trimming it back onto vbn3 made wake-up slower (87 ns
 instead of 77 ns at tt, 142 instead of 135 ns at ss_hot), so it was left.
 The worst corner is ss_hot at 135 ns with the 100 pF DC block.
+
+Wake-up after a short off time
+------------------------------
+
+A duty-cycled radio drops ``en`` for tens of ns between bursts, and the
+first ``wake`` bench only enabled once from the operating point. The pulse
+delay node discharged through its 145 kohm resistor alone, in about 145 ns,
+while g3, g4 and the bias nets are pulled to vss within a few ns. After a
+short off time the pulse was short or missing, and the gates and the DC
+block had to recover through R_g. The bench now re-enables after 20, 100
+and 500 ns off, with 300 ns on each time, and judges every edge against the
+amplitude at the end of the run. Its first run on the old block gave 245 ns
+after 20 ns off and 208 ns after 100 ns off at ss_hot, against 127 ns for
+the first enable.
+
+An NMOS on ``enb`` now empties the delay capacitor when ``en`` falls. A
+hand run with off times of 1, 2, 3, 5 and 10 ns shows the delay node below
+0.1 V after 3 ns and a full pulse after 5 ns at every corner and crossing.
+After 1 ns off the pulse is 5 to 57 ns long, or missing at ss_cold,
+ss_cold_rlow and ss_hot_rlow, but by then the bias nets have moved little.
+
+The re-enables also exposed a fault in the bias start-up, which the enable
+from the operating point hides. The kick of the beta multiplier fires only
+while ``vcglow`` is high, and ``vcglow`` recharges through a weak pull-up
+after ``vcg`` has fallen. At ss_cold it rises at about 0.4 V per us, so
+after 20 ns off the kick came about 2.2 us after ``en`` rose and the LNA
+stayed off for the whole on time. We tried a copy of the bias block with a
+PMOS that pulls ``vcglow`` to vdd while ``en`` is low, and every corner and
+crossing then settled within 118 ns. Shorter off times still fail in that
+copy. After 2 ns off the LNA was still off 300 ns later at seven of the nine
+corners and crossings, and after 5 ns off ss_hot settled in 207 ns, because
+``vcg`` is still above the kick threshold on its 2 pF decap while the
+reference has already been switched off. Both faults are in the bias block
+and still open, so ``wake`` gives no figure at ss_cold and ss_cold_rlow.
+
+.. list-table:: Slowest edge of ``wake`` (``signoff sim ... wake --samples 0``)
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Bias block as it is
+     - Edge and DC block
+     - With the vcglow pull-up
+   * - tt
+     - 65.0 ns
+     - after 20 ns off, 47 pF
+     - 51.7 ns
+   * - ss_cold
+     - no figure
+     - LNA off after 20 ns off
+     - 81.7 ns
+   * - ss_hot
+     - 136.7 ns
+     - after 20 ns off, 47 pF
+     - 118.3 ns
+   * - ff_hot_low
+     - 93.3 ns
+     - after 20 ns off, 47 pF
+     - 91.7 ns
+   * - ff_hot
+     - 28.3 ns
+     - after 20 ns off, 100 pF
+     - 23.3 ns
+   * - ss_cold_rlow
+     - no figure
+     - LNA off after 20 ns off
+     - 93.3 ns
+   * - ff_hot_low_rhigh
+     - 105.0 ns
+     - after 20 ns off, 47 pF
+     - 86.7 ns
+   * - ss_hot_rlow
+     - 98.3 ns
+     - after 20 ns off, 100 pF
+     - 96.7 ns
+   * - ff_cold_high
+     - 86.7 ns
+     - first enable, 100 pF
+     - 86.7 ns
+
+Nets that float while disabled
+------------------------------
+
+A transient that enables for 380 ns and then holds ``en`` low left ``nc``
+at 0.27 to 0.59 V, foot3 at 0.29 to 0.47 V and foot4 at 0.15 to 0.30 V
+2.6 us after ``en`` fell, over the five corners. top3 and top4 reach vss
+through their copy resistors and the pulled-down gates. Each of the three
+floating nets now has a 0.42 um NMOS on ``enb`` and stays within 1 mV of
+vss in the same run. The one on ``nc`` is a minimum device because every
+fF there costs noise figure. With ``nc`` held, M5 sees the whole supply,
+and the disabled current at ff_hot went from 0.67 to 0.69 uA.
+
+Copy resistor width
+-------------------
+
+The copy resistors were 0.35 um stripes. The pulse starts with the gates at
+vss, so the inrush reached 203 uA in the g3 copy and 142 uA in the g4 copy
+at ff_hot, about 580 and 410 uA per um of width. A 2.85 um stripe on g3
+meets 100 uA/um but cost 0.08 dB of noise figure at tt (``noise``),
+because its open far end hangs on g3 through the capacitance of the stripe
+once the switch opens. The g3 copy now drives vbn3, the far end of R_g3,
+and g3 follows in R_g3 C_c3 = 20 ns. The g4 copy has to drive g4 itself,
+because R_g4 C_c4 is 40 ns. It uses a 1.41 um stripe made 6% longer, with
+Md4 narrowed from 10 to 9.5 um to keep the copy within about 2 mV of its
+old voltage. At ff_hot_low that costs 0.005 dB of noise figure, against
+0.021 dB for a 2.85 um stripe.
+
+The peak currents are highest at ff_hot, also against the four crossings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Resistor
+     - Width
+     - Peak current
+     - Density
+     - Corner
+   * - XRc3 (vbn3 copy)
+     - 2.85 um
+     - 126 uA
+     - 44 uA/um
+     - ff_hot
+   * - XRc4 (g4 copy)
+     - 1.41 um
+     - 136 uA
+     - 97 uA/um
+     - ff_hot
+   * - XRd (pulse delay)
+     - 0.35 um
+     - 13.8 uA
+     - 40 uA/um
+     - ff_hot
+
+With both changes the spot noise figure is 0.002 to 0.005 dB lower and the
+gain 0.01 to 0.03 dB higher at every corner than before (``noise`` and
+``ac``), because Md3 and its resistor no longer load g3.

@@ -50,8 +50,9 @@ proc settle::edge {times output frequency tolerance final edge stop number} {
     }
     if {$stop - $settled < $hold} {
         wave::fail [format "edge %d at %.4g ns: on time of %.4g ns is too short\
-            to judge, the output is within %g dB only from %.4g ns after the edge" \
-            $number [expr {$edge * 1e9}] [expr {($stop - $edge) * 1e9}] $tolerance \
+            to judge, the output is within %g dB of the final %.4g mV only from\
+            %.4g ns after the edge" $number [expr {$edge * 1e9}] \
+            [expr {($stop - $edge) * 1e9}] $tolerance [expr {$final * 1e3}] \
             [expr {($settled - $edge) * 1e9}]]
     }
     expr {$settled - $edge}
