@@ -43,7 +43,7 @@ crossings:
 test:
 	$(TCLSH) tests/all.tcl
 
-check: test
+check: test build/layout/lna_core.gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
