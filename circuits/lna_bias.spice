@@ -58,11 +58,14 @@ xrcs2 rcs1 vss vss sky130_fd_pr__res_high_po_5p73 l=52.7
 * start-up
 * The kick is on while vcg is below about 0.6 V, so it is set by DC levels and
 * works for any supply ramp. Once vcg is up every gate input sits at a rail.
+* vcglow is pulled up while en is low, because its own pull-up is too weak to
+* re-arm the kick after a short off time.
 * The sense pull-up comes from vdd through a source follower, so at 1.98 V and
 * ff the pfet gate on vcg is still well below threshold.
 xsensef sense vdd vdd vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one Vth below vdd
 xsensep vcglow vcg sense vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
 xsensen vcglow vcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, trip near Vth
+xsenser vcglow enp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arms the kick while en is low
 xnandp1 kickb vcglow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
 xnandp2 kickb enp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
 xnandn1 kickb vcglow nand vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, doubled
@@ -77,7 +80,7 @@ xstartn nbias kickb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0
 xoffpr pref enp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small node
 xoffpb pbias enp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the mirror row
 xoffnb nbias enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small node
-xoffcg vcg enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges the 2 pF decap
+xoffcg vcg enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the vcg decap in 2 ns, so a short off still re-arms the kick
 xoffb3 vbn3 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only
 xoffb4 vbn4 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate load only
 xoffcs vcasc enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 pF decap and its filter
