@@ -21,7 +21,7 @@ XCvcasc vcasc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRf5 vcasc gate5 vss sky130_fd_pr__res_high_po_0p35 l=9.7
 XCf5 gate5 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* RL 105 ohm, sixteen stripes, 92 uA/um at ff_hot (8.4 mA)
+* RL 105 ohm, sixteen stripes, 87 uA/um at ff_hot
 XRL1 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
 XRL2 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
 XRL3 vdd rfout vss sky130_fd_pr__res_high_po_5p73 l=28.6
