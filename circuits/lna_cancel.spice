@@ -2,21 +2,21 @@
 
 .subckt lna_cancel vss rfin g4 nc vbn4
 
-* C_c4 21.8 pF, twelve 30 um units with their bottom plates on g4. About
-* 94% of rfin reaches the gate, and the M4 noise term grows as the square of
-* that loss, so the extra area pays for itself.
-XCc4a rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCc4b rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCc4c rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCc4d rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCc4e rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCc4f rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCc4g rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCc4h rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCc4i rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCc4j rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCc4k rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCc4l rfin g4 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* C_c4 21.8 pF, 94% of rfin at the gate
+* cap_mim_m3_2 stacked on each cap_mim_m3_1
+* g4 on the shared metal4, off the substrate
+XCc4aa g4 rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc4ab g4 rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc4ac g4 rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc4ad g4 rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc4ae g4 rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc4af g4 rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc4ba rfin g4 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCc4bb rfin g4 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCc4bc rfin g4 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCc4bd rfin g4 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCc4be rfin g4 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCc4bf rfin g4 sky130_fd_pr__cap_mim_m3_2 w=30 l=30
 
 * R_g4 1.9 kohm, 42 ns with C_c4. Its noise at the gate falls as 1/(R C^2),
 * so the larger C_c4 lets R_g4 shrink and still halve its share at 300 MHz.

@@ -13,7 +13,7 @@ set rl {l 28.6 stripes 16}
 set rg4 {l 1.0}
 set rg3 {l 20.5}
 set rf5 {l 9.7}
-set cc4 {w 30 l 30 columns 3 rows 4}
+set cc4 {w 30 l 30 columns 3 rows 2}
 set cc3 {w 22 l 22}
 set cvcg {w 30 l 30}
 set cvcasc {w 22 l 22}
@@ -145,7 +145,9 @@ proc gate_exit {name side level} {
     }
 }
 
-# Via1 on every strip of one parity (0 even, 1 odd, 2 all) under a metal2 bar
+# Via1 on every strip of one parity (0 even, 1 odd, 2 all) under a metal2 bar.
+# A narrow single finger has no room for two bars one above the other, so
+# there each bar covers its own strip only.
 proc sd_bar {name parity y1 y2} {
     dict with ::fet($name) {
         set ya [expr {$cy + $y1}]
@@ -156,8 +158,17 @@ proc sd_bar {name parity y1 y2} {
             rect metal1 [expr {$sx - 0.13}] $ya [expr {$sx + 0.13}] $yb
             rect via1 [expr {$sx - 0.13}] [expr {$ya + 0.06}] [expr {$sx + 0.13}] [expr {$yb - 0.06}]
         }
-        rect metal2 [expr {[strip_x $name 0] - 0.2}] $ya [expr {[strip_x $name $nf] + 0.2}] $yb
+        if {[narrow $name]} {
+            set sx [strip_x $name $parity]
+            rect metal2 [expr {$sx - 0.13}] $ya [expr {$sx + 0.13}] $yb
+        } else {
+            rect metal2 [expr {[strip_x $name 0] - 0.2}] $ya [expr {[strip_x $name $nf] + 0.2}] $yb
+        }
     }
+}
+
+proc narrow {name} {
+    return [expr {[fet_get $name nf] == 1 && [fet_get $name w] < 0.8}]
 }
 
 # Metal2 from a bar out over the ring on one side, with via1 onto the ring
@@ -175,10 +186,10 @@ proc bar_to_ring {name side y1 y2 reach {tie 1}} {
 }
 
 # Routing channel: one metal2 track a net, metal3 drops from the devices above.
-# Track order keeps g4 and nc apart and puts the power tracks at the edges.
+# g3, n1, rfin and g4 sit at the top, so their drops cross no other track.
 set tracks {
-    nc 0.8 rfout 0.8 gate5 0.6 vcasc 0.6 vdd 2.0 g4 0.6 vbn4 0.6 rfin 0.8 vcg 0.6
-    n1 0.6 g3 0.6 vbn3 0.6 en 0.6 enb 0.6 enbuf 0.6 delay 0.6 delay_b 0.6 pc_b 0.6
+    g3 0.6 n1 0.6 rfin 0.8 g4 0.6 nc 0.8 rfout 0.8 gate5 0.6 vcasc 0.6 vdd 2.0
+    vbn4 0.6 vcg 0.6 vbn3 0.6 en 0.6 enb 0.6 enbuf 0.6 delay 0.6 delay_b 0.6 pc_b 0.6
     nand 0.6 pc 0.6 top3 0.6 foot3 0.6 top4 0.6 foot4 0.6 top 1.0 vss 3.0
 }
 
@@ -286,18 +297,20 @@ proc stripes {name generator w l count top bottom} {
     set x [expr {[lindex $::extent($name) 2] + 2.0}]
 }
 
-# One narrow poly resistor, top terminal then bottom terminal
-proc resistor {name l top bottom} {
+# One poly resistor stripe of the fixed width given, top terminal then bottom
+# terminal. The top terminal drops beside the device.
+proc resistor {name l top bottom {width 0p35}} {
     global x rowY
-    device $name sky130_fd_pr__res_high_po_0p35 $x $rowY l $l guard 1
+    device $name sky130_fd_pr__res_high_po_$width $x $rowY l $l guard 1
     lassign $::centre($name) cx cy
+    lassign $::extent($name) x1 y1 x2 y2
+    set side [expr {($x2 - $x1) / 2.0 + 0.6}]
     set padTop [expr {$cy + $l / 2.0 + 1.05}]
     via 1 3 $cx $padTop 0.3 0.3
-    rect metal3 [expr {$cx - 0.2}] [expr {$padTop - 0.2}] [expr {$cx - 1.8}] [expr {$padTop + 0.2}]
-    set ext $::extent($name)
-    drop $top [expr {$cx - 1.6}] $padTop
+    rect metal3 [expr {$cx - 0.2}] [expr {$padTop - 0.2}] [expr {$cx - $side - 0.2}] [expr {$padTop + 0.2}]
+    drop $top [expr {$cx - $side}] $padTop
     pin $bottom $cx [expr {$cy - $l / 2.0 - 1.05}]
-    set x [expr {[lindex $ext 2] + 2.0}]
+    set x [expr {$x2 + 2.0}]
 }
 
 # One MIM unit, top plate then bottom plate
@@ -334,9 +347,14 @@ proc transistor {name generator w l nf drain gate source body {both 1}} {
     set lower [expr {-$w / 2.0 + min(0.3, $w / 20.0)}]
     set upper [expr {$w / 2.0 - min(0.3, $w / 20.0)}]
     set gap [expr {$w > 6.0 ? 0.15 : 0.07}]
-    sd_bar $name 0 $lower -$gap
+    if {[narrow $name]} {
+        set lower [expr {-$w / 2.0}]
+        set upper [expr {$w / 2.0}]
+        set gap [expr {$lower}]
+    }
+    sd_bar $name 0 $lower [expr {-$gap}]
     sd_bar $name 1 $gap $upper
-    bar_to_ring $name -1 $lower -$gap 1.2 [expr {$source eq $body}]
+    bar_to_ring $name -1 $lower [expr {-$gap}] 1.2 [expr {$source eq $body}]
     bar_to_ring $name 1 $gap $upper 1.2 0
     set sx [expr {$cx - $ringx - 1.0}]
     set dx [expr {$cx + $ringx + 1.0}]
@@ -349,36 +367,26 @@ proc transistor {name generator w l nf drain gate source body {both 1}} {
     set x [expr {[lindex $::extent($name) 2] + 4.0}]
 }
 
-# Input stage
-dict with rb { stripes rb sky130_fd_pr__res_high_po_5p73 5.73 $l $stripes rfin vss }
-dict with m1 { transistor m1 sky130_fd_pr__nfet_01v8 $w $l $nf n1 vcg rfin vss }
-dict with r1 { stripes r1 sky130_fd_pr__res_high_po_5p73 5.73 $l $stripes vdd n1 }
-dict with cvcg { mim cvcg $w $l vcg vss }
-
-# C_c4 array, bottom plates joined on metal3 and top plates on metal4
-dict with cc4 {
-    set unitX [expr {$w + 4.0}]
-    set unitY [expr {$l + 3.0}]
-    set arrayX $x
-    for {set c 0} {$c < $columns} {incr c} {
-        for {set r 0} {$r < $rows} {incr r} {
-            set name cc4_${c}_$r
-            device $name sky130_fd_pr__cap_mim_m3_1 [expr {$arrayX + $c * $unitX}] [expr {$rowY + $r * $unitY}] w $w l $l
-            lassign $::centre($name) cx cy
-            if {$r == 0} {
-                plates $name $cx $cy $w $l rfin g4
-            }
-            if {$c > 0} {
-                rect metal3 [expr {$cx - $unitX + $w / 2.0}] [expr {$cy - 3.0}] [expr {$cx - $w / 2.0}] [expr {$cy + 3.0}]
-            }
-            if {$r > 0} {
-                rect metal3 [expr {$cx - 3.0}] [expr {$cy - $unitY + $l / 2.0}] [expr {$cx + 3.0}] [expr {$cy - $l / 2.0}]
-                rect metal4 [expr {$cx - 3.0}] [expr {$cy - $unitY + $l / 2.0 - 0.5}] [expr {$cx + 3.0}] [expr {$cy - $l / 2.0 + 0.5}]
-            }
-        }
+# Enable block, one line a device: name, type, total W, fingers, drain, gate, source
+proc enable_fets {list} {
+    foreach {name type w nf drain gate source} $list {
+        set body [expr {$type eq "p" ? "vdd" : "vss"}]
+        transistor x$name sky130_fd_pr__${type}fet_01v8 [expr {$w / double($nf)}] 0.15 $nf $drain $gate $source $body 0
     }
-    set x [expr {$arrayX + $columns * $unitX + 1.0}]
 }
+
+# g4 copy and pull-down, beside M4 so that g4 stays short
+enable_fets {
+    ps4 p 4 1 top4 pc_b vdd
+    ns4 n 4 1 foot4 pc vss
+    nf4 n 0.42 1 foot4 enb vss
+    md4 n 9.5 2 g4 g4 foot4
+}
+resistor xrc4 69.17 top4 g4 1p41
+enable_fets {
+    no4 n 1 1 g4 enb vss
+}
+dict with rg4 { resistor rg4 $l vbn4 g4 }
 
 # Cancelling device, in sections side by side
 dict with m4 {
@@ -386,24 +394,83 @@ dict with m4 {
         transistor m4_$k sky130_fd_pr__nfet_01v8 $w $l $nf nc g4 vss vss
     }
 }
-dict with rg4 { resistor rg4 $l vbn4 g4 }
 
-# Combiner and cascode
-dict with m3 { transistor m3 sky130_fd_pr__nfet_01v8 $w $l $nf nc g3 vss vss }
+# A cap_mim_m3_2 over a cap_mim_m3_1 whose plate is centred at x y. The
+# generators put each bottom-plate contact on the right, where the two would
+# short, so the upper unit is mirrored and shifted 0.23 um left. That keeps the
+# lower contact 1.34 um from capm2 while the lower mimcc stays inside capm2.
+proc stack {name x y w l} {
+    device $name sky130_fd_pr__cap_mim_m3_2 $x $y w $w l $l
+    lassign $::extent($name) x1 y1 x2 y2
+    select cell $name
+    sideways
+    move to [snap5 [expr {$x - 0.23 - ($x2 - $x1 - $w / 2.0 - 0.4)}]]um [snap5 [expr {$y - ($y2 - $y1) / 2.0}]]um
+    select clear
+}
+
+# C_c4, a cap_mim_m3_2 stacked on each cap_mim_m3_1. g4 is the shared metal4
+# plate and rfin both the metal3 and the metal5 plate, which keeps the
+# bottom-plate capacitance to substrate off g4.
+dict with cc4 {
+    set unitX [expr {$w + 6.0}]
+    set unitY [expr {$l + 3.0}]
+    set arrayX [expr {$x + 3.0}]
+    for {set c 0} {$c < $columns} {incr c} {
+        for {set r 0} {$r < $rows} {incr r} {
+            set name cc4_${c}_$r
+            device $name sky130_fd_pr__cap_mim_m3_1 [expr {$arrayX + $c * $unitX}] [expr {$rowY + $r * $unitY}] w $w l $l
+            lassign $::centre($name) cx cy
+            stack ${name}s [expr {[lindex $::extent($name) 0] + $w / 2.0 + 0.2}] $cy $w $l
+            if {$r == 0} {
+                plates $name $cx $cy $w $l g4 rfin
+                set tx [expr {$cx - $w / 4.0}]
+                set ty [expr {$cy - $l / 2.0 - 2.6}]
+                rect metal5 [expr {$tx - 0.8}] [expr {$cy - $l / 2.0 + 1.0}] [expr {$tx + 0.8}] [expr {$ty - 0.8}]
+                via 3 5 $tx $ty 1.2 1.2
+            }
+            if {$c > 0} {
+                rect metal3 [expr {$cx - $unitX + $w / 2.0}] [expr {$cy - 3.0}] [expr {$cx - $w / 2.0}] [expr {$cy + 3.0}]
+            }
+            if {$r > 0} {
+                rect metal3 [expr {$cx - 3.0}] [expr {$cy - $unitY + $l / 2.0}] [expr {$cx + 3.0}] [expr {$cy - $l / 2.0}]
+                rect metal4 [expr {$cx - 3.0}] [expr {$cy - $unitY + $l / 2.0 - 0.5}] [expr {$cx + 3.0}] [expr {$cy - $l / 2.0 + 0.5}]
+                rect metal5 [expr {$cx - 3.0}] [expr {$cy - $unitY + $l / 2.0 - 0.5}] [expr {$cx + 3.0}] [expr {$cy - $l / 2.0 + 0.5}]
+            }
+        }
+    }
+    set x [expr {$arrayX + $columns * $unitX + 1.0}]
+}
+
+# Input stage
+dict with rb { stripes rb sky130_fd_pr__res_high_po_5p73 5.73 $l $stripes rfin vss }
+dict with m1 { transistor m1 sky130_fd_pr__nfet_01v8 $w $l $nf n1 vcg rfin vss }
+dict with r1 { stripes r1 sky130_fd_pr__res_high_po_5p73 5.73 $l $stripes vdd n1 }
+
+# Combiner input, packed beside M1 and R1 to keep n1 and g3 short
 dict with cc3 { mim cc3 $w $l g3 n1 }
 dict with rg3 { resistor rg3 $l vbn3 g3 }
+dict with m3 { transistor m3 sky130_fd_pr__nfet_01v8 $w $l $nf nc g3 vss vss }
+enable_fets {
+    no3 n 1 1 g3 enb vss
+    nc n 0.42 1 nc enb vss
+}
+dict with cvcg { mim cvcg $w $l vcg vss }
+
+# Cascode and load
 dict with m5 { transistor m5 sky130_fd_pr__nfet_01v8 $w $l $nf rfout gate5 nc vss }
 dict with rf5 { resistor rf5 $l vcasc gate5 }
 dict with cf5 { mim cf5 $w $l gate5 vss }
 dict with cvcasc { mim cvcasc $w $l vcasc vss }
 dict with rl { stripes rl sky130_fd_pr__res_high_po_5p73 5.73 $l $stripes vdd rfout }
 
-# Enable block, one line a device: name, type, total W, fingers, drain, gate, source
-set enableFets {
+# Enable logic, pulse delay and the vbn3 copy
+set x [expr {$x + 4.0}]
+enable_fets {
     nb1 n 1 1 enb en vss
     pb1 p 2 1 enb en vdd
     nb2 n 1 1 enbuf enb vss
     pb2 p 2 1 enbuf enb vdd
+    nr n 2 1 delay enb vss
     nd n 1 1 delay_b delay vss
     pd p 2 1 delay_b delay vdd
     nn1 n 2 1 pc_b enbuf nand
@@ -413,33 +480,13 @@ set enableFets {
     np n 2 1 pc pc_b vss
     pp p 4 1 pc pc_b vdd
     ps3 p 4 1 top3 pc_b vdd
-    md3 n 2 1 g3 g3 foot3
+    md3 n 2 1 vbn3 vbn3 foot3
     ns3 n 4 1 foot3 pc vss
-    ps4 p 4 1 top4 pc_b vdd
-    md4 n 10 2 g4 g4 foot4
-    ns4 n 4 1 foot4 pc vss
-    no3 n 1 1 g3 enb vss
-    no4 n 1 1 g4 enb vss
+    nf3 n 0.42 1 foot3 enb vss
 }
-set enableResistors {
-    rd 155 enbuf delay
-    rc3 13.8 top3 g3
-    rc4 14.4 top4 g4
-}
-set enableCaps {
-    cd 22 22 delay vss
-}
-set x [expr {$x + 4.0}]
-foreach {name type w nf drain gate source} $enableFets {
-    set body [expr {$type eq "p" ? "vdd" : "vss"}]
-    transistor x$name sky130_fd_pr__${type}fet_01v8 [expr {$w / double($nf)}] 0.15 $nf $drain $gate $source $body 0
-}
-foreach {name l top bottom} $enableResistors {
-    resistor x$name $l $top $bottom
-}
-foreach {name w l top bottom} $enableCaps {
-    mim x$name $w $l $top $bottom
-}
+resistor xrd 155 enbuf delay
+resistor xrc3 127.74 top3 vbn3 2p85
+mim xcd 22 22 delay vss
 
 # Decap damping resistor
 dict with rdamp {

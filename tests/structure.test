@@ -40,6 +40,7 @@ proc cards {path} {
 
 set kitDevices {
     sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__cap_mim_m3_1
+    sky130_fd_pr__cap_mim_m3_2
     sky130_fd_pr__res_high_po_0p35 sky130_fd_pr__res_high_po_0p69
     sky130_fd_pr__res_high_po_1p41 sky130_fd_pr__res_high_po_2p85
     sky130_fd_pr__res_high_po_5p73
