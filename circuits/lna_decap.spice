@@ -6,18 +6,11 @@
 XRdamp vdd top sky130_fd_pr__res_generic_po w=80 l=1.65
 
 * 300 pF of thin-oxide gate in inversion, four times the MIM density
-XMdec1 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec2 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec3 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec4 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec5 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec6 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec7 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec8 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec9 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec10 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec11 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec12 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-XMdec13 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=300 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+XMdec1 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=650 nf=26 ad=94.25 as=101.5 pd=657.5 ps=708.1
+XMdec2 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=650 nf=26 ad=94.25 as=101.5 pd=657.5 ps=708.1
+XMdec3 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=650 nf=26 ad=94.25 as=101.5 pd=657.5 ps=708.1
+XMdec4 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=650 nf=26 ad=94.25 as=101.5 pd=657.5 ps=708.1
+XMdec5 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=650 nf=26 ad=94.25 as=101.5 pd=657.5 ps=708.1
+XMdec6 vss top vss vss sky130_fd_pr__nfet_01v8 L=10 W=650 nf=26 ad=94.25 as=101.5 pd=657.5 ps=708.1
 
 .ends

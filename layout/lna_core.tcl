@@ -5,7 +5,7 @@ set m4 {w 5 l 0.15 nf 44 sections 4}
 set m1 {w 5 l 0.25 nf 40}
 set m3 {w 4 l 0.15 nf 6}
 set m5 {w 5 l 0.15 nf 40}
-set decap {w 10 l 10 nf 30 count 13}
+set decap {w 25 l 10 nf 26 count 6}
 set rdamp {w 80 l 1.65}
 set rb {l 21.2 stripes 3}
 set r1 {l 26.8 stripes 3}
@@ -220,7 +220,7 @@ box values 0 0 0 0
 # drains, sources and rings join a metal2 vss bus at the outer side.
 set decapX 8.0
 set decapY 4.0
-set decapPitch 14.0
+set decapPitch [expr {[dict get $decap w] + 4.0}]
 dict with decap {
     set perColumn [expr {($count + 1) / 2}]
     for {set k 0} {$k < $count} {incr k} {
