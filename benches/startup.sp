@@ -44,10 +44,10 @@ meas tran vref_slow avg v(xlna.xbias.nref) from=115u to=120u
 let slow_pct = 100*vref_slow/$vref_op
 echo "slow_pct = $&slow_pct"
 
-* fast ramp, 0 to vdd in 1 ns
+* fast ramp, 0 to vdd in 1 ns, a 100 ps step is ten points on the ramp
 alterparam tramp = 1n
 reset
-tran 20p 2u
+tran 100p 2u
 meas tran vref_fast avg v(xlna.xbias.nref) from=1.9u to=2u
 let fast_pct = 100*vref_fast/$vref_op
 echo "fast_pct = $&fast_pct"

@@ -21,8 +21,10 @@ xlna vdd 0 en rfin rfout lna
 xload rfout 0 fixture_load
 
 .control
+* 40 ps is 42 points a period of the tone, and the extracted core is slow
+* enough that a finer step would dominate the run time
 save v(en) v(rfout) v(vdd) i(vdd)
-tran 20p 1840n 0 20p
+tran 40p 1840n 0 40p
 meas tran idd_avg avg i(vdd) from=1790n to=1840n
 let p_mw = -1000*idd_avg*v(vdd)[0]
 echo "p_mw = $&p_mw"
@@ -32,7 +34,7 @@ wrdata wake47.dat v(en) v(rfout)
 * the largest DC block that the datasheet allows
 alterparam cblock=100p
 reset
-tran 20p 1840n 0 20p
+tran 40p 1840n 0 40p
 linearize v(en) v(rfout)
 wrdata wake100.dat v(en) v(rfout)
 .endc
