@@ -52,7 +52,7 @@ check: test build/layout/lna_core.gds
 layout:
 	$(MAKE) -B build/layout/lna_core.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/lna_core.gds \
-	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp build/layout/lna_core.png
+	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/lna_core.png
 	$(SIGNOFF) run signoff/lna_core.toml
 
 build/layout/lna_core.gds: layout/lna_core.tcl
