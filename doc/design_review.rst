@@ -48,9 +48,10 @@ otherwise.
        R1/(Rs || R_B), and every noise term after the input was about 25%
        low.
      - moderate
-     - Exact equations in the sizing. ``noise`` prints the design ratio
+     - Exact equations in the sizing. ``ratios`` prints the design ratio
        beside the simulated gm4/gm3 and M1's share of the output noise.
-     - ``noise`` (``ratio_design``, ``gm_ratio``, ``m1_share_pct``)
+     - ``ratios`` with ``--schematic`` (``ratio_design``,
+       ``ratio_effective``, ``ratio_null``, ``m1_share_pct``)
    * - The wake-up sum was wrong and left out the vcg decap charge and
        the DC block. One dB of gain is only about 12 mV at the M3 or M4
        gate.
@@ -63,9 +64,10 @@ otherwise.
    * - RL cannot be one 5.73 um stripe, which is already 101 ohm at its
        minimum length.
      - moderate
-     - RL is nine parallel stripes, R1 and R_B three each, all under
-       100 uA per um of width at typical.
-     - ``circuits/lna_combiner.spice`` and ``circuits/lna_cg.spice``
+     - RL is sixteen parallel stripes, R1 and R_B three each, all under
+       100 uA per um of width at every corner and crossing (see the
+       current density case below).
+     - ``density`` with ``--schematic``
    * - The datasheet allows a 100 pF DC block, but wake-up was sized and
        tested at 47 pF only. With 100 pF, ``rfin`` is still about 30 mV
        low when a pulse sized for 47 pF ends, and the error reaches the
@@ -88,16 +90,77 @@ otherwise.
        so every re-enable after 5 ns or more off gets a full pulse.
      - ``wake`` re-enables after 20, 100 and 500 ns off with 47 and 100 pF
        and reports the slowest edge of all as ``settle_ns``
-   * - After a short off time the bias does not restart at ss_cold. The
-       start-up kick waits for ``vcglow``, which recharges through a weak
-       pull-up at about 0.4 V per us, and the LNA stays off for about 2.2
-       us after 20 ns off. Even with ``vcglow`` reset while ``en`` is low,
-       off times of 1 to 3 ns miss 200 ns at most corners (and 5 ns at
-       ss_hot), because ``vcg`` is still above the kick threshold on its
-       decap.
+   * - After a short off time the bias did not restart at ss_cold. The
+       start-up kick waits for ``vcglow``, which recharged through a weak
+       pull-up at about 0.4 V per us, so the LNA stayed off for about 2.2
+       us after 20 ns off. After 2 ns off the kick fired for only 2 ns,
+       because ``vcg`` was still at 0.7 V on its decap, and the beta
+       multiplier took about 200 ns to climb out of its low state.
      - serious
-     - Open, in the bias block. A pull-up on ``vcglow`` while ``en`` is
-       low mends off times of 10 ns or more (at most 122 ns at any corner
-       or crossing in a copy of the block). To cover shorter ones the
-       kick must not depend on ``vcg`` alone.
-     - ``wake`` at ss_cold and ss_cold_rlow, which gives no figure yet
+     - A PMOS on ``enp`` holds ``vcglow`` high while ``en`` is low, and
+       the ``vcg`` power-down switch went from 1 to 4 um, so ``vcg`` is
+       empty within 2 ns and every re-enable gets a whole kick. A hand run
+       of ``wake`` on the schematic with 2, 5 and 10 ns off times settled
+       in at most 177 ns (ss_cold, first enable), and in 117 ns after 2 ns
+       off.
+     - ``wake`` (20, 100 and 500 ns off) at every corner
+   * - IIP3 was read at -30 dBm per tone, where IM3 rises only 2.75 dB per
+       dB, so the figure was 1.3 to 3.7 dB optimistic, and the bench
+       settled 30 ns before its window against an R_g4 C_c4 of 40 ns.
+     - moderate
+     - Two levels, -45 and -40 dBm per tone. ``iip3.tcl`` fails when the
+       slope of either IM3 product between them is outside 3 +/- 0.2 and
+       reports the worst of the four intercepts. The window (220 to
+       320 ns) starts after five R_g4 C_c4 constants (42 ns).
+     - ``iip3``, and the tcltest cases ``iip3-1.3`` (fifth-order term)
+       and ``iip3-4.*`` (slopes of 2.7, 3.3, 1 and a fixed floor)
+   * - The schematic NF margin would not survive layout: 4.38 dB at
+       ff_hot_low and 4.45 dB at the ss, 85 C, low-resistor crossing
+       against 4.5 dB, with 0.13 to 0.17 dB of wiring and 0.1 to 0.3 dB of
+       M4 gate resistance still to come.
+     - serious
+     - C_c4 21.8 pF, M4 880 um, M1 at L = 0.25 um, R_B 420 ohm, RL 105
+       ohm and more M4 current within 12 mW brought the schematic to
+       4.18 dB at worst (ss_hot_rlow). The drawn core keeps g3 and n1 to
+       a few um and stacks C_c4 with g4 on its middle plate. Extracted,
+       NF is at most 4.10 dB over the corners and 4.17 dB over the
+       crossings, 4.16 and 4.26 dB with M4's gate resistance added.
+     - ``noise`` on the extracted core at every corner, ``make
+       crossings``, and the attempts in ``doc/failures.rst``
+   * - Resistor current density: RL carried 169 uA per um of width at
+       ff_hot and the precharge copy resistors up to 280 uA per um, against
+       the 100 uA per um that the kit's documentation prefers.
+     - moderate
+     - RL is sixteen stripes of 5.73 um, the copy resistors are 2.85 and
+       1.41 um wide, and every resistor was checked at its worst corner and
+       crossing. The worst is R1 at 98 uA per um at ff_hot.
+     - ``density`` with ``--schematic`` at every corner and crossing,
+       which exits non-zero above 100 uA per um
+   * - Every bench had ideal rails. With 1 nH in each of vdd and vss, mu
+       fell to 0.79 at 7.6 GHz at ss_hot, an undamped 20 pF decap put the
+       rail resonance in the band, and ``stab`` stopped at 10 GHz with its
+       minimum still falling.
+     - serious
+     - ``lna_core`` holds a damped 300 pF decap (thin-oxide gates with a
+       1 ohm poly resistor). ``stab`` has a bond wire on each rail, port 2
+       and the mixer load on chip vss and sweeps to 100 GHz. mu is at
+       least 1.006 up to 3 nH a rail on the schematic, and a copy of the
+       core without the decap fell to 0.97 at 1 nH (ss_hot). ``rails`` shows gain, S11 and NF unchanged from 0.5
+       to 2 nH a rail.
+     - ``stab`` at every corner, and ``rails --at lrail=0.5n,1n,2n``
+   * - Lesser cases: ``ac`` read gain ahead of the 50 pF mixer coupling
+       and its grid ended the band at 980.6 MHz, ``noise`` printed gm4/gm3
+       without the coupling dividers and M1's output conductance, ``nc``,
+       ``foot3`` and ``foot4`` floated while ``en`` was low, and the
+       comment on the vcg replica was stale.
+     - minor
+     - ``ac`` reads the mixer node on a linear grid with both band edges,
+       ``ratios`` measures the null by a test current across M1, 0.42 um
+       holds keep the floating nets at vss, and the comment was rewritten.
+     - ``ac``, ``ratios``, ``off``
+   * - Rows that read device probes cannot run on the extracted core,
+       whose devices are renumbered.
+     - moderate
+     - Every bench that carries a row reads nets only. The ratios and the
+       noise shares moved to ``ratios``, which no row uses.
+     - ``noise`` and ``ac`` on the extracted core

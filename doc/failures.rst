@@ -199,14 +199,20 @@ from the operating point hides. The kick of the beta multiplier fires only
 while ``vcglow`` is high, and ``vcglow`` recharges through a weak pull-up
 after ``vcg`` has fallen. At ss_cold it rises at about 0.4 V per us, so
 after 20 ns off the kick came about 2.2 us after ``en`` rose and the LNA
-stayed off for the whole on time. We tried a copy of the bias block with a
-PMOS that pulls ``vcglow`` to vdd while ``en`` is low, and every corner and
-crossing then settled within 118 ns. Shorter off times still fail in that
-copy. After 2 ns off the LNA was still off 300 ns later at seven of the nine
-corners and crossings, and after 5 ns off ss_hot settled in 207 ns, because
-``vcg`` is still above the kick threshold on its 2 pF decap while the
-reference has already been switched off. Both faults are in the bias block
-and still open, so ``wake`` gives no figure at ss_cold and ss_cold_rlow.
+stayed off for the whole on time. A PMOS that pulls ``vcglow`` to vdd while
+``en`` is low mended off times of 10 ns and more. After 2 ns off the LNA
+was still off 300 ns later at most corners, because ``vcg`` had only fallen
+to 0.7 V on its decap. The kick then stopped after 2 ns, and the beta
+multiplier took about 200 ns to climb out of the low state that it was
+left in. The ``vcg`` power-down switch went from 1 to 4 um, which empties
+the decap in about 2 ns, so every re-enable now gets a whole kick. A hand
+run of ``wake`` on the schematic with 2, 5 and 10 ns off times then settled
+in at most 177 ns at every corner (ss_cold, first enable), and in 117 ns
+after 2 ns off.
+
+The table gives the slowest edge of the bench in its first form, with the
+enable block mended and the bias block as it was, and with the ``vcglow``
+pull-up alone.
 
 .. list-table:: Slowest edge of ``wake`` (``signoff sim ... wake --samples 0``)
    :header-rows: 1
@@ -310,3 +316,59 @@ The peak currents are highest at ff_hot, also against the four crossings:
 With both changes the spot noise figure is 0.002 to 0.005 dB lower and the
 gain 0.01 to 0.03 dB higher at every corner than before (``noise`` and
 ``ac``), because Md3 and its resistor no longer load g3.
+
+Drawn core, first cut
+---------------------
+
+Before drawing we estimated the cost of the layout by adding the wiring
+loads of a compact core (rfin 60 fF, g4 125 fF plus 216 fF of MIM bottom
+plates, n1 40 fF, nc 160 fF, g3 15 fF, rfout 40 fF) and 1 ohm of M4 gate
+resistance to a copy of the schematic. That gave 4.31 dB of NF at worst
+over the corners (ff_hot_low), 4.43 dB over the crossings and -8.45 dB of
+S11 (ss_hot), so the drawn core had about 0.2 dB of NF to spend.
+
+The first cut put every device in one row over a shared metal2 channel.
+Its extracted netlist gave 4.39 dB at ss_hot and -8.43 dB of S11, so it
+spent more than that. Setting one net's wiring capacitance to vss to zero
+in the extracted netlist and rerunning ``noise`` at ss_hot showed where it
+went:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Net to vss
+     - Extracted
+     - NF gained
+     - S11 gained
+   * - g3
+     - 46 fF
+     - 0.155 dB
+     - small
+   * - n1
+     - 43 fF
+     - 0.115 dB
+     - small
+   * - g4
+     - 311 fF
+     - 0.05 dB
+     - 0.9 dB
+   * - rfin
+     - 46 fF
+     - 0.003 dB
+     - 0.14 dB
+   * - nc
+     - 205 fF
+     - 0.007 dB
+     - none
+
+g3 and n1 cost about 3 dB per pF, twice the estimate, because they ran the
+length of the channel to the enable block. The second cut puts C_c3, R_g3,
+M3 and the g3 switch beside M1 and R1, and the g4 copy and switches beside
+M4, so that none of these nets enters the long channel. C_c4 is now six
+cap_mim_m3_2 units stacked on six cap_mim_m3_1 units with g4 on the shared
+metal4, which takes the bottom plates off g4. Extracted, g3 has 11 fF and
+n1 22 fF to vss, and NF at ss_hot fell to 4.10 dB with S11 at -8.73 dB
+(``signoff sim signoff/lna.toml noise`` and ``ac``). g4 still has 125 fF to
+vss, mostly from the contact strips of the upper units, which the metal3
+under them does not shield.
