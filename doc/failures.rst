@@ -116,7 +116,11 @@ The design ratio moves with the poly corner (10.0 to 13.7) while gm4/gm3
 moves the other way (10.5 to 15.4), so M1 leaves 2.4% of the output noise at
 ss_hot_rlow and under 0.2% at tt. A 30-sample mismatch run at ff_hot_low
 (``signoff sim signoff/lna.toml noise --corner ff_hot_low --samples 30``, not
-a row) gave 3.95 to 4.20 dB, and the same at tt gave 3.35 to 3.70 dB.
+a row) gave 3.95 to 4.20 dB, and the same at tt gave 3.35 to 3.70 dB, both
+on the schematic before drawing. On the extracted second cut (see "Drawn
+core, first cut") the worst crossing is 4.17 dB at ss_hot_rlow (``make
+crossings``), and the same mismatch run at ff_hot_low gives 3.98 to 4.22
+dB.
 
 Mismatch
 --------
@@ -281,12 +285,16 @@ meets 100 uA/um but cost 0.08 dB of noise figure at tt (``noise``),
 because its open far end hangs on g3 through the capacitance of the stripe
 once the switch opens. The g3 copy now drives vbn3, the far end of R_g3,
 and g3 follows in R_g3 C_c3 = 20 ns. The g4 copy has to drive g4 itself,
-because R_g4 C_c4 is 40 ns. It uses a 1.41 um stripe made 6% longer, with
+because R_g4 C_c4 is about 40 ns. It uses a 1.41 um stripe made 6% longer, with
 Md4 narrowed from 10 to 9.5 um to keep the copy within about 2 mV of its
 old voltage. At ff_hot_low that costs 0.005 dB of noise figure, against
 0.021 dB for a 2.85 um stripe.
 
-The peak currents are highest at ff_hot, also against the four crossings:
+The peak currents are highest at ff_hot, also against the four crossings.
+The table is from a hand deck on the circuit of that time. The ``density``
+bench now reads every resistor at every corner and crossing (``signoff sim
+benches/crossings.toml density --schematic``) and gives 44, 95 and 40 uA per
+um for the three at ff_hot in the final circuit.
 
 .. list-table::
    :header-rows: 1

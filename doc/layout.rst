@@ -36,8 +36,11 @@ A few choices are not what a reader would expect:
   a second, staggered row of poly contacts.
 - R1, R_B and RL are arrays with a dummy stripe at each end, tied to vss.
   LVS drops them as shorted dummies.
-- The decap is thirteen thin-oxide nfets of W 300 um, L 10 um with their
-  gates on ``top``, damped by a 1 ohm res_generic_po of w 80 um from vdd.
+- The decap is six thin-oxide nfets of 26 fingers of 25 um at L = 10 um,
+  with their gates on ``top``, damped by a 1 ohm res_generic_po of w 80 um
+  from vdd. Wide fingers keep the extracted netlist short (156 fingers,
+  each a device in the simulation), and 25 um keeps every point of the
+  diffusion within the 15 um that the latch-up rule allows from a tap.
 
 Extraction
 ----------
@@ -82,9 +85,9 @@ netlist and rerunning ``noise`` and ``ac``.
      - 41 fF to nc
      - gain above 1 GHz
 
-The core is 285,200 um2. The straight 128 um and 155 um resistors of the
-enable block set the length of the row, and the row could be folded to
-shrink it.
+The core is 275,100 um2 (``lna_core.area_um2``). The straight 128 um and
+155 um resistors of the enable block set the length of the row, and the row
+could be folded to shrink it.
 
 Gate resistance of M4
 ---------------------

@@ -23,50 +23,134 @@ gm4/gm3 = R1/(Rs || R_B).
                                                    mixer input, 400 fF || 2 kohm (bench)
 
  lna_bias    beta multiplier and start-up -> vbn3, vbn4, vcg, vcasc
- lna_enable  en -> buffers, precharge pulse, gate copies, power-down pulls
+ lna_enable  en -> buffers, precharge pulse with its reset, gate copies,
+             power-down pulls and holds
+ lna_decap   300 pF supply decap with a 1 ohm damping resistor
 ```
+
+`lna_core` (the four RF and enable blocks and the decap) is drawn in Magic
+and extracted, and `lna_bias` stays a schematic. The layout and its
+extraction are described in `doc/layout.rst`.
 
 ## Results
 
-All figures are from the schematic, with junction areas and estimated wire
-loads, in the CI run of `signoff run signoff/lna.toml` (`make check`). The
-worst value over the five locked corners is given, except where a row names
-fewer corners. No layout is drawn yet, so the rows that the specification
-states on the extracted core are met on the schematic only.
+Every figure below is from `signoff run signoff/lna.toml` (`make check`),
+with `lna_core` extracted from its layout (wiring capacitance, junction
+areas as drawn) and `lna_bias` simulated from its schematic, unless a row
+says otherwise. The worst value over the five locked corners is given,
+except where a row names fewer corners. The margin is the distance to the
+limit of the specification.
 
-| Row | Limit | Result | Worst corner | Netlist |
+| Row | Limit | Result | Worst corner | Margin | Netlist |
+|---|---|---|---|---|---|
+| Gain, pad node to mixer load, 0.3 to 1.0 GHz | at least 12 dB | 15.70 dB | ss_cold | 3.70 dB | extracted core |
+| S11 at the source, 0.3 to 1.0 GHz | at most -8 dB | -8.73 dB | ss_hot | 0.73 dB | extracted core |
+| Spot NF at 600 MHz | at most 4.5 dB | 4.10 dB | ss_hot | 0.40 dB | extracted core |
+| Spot NF, 30 mismatch samples at tt | at most 4.5 dB | 3.78 dB | tt, sample 26 | 0.72 dB | extracted core |
+| IIP3, tones at 500 and 510 MHz, -45 and -40 dBm | at least -12 dBm | -6.92 dBm | tt | 5.08 dB | extracted core |
+| Wake-up to within 1 dB of final gain, four enables, 47 and 100 pF | at most 200 ns | 161.7 ns | ss_cold | 38.3 ns | extracted core |
+| Disabled supply current | at most 2 uA | 0.68 uA | ff_hot | 1.32 uA | extracted core |
+| Active power | at most 12 mW | 11.48 mW | tt | 0.52 mW | extracted core |
+| Function, whole LNA in transient at tt | at least 12 dB | 18.43 dB | tt | 6.43 dB | extracted core |
+| Function at every corner | at least 12 dB | 16.87 dB | ss_cold | 4.87 dB | extracted core |
+| Stability, least mu 10 MHz to 100 GHz, 1 nH a rail | at least 1 | 1.0022 | ss_cold (100 GHz) | 0.0022 | extracted core |
+| Bias start-up, slow and fast supply ramp | 95 to 105% | 100% | all | 5% | bias schematic |
+| Model gain against transistors | at most 0.5 dB | not built | | | model |
+| NF stretch at tt | 3.5 dB | 3.54 dB (missed) | tt | -0.04 dB | extracted core |
+| IIP3 stretch at tt | -6 dBm | -6.92 dBm (missed) | tt | -0.92 dB | extracted core |
+
+The least mu sits at the end of the sweep, where it tends to 1 because the
+devices have no power gain left (Mason's U is below 1 from about 13 GHz).
+The specification states IIP3 on the schematic. Here it is taken on the
+extracted core, which is the harder case.
+
+The run ends SIGNOFF OPEN, and `signoff run signoff/lna_core.toml` (the
+drawn core alone: DRC, LVS and its own gain row) ends SIGNOFF PASS. What is
+not built yet (the real-number model, its row, its planted fault and the
+datasheet) is listed in `signoff/pending`, which `make check` prints at the
+end.
+
+### Noise figure across the band
+
+The row is the spot figure at 600 MHz. The `noise` bench also prints the
+band edges, and M4's gate resistance, which neither the kit model nor a
+capacitance-only extraction sees, adds 0.05 to 0.09 dB. The gate
+resistance is an estimate from the drawn fingers and contacts (1.2 ohm), and
+the figures with it come from a hand run of the extracted `noise` decks of
+`make crossings` with that resistance in series with the M4 gates
+(`doc/layout.rst`).
+
+| Corner | NF at 0.3 GHz | NF at 0.6 GHz | NF at 1.0 GHz | NF at 0.6 GHz with gate resistance |
 |---|---|---|---|---|
-| Gain, pad node to mixer load, 0.3 to 1.0 GHz | at least 12 dB | 14.35 dB | ff_hot_low | schematic |
-| S11 at the source, 0.3 to 1.0 GHz | at most -8 dB | -10.15 dB | ff_hot_low | schematic |
-| Spot NF at 600 MHz | at most 4.5 dB | 4.38 dB | ff_hot_low | schematic |
-| Spot NF, 30 mismatch samples at tt | at most 4.5 dB | 4.05 dB | tt | schematic |
-| IIP3, tones at 500 and 510 MHz | at least -12 dBm | -6.19 dBm | ss_hot | schematic |
-| Wake-up to within 1 dB of final gain (47 and 100 pF DC block) | at most 200 ns | 135 ns | ss_hot | schematic |
-| Disabled supply current | at most 2 uA | 0.67 uA | ff_hot | schematic |
-| Active power | at most 12 mW | 11.29 mW | tt | schematic |
-| Function, whole LNA in transient at tt | at least 12 dB | 16.49 dB | tt | schematic |
-| Function at every corner | at least 12 dB | 14.53 dB | ff_hot_low | schematic |
-| Stability, least mu 10 MHz to 10 GHz | at least 1 | 1.28 | ss_hot | schematic |
-| Bias start-up, slow and fast supply ramp | 95 to 105% | 100% | all | schematic |
-| Model gain against transistors | at most 0.5 dB | not built | | model |
-| NF stretch at tt | 3.5 dB | 3.81 dB (missed) | tt | schematic |
-| IIP3 stretch at tt | -6 dBm | -5.50 dBm | tt | schematic |
+| tt | 3.63 dB | 3.54 dB | 3.77 dB | 3.61 dB |
+| ss_cold | 3.26 dB | 3.25 dB | 3.56 dB | 3.30 dB |
+| ss_hot | 4.05 dB | 4.10 dB | 4.50 dB | 4.16 dB |
+| ff_hot_low | 4.24 dB | 4.07 dB | 4.25 dB | 4.15 dB |
+| ff_hot | 4.10 dB | 3.85 dB | 3.99 dB | 3.94 dB |
 
-At tt the design ratio R1/(Rs || R_B) is 12.1, the simulated gm4/gm3 is 11.6
-and M1 makes 0.06% of the output noise (`noise` bench, run above). M1 keeps
-at least 0.50 V of Vds at every corner (`function` bench).
+At 1.0 GHz and ss_hot the noise figure reaches 4.50 dB, where the
+specification binds only the spot figure at 600 MHz.
 
-The crossings that the locked corners leave out (`make crossings`, a hand
-run outside CI, with ss at -40 C and 85 C against low resistors, ff at 85 C
-and 1.62 V against high resistors, and ff at -40 C and 1.98 V) meet every
-row. The smallest margins there are S11 at -8.90 dB and wake-up at 157 ns,
-both at ff, 85 C, 1.62 V with high resistors, and NF at 4.45 dB and M1's
-Vds at 0.44 V with ss, 85 C and low resistors.
+### Supply current and power
 
-The run ends SIGNOFF OPEN. Every figure that is not met yet, and every part
-that is not built yet (the real-number model, the drawn core, the datasheet
-and the planted faults), is listed in `signoff/pending`, which `make check`
-prints at the end.
+Taken by `wake` once the last enable has settled, with the input tone
+applied.
+
+| Corner | Supply | Current | Power |
+|---|---|---|---|
+| tt | 1.80 V | 6.38 mA | 11.48 mW |
+| ss_cold | 1.62 V | 3.58 mA | 5.80 mW |
+| ss_hot | 1.62 V | 5.80 mA | 9.40 mW |
+| ff_hot_low | 1.62 V | 9.16 mA | 14.83 mW |
+| ff_hot | 1.98 V | 10.89 mA | 21.56 mW |
+
+The constant-gm bias holds gm R constant, so the current spreads by three
+to one over the corners. Every poly resistor stays at or under 100 uA per
+um of width at its worst corner and crossing (R1 at 98 uA per um at
+ff_hot, `signoff sim benches/crossings.toml density --schematic`).
+
+### Cancelling ratio
+
+At tt the design ratio R1/(Rs || R_B) is 11.85. The ratio that the circuit
+sets, gm4 |v(g4)/v(rfin)| over gm3 |v(g3)/v(n1)|, is 12.50, and the null
+that M1's noise needs, from a test current across M1, is 11.78 at -0.07
+degrees. M1 makes 0.12% of the output noise. These come from `signoff sim
+signoff/lna.toml ratios --schematic`, because they read device probes, which
+the extracted core renumbers. Over the corners the null moves with the poly
+resistors (10.7 to 13.2) and the set ratio with the devices (11.3 to 12.9),
+and M1's share stays under 0.9%.
+
+### Crossings
+
+`make crossings` (a hand run outside CI, on the extracted core) adds ss at
+-40 C and 85 C against low resistors, ff at 85 C and 1.62 V against high
+resistors, and ff at -40 C and 1.98 V. Every row is met there too. The
+smallest margins over all nine corners are S11 at -8.73 dB (ss_hot) and
+-8.75 dB (ff, 85 C, 1.62 V, high resistors), NF at 4.17 dB and M1's Vds at
+0.42 V (ss, 85 C, low resistors), gain at 15.42 dB (ff, 85 C, 1.62 V, high
+resistors) and wake-up at 161.7 ns (ss_cold). A design-time run of 30
+mismatch samples at ff_hot_low (`signoff sim signoff/lna.toml noise --corner
+ff_hot_low --samples 30`, not a row) gave 3.98 to 4.22 dB.
+
+## Integration
+
+- `rfin` sits at 0.32 to 0.61 V over the corners and must be AC coupled off
+  chip with at most 100 pF. Wake-up is specified with 47 and 100 pF.
+- `lna_core` holds its own 300 pF damped supply decap. With it and 0.5 to
+  2 nH of bond wire on each rail, the extracted core keeps gain at 15.74 dB
+  or more, S11 at -8.71 dB or less and NF at 4.12 dB or less over the
+  corners (`signoff sim signoff/lna.toml rails --at lrail=0.5n,1n,2n`), and
+  mu stays at least 1.0022 up to 3 nH a rail (`stab --at
+  lrail=0.5n,2n,3n`). A copy of the core without the decap fell to mu 0.97
+  at 1 nH on the schematic.
+- `rfout` must drive a load on the same die and ground, as the mixer is. The
+  `stab` bench puts port 2 and the mixer load on chip vss. With port 2 on the
+  board ground instead, the output return runs through the vss bond wire,
+  and on the schematic mu fell to 0.999 at 0.3 nH a rail and 0.96 at 1 nH
+  (ss_hot).
+- `en` is a CMOS input. The `wake` row covers off times of 20, 100 and 500
+  ns, and a hand run on the schematic with 2, 5 and 10 ns off settled
+  within 177 ns. Shorter off times were not run.
 
 ## Getting started
 
@@ -81,30 +165,33 @@ apt-get install -y make tcl8.6 tcllib && make typ BAND=0.3:1.0G
 ```
 
 `.ci/run` installs the packages that it uses and runs the test command,
-`make check`: the tcltest suites, `signoff run` on each configuration in
-`signoff/`, and then the pending list. On a clean clone `.ci/run` took 57 to
-68 s of wall time over three runs, against a target of 30 minutes.
+`make check`: the tcltest suites, the GDS of the core, `signoff run` on each
+configuration in `signoff/`, and then the pending list. `signoff run
+signoff/lna.toml` took 6.6 min of wall time (41 CPU minutes) on 8 cores.
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `typ` | whole LNA at typical, gain, S11 and NF over `BAND` (start:stop, for example `0.3:1.0G`) |
-| `corners` | every bench at every locked corner (`signoff sim`) |
-| `crossings` | every bench at four crossings that the locked corners leave out |
+| `typ` | whole LNA at typical, gain, S11 and NF over `BAND` (start:stop, for example `0.3:1.0G`), schematic |
+| `corners` | every bench that carries a row at every locked corner (`signoff sim`) |
+| `crossings` | the same benches at the locked corners and four crossings that they leave out |
 | `test` | tcltest suites (`tests/all.tcl`) |
-| `check` | `test`, then `signoff run` on each configuration, then the pending list |
-| `layout`, `post`, `model`, `datasheet` | not built yet, fail with a message |
+| `layout` | draws `lna_core` into `build/layout/`, redraws `doc/lna_core.png` and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, its row) |
+| `post` | `ac` and `noise` on the extracted core at every corner |
+| `check` | `test`, the GDS, then `signoff run` on each configuration, then the pending list |
+| `model`, `datasheet` | not built yet, fail with a message |
 
 ## Project layout
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: `lna_cg`, `lna_cancel`, `lna_combiner`, `lna_enable`, `lna_bias`, and the levels `lna_core` and `lna` |
-| `benches/` | the bench fixture, one ngspice deck a bench, `post/` with the Tcl measurement scripts |
-| `signoff/` | the locked limits, the configuration `lna.toml` and `pending` |
-| `tests/` | tcltest suites, with the inputs that the project writes in `cases/` |
-| `doc/` | the design review table and the design failure notes |
+| `circuits/` | one SPICE subcircuit a block: `lna_cg`, `lna_cancel`, `lna_combiner`, `lna_enable`, `lna_decap`, `lna_bias`, and the levels `lna_core` and `lna` |
+| `layout/` | `lna_core.tcl`, the Magic script that draws the core, and `picture.py` for its PNG |
+| `benches/` | the bench fixture, one ngspice deck a bench, `post/` with the Tcl measurement scripts, and the crossings configuration |
+| `signoff/` | the locked limits, `lna.toml` (every row, on the whole LNA), `lna_core.toml` (the drawn core, kind analog) and `pending` |
+| `tests/` | tcltest suites, with the inputs that the project writes in `cases/` and the planted faults in `faults/` |
+| `doc/` | the design review table, the design failure notes, the drawn-core notes and the layout picture |
 
 ## Benches
 
@@ -113,20 +200,24 @@ fixture: a 50 ohm source, a 47 pF DC block, a 1 nH bond wire and 150 fF of
 pad capacitance to `rfin`, and the mixer load (400 fF in parallel with 2
 kohm behind 50 pF) on `rfout`. The source resistor is at the circuit
 temperature, so the noise figure is taken as
-F = 1 + (inoise^2 - 4 k T Rs) / (4 k 290 Rs).
+F = 1 + (inoise^2 - 4 k T Rs) / (4 k 290 Rs). Benches that carry a row read
+nets only, so that they run on the extracted core.
 
 | Bench | What it measures |
 |---|---|
-| `ac` | gain from the pad node and S11 at the source, 0.1 to 3 GHz |
-| `noise` | spot NF at 600 MHz, the design ratio beside gm4/gm3, and the shares of M1 and M4 in the output noise |
-| `iip3` | two tones at -30 dBm each, IIP3 by `benches/post/iip3.tcl` over the last beat period |
+| `ac` | gain from the pad node into the mixer node and S11 at the source, 0.3 to 1.0 GHz in 10 MHz steps |
+| `noise` | spot NF at 600 MHz, and NF at 0.3 and 1.0 GHz |
+| `ratios` | design ratio, the ratio that the circuit sets, the null from a test current across M1, and the noise shares (schematic only, no row) |
+| `iip3` | two tones at -45 and then -40 dBm each, after five R_g4 C_c4 constants, IIP3 by `benches/post/iip3.tcl`, which fails when IM3 does not rise 3 +/- 0.2 dB per dB |
 | `function` | enable rises, a 600 MHz tone reaches the mixer load, and the DC points of `rfin`, `n1` and M1's Vds |
-| `wake` | enable rises with 47 pF and with 100 pF DC blocks, settling by `benches/post/settle.tcl` (the slower one counts), and active power |
+| `wake` | enable rises from off and again after 20, 100 and 500 ns off, with 47 and 100 pF DC blocks, the slowest edge by `benches/post/settle.tcl`, and active power |
 | `off` | supply current with enable low, from a 2 us transient |
 | `startup` | bias reference current after a 100 us and a 1 ns supply ramp |
-| `stab` | Edwards-Sinsky mu of the two-port from the pad node to the loaded output |
+| `stab` | Edwards-Sinsky mu from the pad node to the loaded output, 10 MHz to 100 GHz, with a bond wire on each rail |
+| `rails` | gain, S11 and NF with bond wires on the rails (no row, `--at lrail=...`) |
+| `density` | current per um of width in every poly resistor, fails above 100 uA per um (schematic only, no row) |
 | `devices` | thermal noise of a lone poly resistor and gamma of a lone M4, for the noise budget |
+| `core` | gain of the extracted core with the bias schematic (`signoff/lna_core.toml`) |
 
-The enable input is CMOS. With `en` low every bias net is held at a rail and
-the supply current is leakage only. `rfin` sits near 0.4 V and must be AC
-coupled off chip with at most 100 pF.
+The enable input is CMOS. With `en` low every bias net and every inner net
+of the core is held at a rail, and the supply current is leakage only.
