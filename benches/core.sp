@@ -13,7 +13,7 @@ xload rfout 0 fixture_load
 
 .control
 ac lin 141 0.3e9 1.0e9
-let gain = db(v(rfout)/v(rfin))
+let gain = db(v(xload.mix)/v(rfin))
 meas ac gain_min_db min gain from=0.3e9 to=1.0e9
 .endc
 .end
