@@ -1,0 +1,79 @@
+* watcg model: block runs that set the real-number model's parameters
+.include benches/fixture.spice
+.include circuits/lna.spice
+
+.param level_dbm=-45
+.param emf_two={sqrt(8 * 50 * 1e-3 * pow(10, level_dbm / 10))}
+.param emf_one={sqrt(8 * 50 * 1e-3 * pow(10, -30 / 10))}
+.param tones=0
+.param enable_at=0
+
+vdd vdd 0 {vdd}
+ven enx 0 pwl(0 {vdd * (1 - enable_at)} 20n {vdd * (1 - enable_at)} 21n {vdd})
+Ren enx en 100
+
+* AC and noise source, then two tones or one tone
+vsource emf tone2 dc 0 ac 1 sin(0 {tones == 2 ? emf_two : emf_one} {tones == 2 ? 500e6 : 600e6})
+vtone2 tone2 0 sin(0 {tones == 2 ? emf_two : 0} 510e6)
+xinput emf rfin 0 fixture_input
+xlna vdd 0 en rfin rfout lna
+xload rfout 0 fixture_load
+
+* circuit temperature in kelvin, for moving the source to 290 K
+Btemp tkelvin 0 v = temper + 273.15
+Rtemp tkelvin 0 1meg
+
+.control
+op
+let tcircuit = v(tkelvin)
+echo "tcircuit = $&tcircuit"
+
+* output and input noise at 600 MHz
+noise v(xload.mix) vsource lin 3 500e6 700e6
+setplot noise1
+let onoise = onoise_spectrum[1]
+let inoise = inoise_spectrum[1]
+echo "onoise = $&onoise"
+echo "inoise = $&inoise"
+
+* band: gain from the pad node into the mixer node, then the 600 MHz point
+ac dec 40 100e3 20e9
+let gain = mag(v(xload.mix)/v(rfin))
+wrdata model_ac.dat gain
+ac lin 1 600e6 600e6
+let gain = mag(v(xload.mix)/v(rfin))
+let emf_gain = mag(v(xload.mix))
+echo "ac_gain = $&gain"
+echo "ac_emf_gain = $&emf_gain"
+
+* two tones at 500 and 510 MHz, -45 and -40 dBm each, after five R_g4 C_c4
+alterparam tones=2
+alterparam level_dbm=-45
+reset
+save v(emf) v(rfin) v(xload.mix)
+tran 10p 320n 210n 10p
+linearize v(emf) v(rfin) v(xload.mix)
+let mix_ac = v(xload.mix) - mean(v(xload.mix))
+let rfin_ac = v(rfin) - mean(v(rfin))
+wrdata model_m45.dat v(emf) rfin_ac mix_ac
+
+alterparam level_dbm=-40
+reset
+save v(emf) v(rfin) v(xload.mix)
+tran 10p 320n 210n 10p
+linearize v(emf) v(rfin) v(xload.mix)
+let mix_ac = v(xload.mix) - mean(v(xload.mix))
+let rfin_ac = v(rfin) - mean(v(rfin))
+wrdata model_m40.dat v(emf) rfin_ac mix_ac
+
+* enable: en rises at 20 ns, a -30 dBm tone at 600 MHz
+alterparam tones=1
+alterparam enable_at=1
+reset
+save v(en) v(rfin) v(xload.mix) i(vdd)
+tran 20p 420n 0 20p
+linearize v(en) v(rfin) v(xload.mix) i(vdd)
+let idd = -i(vdd)
+wrdata model_enable.dat v(en) v(rfin) v(xload.mix) idd
+.endc
+.end
