@@ -208,3 +208,43 @@ proc signals::toggles {path frequency stop ontimes} {
     }
     write $path $times $enable $output
 }
+
+# Sweep run of a memoryless odd polynomial
+#
+# Writes the EMF, the pad voltage (half the EMF, as from a matched source)
+# and an output of a1 x - a3 x^3 + a5 x^5 of the pad voltage x. The drive is
+# one tone at f0 or two at f1 and f2 (tones 1 or 2), of level dBm available
+# power per tone. Extra output tones come as {frequency amplitude phase}.
+# The grid is uniform, as the linearized deck output is, so that the tones
+# leak nothing into the product bins, and both voltages are centred on zero
+# as the deck writes them.
+proc signals::sweepRun {path tones level f0 f1 f2 rs a1 a3 {a5 0.0} {extra {}}} {
+    set emfAmplitude [expr {sqrt(8.0 * $rs * 1e-3 * 10.0 ** ($level / 10.0))}]
+    set drive [expr {$tones == 1 ? [list [list $f0 $emfAmplitude 0.2]]
+        : [list [list $f1 $emfAmplitude 0.0] [list $f2 $emfAmplitude 0.7]]}]
+    set times {}
+    for {set index 0} {$index <= 5250} {incr index} {
+        lappend times [expr {$index * 2e-11}]
+    }
+    set emf [tones $times $drive]
+    set added [tones $times $extra]
+    set pad {}
+    set output {}
+    foreach value $emf more $added {
+        set x [expr {0.5 * $value}]
+        lappend pad $x
+        lappend output [expr {$a1 * $x - $a3 * $x ** 3 + $a5 * $x ** 5 + $more}]
+    }
+    write $path $times $emf $pad $output
+}
+
+# Pad amplitude of level dBm available per tone
+proc signals::padAmplitude {level rs} {
+    expr {0.5 * sqrt(8.0 * $rs * 1e-3 * 10.0 ** ($level / 10.0))}
+}
+
+# Input compression point of the cubic, in dBm of available power
+proc signals::compressionPoint {a1 a3 rs} {
+    set amplitude [expr {sqrt(4.0 / 3.0 * $a1 / $a3 * (1.0 - 10.0 ** (-0.05)))}]
+    expr {10.0 * log10($amplitude ** 2 / (2.0 * $rs) / 1e-3)}
+}
