@@ -20,5 +20,11 @@ meas ac gain_min_db min gain from=0.3e9 to=1.0e9
 meas ac s11_max_db max s11 from=0.3e9 to=1.0e9
 meas ac gain_600m_db find gain at=0.6e9
 meas ac s11_1g_db find s11 at=1.0e9
+
+* 0.1 to 3 GHz for the datasheet plot
+ac dec 50 0.1e9 3e9
+let gain_wide = db(v(xload.mix)/v(rfin))
+let s11_wide = db(2*v(xinput.src) - 1)
+wrdata ac_wide.dat gain_wide s11_wide
 .endc
 .end

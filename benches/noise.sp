@@ -37,5 +37,6 @@ let nf_1g_db = nf[14]
 echo "nf_db = $&nf_db"
 echo "nf_300m_db = $&nf_300m_db"
 echo "nf_1g_db = $&nf_1g_db"
+wrdata noise_nf.dat nf
 .endc
 .end

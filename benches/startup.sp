@@ -43,6 +43,8 @@ tran 20n 120u
 meas tran vref_slow avg v(xlna.xbias.nref) from=115u to=120u
 let slow_pct = 100*vref_slow/$vref_op
 echo "slow_pct = $&slow_pct"
+linearize v(vdd) v(xlna.xbias.nref)
+wrdata startup_slow.dat v(vdd) v(xlna.xbias.nref)
 
 * fast ramp, 0 to vdd in 1 ns, a 100 ps step is ten points on the ramp
 alterparam tramp = 1n
@@ -51,5 +53,7 @@ tran 100p 2u
 meas tran vref_fast avg v(xlna.xbias.nref) from=1.9u to=2u
 let fast_pct = 100*vref_fast/$vref_op
 echo "fast_pct = $&fast_pct"
+linearize v(vdd) v(xlna.xbias.nref)
+wrdata startup_fast.dat v(vdd) v(xlna.xbias.nref)
 .endc
 .end
