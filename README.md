@@ -170,6 +170,11 @@ configuration in `signoff/`, and then the pending list. On a clean clone
 `.ci/run` took 7.3 min of wall time (40 CPU minutes) on 8 cores, against a
 target of 30 minutes. It was not timed on a machine with fewer cores.
 
+`make datasheet` also needs gnuplot (`apt-get install -y gnuplot-nox`) for
+its plots. Its check, `tclsh doc/datasheet.tcl --check build/signoff/lna`,
+runs no simulation and draws nothing, and fails when `doc/datasheet.md` is not
+what the last run gives or when an input of it is absent.
+
 ## Make targets
 
 | Target | What it does |
@@ -181,7 +186,8 @@ target of 30 minutes. It was not timed on a machine with fewer cores.
 | `layout` | draws `lna_core` into `build/layout/`, redraws `doc/lna_core.png` and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, its row) |
 | `post` | `ac` and `noise` on the extracted core at every corner |
 | `check` | `test`, the GDS, then `signoff run` on each configuration, then the pending list |
-| `model`, `datasheet` | not built yet, fail with a message |
+| `model` | not built yet, fails with a message |
+| `datasheet` | runs `ratios` on the schematic into `doc/records/ratios.csv`, then writes `doc/datasheet.md` and its plots from the last `signoff run signoff/lna.toml` (needs gnuplot, `apt-get install -y gnuplot-nox`) |
 
 ## Project layout
 
@@ -192,7 +198,7 @@ target of 30 minutes. It was not timed on a machine with fewer cores.
 | `benches/` | the bench fixture, one ngspice deck a bench, `post/` with the Tcl measurement scripts, and the crossings configuration |
 | `signoff/` | the locked limits, `lna.toml` (every row, on the whole LNA), `lna_core.toml` (the drawn core, kind analog) and `pending` |
 | `tests/` | tcltest suites, with the inputs that the project writes in `cases/` and the planted faults in `faults/` |
-| `doc/` | the design review table, the design failure notes, the drawn-core notes and the layout picture |
+| `doc/` | the datasheet with its generator `datasheet.tcl`, its plots and `records/`, the design review table, the design failure notes, the drawn-core notes and the layout picture |
 
 ## Benches
 
@@ -206,7 +212,7 @@ nets only, so that they run on the extracted core.
 
 | Bench | What it measures |
 |---|---|
-| `ac` | gain from the pad node into the mixer node and S11 at the source, 0.3 to 1.0 GHz in 10 MHz steps |
+| `ac` | gain from the pad node into the mixer node and S11 at the source, 0.3 to 1.0 GHz in 10 MHz steps, then 0.1 to 3 GHz for the datasheet plot |
 | `noise` | spot NF at 600 MHz, and NF at 0.3 and 1.0 GHz |
 | `ratios` | design ratio, the ratio that the circuit sets, the null from a test current across M1, and the noise shares (schematic only, no row) |
 | `iip3` | two tones at -45 and then -40 dBm each, after five R_g4 C_c4 constants, IIP3 by `benches/post/iip3.tcl`, which fails when IM3 does not rise 3 +/- 0.2 dB per dB |
