@@ -1,0 +1,96 @@
+`timescale 1ps/1fs
+
+// Drives lna_model with one or two tones and writes its waveforms for the model bench
+module lna_drive #(
+    parameter real    GAIN_DB      = 17.6,
+    parameter real    F_LOW_HZ     = 4e6,
+    parameter real    F_HIGH_HZ    = 3e9,
+    parameter real    IIP3_V       = 0.2,
+    parameter real    NOISE_V_RTHZ = 12e-9,
+    parameter real    DELAY_S      = 30e-9,
+    parameter real    TAU_S        = 15e-9,
+    parameter real    IDD_ON_A     = 6.4e-3,
+    parameter real    IDD_OFF_A    = 0.7e-6,
+    parameter real    TIME_STEP_S  = 5e-12,
+    parameter integer SEED         = 1
+);
+
+    localparam real PI = 3.14159265358979323846;
+    localparam real UNITS_PER_SECOND = 1e12;
+
+    logic en;
+    real rfin, rfout, idd;
+
+    lna_model #(
+        .GAIN_DB(GAIN_DB), .F_LOW_HZ(F_LOW_HZ), .F_HIGH_HZ(F_HIGH_HZ), .IIP3_V(IIP3_V),
+        .NOISE_V_RTHZ(NOISE_V_RTHZ), .DELAY_S(DELAY_S), .TAU_S(TAU_S),
+        .IDD_ON_A(IDD_ON_A), .IDD_OFF_A(IDD_OFF_A), .TIME_STEP_S(TIME_STEP_S), .SEED(SEED)
+    ) dut (.rfin(rfin), .en(en), .rfout(rfout), .idd(idd));
+
+    real freq1, amp1, freq2, amp2, en_rise, stop;
+    string out;
+    integer file;
+    integer sample;
+
+    // Plusarg numbers, read as text so that a garbled value fails
+    function automatic real number(input string name, input bit required, input real fallback);
+        string text, rest;
+        real value;
+        if (!$value$plusargs({name, "=%s"}, text)) begin
+            if (required)
+                $fatal(1, "lna_drive: +%s= is missing", name);
+            return fallback;
+        end
+        if ($sscanf(text, "%g", value) != 1 || value - value != 0.0)
+            $fatal(1, "lna_drive: +%s=%s is not a number", name, text);
+        if ($sscanf(text, "%g%s", value, rest) == 2)
+            $fatal(1, "lna_drive: +%s=%s ends in \"%s\"", name, text, rest);
+        return value;
+    endfunction
+
+    task automatic apply(input real time_s);
+        en = (time_s >= en_rise) ? 1'b1 : 1'b0;
+        rfin = amp1 * $sin(2.0 * PI * freq1 * time_s);
+        if (amp2 != 0.0)
+            rfin = rfin + amp2 * $sin(2.0 * PI * freq2 * time_s);
+    endtask
+
+    initial begin
+        freq1 = number("freq1", 1'b1, 0.0);
+        amp1 = number("amp1", 1'b1, 0.0);
+        amp2 = number("amp2", 1'b0, 0.0);
+        freq2 = number("freq2", amp2 != 0.0, 0.0);
+        en_rise = number("en_rise", 1'b1, 0.0);
+        stop = number("stop", 1'b1, 0.0);
+        if (!$value$plusargs("out=%s", out) || out == "")
+            $fatal(1, "lna_drive: +out= is missing");
+        if (!(freq1 > 0.0) || (amp2 != 0.0 && !(freq2 > 0.0)))
+            $fatal(1, "lna_drive: tone frequencies must be positive");
+        if (amp1 < 0.0 || amp2 < 0.0)
+            $fatal(1, "lna_drive: tone amplitudes must not be negative");
+        if (!(en_rise >= 0.0 && stop > en_rise))
+            $fatal(1, "lna_drive: need 0 <= en_rise < stop");
+
+        file = $fopen(out, "w");
+        if (file == 0)
+            $fatal(1, "lna_drive: cannot open %s", out);
+
+        // Rows are written half a step after each model step, then the
+        // inputs of the next step are set, so that no input moves on a
+        // sampling instant.
+        sample = 0;
+        apply(0.0);
+        #(0.5 * TIME_STEP_S * UNITS_PER_SECOND);
+        while (sample * TIME_STEP_S <= stop) begin
+            $fdisplay(file, "%.9e %.9e %.9e %.9e %.9e %.9e",
+                      sample * TIME_STEP_S, rfin, sample * TIME_STEP_S, rfout,
+                      sample * TIME_STEP_S, idd);
+            sample = sample + 1;
+            apply(sample * TIME_STEP_S);
+            #(TIME_STEP_S * UNITS_PER_SECOND);
+        end
+        $fclose(file);
+        $finish;
+    end
+
+endmodule
