@@ -27,7 +27,7 @@ module lna_model #(
 );
 
     localparam real PI = 3.14159265358979323846;
-    localparam real UNITS_PER_SECOND = 1e12;
+    localparam real UNITS_PER_SECOND = 1e12;  // timescale unit of 1 ps
 
     // Cubic
     localparam real A1 = 10.0 ** (GAIN_DB / 20.0);
@@ -73,8 +73,8 @@ module lna_model #(
         return (real'(word >> 11) + 1.0) / (2.0 ** 53);
     endfunction
 
-    // Box-Muller gives two samples a pair of draws, the sine one is kept
-    // for the next step
+    // Box-Muller gives two samples for each pair of draws. The sine sample
+    // is kept for the next step.
     task automatic gaussian(output real value);
         real radius, angle;
         if (noise_spare_ready) begin
