@@ -45,6 +45,7 @@ test:
 
 check: test build/layout/lna_core.gds
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	$(TCLSH) doc/datasheet.tcl --check build/signoff/lna
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 
@@ -69,9 +70,28 @@ post:
 	$(SIGNOFF) sim signoff/lna.toml ac --samples 0 -j 2
 	$(SIGNOFF) sim signoff/lna.toml noise --samples 0 -j 2
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# Model parameters and gain error at every corner, the model's own testbench at
+# each corner's parameters, then the linearity sweep on transistors at tt and the
+# model over the same sweep. Results go to doc/records/, failures too.
+SWEEP_LEVELS = -60,-55,-50,-45,-40,-35,-30,-25,-20,-17,-15,-14,-13,-12,-11,-10
+MODEL_RUNS = build/signoff/lna.sim.model/spec/model
+SWEEP_RUNS = build/signoff/lna.sim.sweep/spec/sweep
+
+model:
+	$(SIGNOFF) sim signoff/lna.toml model --samples 0 -j 5
+	$(TCLSH) model/check.tcl $(MODEL_RUNS) build/model/check doc/records/model_check.md
+	{ echo "Printed by signoff sim signoff/lna.toml sweep --corner tt --samples 0 -j 6\
+	  --at level_dbm=$(SWEEP_LEVELS) --at tones=1,2 (make model)."; echo; \
+	  $(SIGNOFF) sim signoff/lna.toml sweep --corner tt --samples 0 -j 6 \
+	  --at level_dbm=$(SWEEP_LEVELS) --at tones=1,2; } > doc/records/sweep.log
+	$(TCLSH) model/records.tcl $(SWEEP_RUNS) doc/records -40 -12
+	$(TCLSH) model/sweep_model.tcl $(SWEEP_RUNS) $(MODEL_RUNS)/tt/command.log doc/records build/model/sweep
+
+# Datasheet from the last signoff run of signoff/lna.toml (make check) and the
+# committed records, with the ratios record and the plots renewed
+datasheet:
+	$(SIGNOFF) sim signoff/lna.toml ratios --schematic --samples 0 -j 2
+	$(TCLSH) doc/datasheet.tcl --ratios build/signoff/lna.sim.ratios build/signoff/lna
 
 clean:
 	rm -rf build

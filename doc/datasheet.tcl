@@ -29,7 +29,7 @@ namespace eval datasheet {
         m1_share_pct m3_share_pct m4_share_pct rb_share_pct r1_share_pct
         rl_share_pct
     }
-    variable linearityColumns {pin_dbm fund_dbm im3_dbm source}
+    variable linearityColumns {pin_dbm fund_dbm im3_dbm gain_db source}
 
     # Plot name, bench, data files and corners
     variable plots {
@@ -322,7 +322,14 @@ proc datasheet::readLinearity {path} {
 proc datasheet::readPending {path} {
     set result {}
     set number 0
-    foreach line [split [slurp $path] \n] {
+    # An empty list is the normal state once every row is met
+    if {![file isfile $path]} {
+        fail "$path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -1274,8 +1281,12 @@ proc datasheet::plotLinearity {data run work out} {
             set rows {}
             foreach point [dict get $data linearity] {
                 if {[dict get $point source] eq $source} {
-                    lappend rows [format "%.4f %.4f %.4f" [dict get $point pin_dbm] \
-                        [dict get $point fund_dbm] [dict get $point im3_dbm]]
+                    # The record gives power into the mixer input. The plot's
+                    # scale is input power plus voltage gain, as for the bench
+                    # points, so both levels move by the same offset.
+                    set fund [expr {[dict get $point pin_dbm] + [dict get $point gain_db]}]
+                    set im3 [expr {[dict get $point im3_dbm] + $fund - [dict get $point fund_dbm]}]
+                    lappend rows [format "%.4f %.4f %.4f" [dict get $point pin_dbm] $fund $im3]
                     set low [expr {min($low, floor([dict get $point pin_dbm] / 5.0) * 5.0)}]
                     set high [expr {max($high, ceil([dict get $point pin_dbm] / 5.0) * 5.0)}]
                 }

@@ -161,6 +161,34 @@ otherwise.
    * - Rows that read device probes cannot run on the extracted core,
        whose devices are renumbered.
      - moderate
-     - Every bench that carries a row reads nets only. The ratios and the
-       noise shares moved to ``ratios``, which no row uses.
+     - Every bench that carries a row reads nets of the core only. The
+       ratios and the noise shares moved to ``ratios``, which no row uses.
+       ``startup`` still prints the reference current from a device probe
+       in ``lna_bias`` beside its rows, which works because that block
+       stays a schematic.
      - ``noise`` and ``ac`` on the extracted core
+   * - A model whose gain parameter and compared gain come from the same
+       run agrees by construction, so its row could never fail.
+     - serious
+     - The ``model`` bench sets a1 and the band corners from an AC run and
+       compares the gain of a tone transient at -30 dBm with the model
+       driven by the same pad amplitude and enable edge, read by the same
+       procedure over the same window. The cubic, the enable envelope and
+       the model's noise are all in the compared figure.
+     - model_gain at every corner, ``tests/derive.test``
+   * - A circuit slip must move a figure of the model and be caught. The
+       vbn4 output mirror drawn with 4 fingers instead of 16 gives the
+       vbn4 diode a quarter of its current, M4's bias falls with it, and the gain at 600 MHz falls from 18.47 to
+       14.21 dB at tt.
+     - moderate
+     - Planted as ``tests/faults/vbn4_mirror_fingers.patch``. The model
+       bench reads the lower gain as a lower ``GAIN_DB``, and the gain row
+       fails at ss_cold (10.4 dB) and ss_hot (11.8 dB).
+     - ``[[fault]]`` on spec:gain in ``signoff/lna.toml``
+   * - A cubic compresses 1 dB about 9.6 dB under its intercept, earlier
+       than the transistors, whose IM3 has a null near -20 dBm per tone.
+     - minor
+     - Kept as the specified cubic. The record states where the model
+       departs from the transistors, and the datasheet limits its use to
+       about -25 dBm per tone.
+     - ``make model`` (``doc/records/model_linearity.md``)

@@ -380,3 +380,26 @@ n1 22 fF to vss, and NF at ss_hot fell to 4.10 dB with S11 at -8.73 dB
 (``signoff sim signoff/lna.toml noise`` and ``ac``). g4 still has 125 fF to
 vss, mostly from the contact strips of the upper units, which the metal3
 under them does not shield.
+
+Model
+-----
+
+The first cut of the model bench ran ngspice from the project root, so the
+block runs wrote their waveforms there and the script then failed to find
+them in its run folder (``signoff sim signoff/lna.toml model --corner tt``).
+ngspice now runs in the run folder.
+
+Over the linearity sweep the model first read IM3 at -144 dBm for -60 dBm
+per tone, where the transistors gave -161 dBm and a cubic must fall 3 dB per
+dB. The model was read over 320 to 420 ns after an enable at 0 ns, and the
+start-up transient of its high-pass (42 ns at tt) still moved the products
+there. At -45 dBm the product read 1.8 uV, against 2.5 uV over 720 to 820 ns
+and 2.6 uV on the transistors. The model's sweep is now read over 720 to
+820 ns.
+
+The cubic model compresses 1 dB at about -16 dBm per tone, and the
+transistors at -11.2 dBm, because IM3 on the transistors falls to a null near
+-20 dBm before it grows again (``make model``,
+``doc/records/model_linearity.md``). The model is the cubic that the
+specification asks for, so this is recorded and not fixed, and the datasheet
+limits the model to about -25 dBm per tone.

@@ -85,91 +85,93 @@ proc model::simulate {folder parameters stimulus out} {
     }
 }
 
-wave::main model {
-    set folder [model::setting SIGNOFF_DIR]
-    set corner [model::setting SIGNOFF_CORNER]
-    set header [model::setting SIGNOFF_HEADER]
-    set netlist [model::setting SIGNOFF_NETLIST]
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    wave::main model {
+        set folder [model::setting SIGNOFF_DIR]
+        set corner [model::setting SIGNOFF_CORNER]
+        set header [model::setting SIGNOFF_HEADER]
+        set netlist [model::setting SIGNOFF_NETLIST]
 
-    # Block runs
-    set deck [file join $folder blocks.sp]
-    model::deck [file join $model::here blocks.sp] $deck $corner $header $netlist
-    model::ngspice $deck [file join $folder blocks.log]
-    set echoed [derive::echoes [file join $folder blocks.log] \
-        {tcircuit ac_gain onoise inoise}]
+        # Block runs
+        set deck [file join $folder blocks.sp]
+        model::deck [file join $model::here blocks.sp] $deck $corner $header $netlist
+        model::ngspice $deck [file join $folder blocks.log]
+        set echoed [derive::echoes [file join $folder blocks.log] \
+            {tcircuit ac_gain onoise inoise}]
 
-    # Band and pass-band gain
-    lassign [wave::read [file join $folder model_ac.dat] 1] frequencies gains
-    lassign [derive::band $frequencies $gains] peak fLow fHigh
-    set a1 [derive::passband [dict get $echoed ac_gain] $model::tone $fLow $fHigh]
+        # Band and pass-band gain
+        lassign [wave::read [file join $folder model_ac.dat] 1] frequencies gains
+        lassign [derive::band $frequencies $gains] peak fLow fHigh
+        set a1 [derive::passband [dict get $echoed ac_gain] $model::tone $fLow $fHigh]
 
-    # Cubic term
-    set levels {}
-    foreach name {model_m45.dat model_m40.dat} {
-        lappend levels [derive::twotone [wave::read [file join $folder $name] 3] \
-            $model::f1 $model::f2 $model::rs]
+        # Cubic term
+        set levels {}
+        foreach name {model_m45.dat model_m40.dat} {
+            lappend levels [derive::twotone [wave::read [file join $folder $name] 3] \
+                $model::f1 $model::f2 $model::rs]
+        }
+        lassign [derive::intercept {*}$levels] iip3Pad iip3Dbm slopeLow slopeHigh
+
+        # Own output noise
+        lassign [derive::noise [dict get $echoed onoise] [dict get $echoed inoise] \
+            [dict get $echoed tcircuit] $model::rs] density noiseFigure
+
+        # Enable and currents
+        lassign [wave::read [file join $folder model_enable.dat] 4] times enable pad output idd
+        set edge [derive::edge $times $enable]
+        lassign [derive::envelope $times $output $model::tone $edge \
+            $model::finalStart $model::finalStop] delay tau final tranSettle
+        lassign [derive::gain $times $pad $output $model::tone \
+            $model::finalStart $model::finalStop] tranGain padAmplitude
+        lassign [wave::slice $times $idd 5e-9 [expr {$edge - 1e-9}]] offTimes offValues
+        set iddOff [wave::mean $offTimes $offValues]
+        lassign [wave::slice $times $idd $model::finalStart $model::finalStop] onTimes onValues
+        set iddOn [wave::mean $onTimes $onValues]
+        if {!($iddOff > 0 && $iddOn > $iddOff)} {
+            wave::fail "supply currents off $iddOff A and on $iddOn A are not plausible"
+        }
+
+        set parameters [dict create \
+            GAIN_DB [expr {20.0 * log10($a1)}] \
+            F_LOW_HZ $fLow \
+            F_HIGH_HZ $fHigh \
+            IIP3_V $iip3Pad \
+            NOISE_V_RTHZ $density \
+            DELAY_S $delay \
+            TAU_S $tau \
+            IDD_ON_A $iddOn \
+            IDD_OFF_A $iddOff]
+
+        # The model, driven as the transistors were in the enable run
+        set stimulus [dict create freq1 $model::tone amp1 $padAmplitude freq2 $model::f2 amp2 0 \
+            en_rise $edge stop [expr {$model::finalStop + 1e-9}]]
+        set out [file join $folder model_tone.dat]
+        model::simulate $folder $parameters $stimulus $out
+        lassign [wave::read $out 3] modelTimes modelPad modelOutput modelIdd
+        lassign [derive::gain $modelTimes $modelPad $modelOutput $model::tone \
+            $model::finalStart $model::finalStop] modelGain
+        lassign [derive::envelope $modelTimes $modelOutput $model::tone $edge \
+            $model::finalStart $model::finalStop] - - - modelSettle
+
+        wave::report [list \
+            gain_error_db [expr {abs($modelGain - $tranGain)}] \
+            model_gain_db $modelGain \
+            tran_gain_db $tranGain \
+            ac_gain_db [wave::db20 [dict get $echoed ac_gain] 1.0] \
+            gain_db [dict get $parameters GAIN_DB] \
+            f_low_hz $fLow \
+            f_high_hz $fHigh \
+            iip3_v $iip3Pad \
+            iip3_dbm $iip3Dbm \
+            im3_low_slope $slopeLow \
+            im3_high_slope $slopeHigh \
+            noise_nv_rthz [expr {$density * 1e9}] \
+            nf_db $noiseFigure \
+            delay_ns [expr {$delay * 1e9}] \
+            tau_ns [expr {$tau * 1e9}] \
+            tran_settle_ns [expr {$tranSettle * 1e9}] \
+            model_settle_ns [expr {$modelSettle * 1e9}] \
+            idd_on_ma [expr {$iddOn * 1e3}] \
+            idd_off_ua [expr {$iddOff * 1e6}]]
     }
-    lassign [derive::intercept {*}$levels] iip3Pad iip3Dbm slopeLow slopeHigh
-
-    # Own output noise
-    lassign [derive::noise [dict get $echoed onoise] [dict get $echoed inoise] \
-        [dict get $echoed tcircuit] $model::rs] density noiseFigure
-
-    # Enable and currents
-    lassign [wave::read [file join $folder model_enable.dat] 4] times enable pad output idd
-    set edge [derive::edge $times $enable]
-    lassign [derive::envelope $times $output $model::tone $edge \
-        $model::finalStart $model::finalStop] delay tau final tranSettle
-    lassign [derive::gain $times $pad $output $model::tone \
-        $model::finalStart $model::finalStop] tranGain padAmplitude
-    lassign [wave::slice $times $idd 5e-9 [expr {$edge - 1e-9}]] offTimes offValues
-    set iddOff [wave::mean $offTimes $offValues]
-    lassign [wave::slice $times $idd $model::finalStart $model::finalStop] onTimes onValues
-    set iddOn [wave::mean $onTimes $onValues]
-    if {!($iddOff > 0 && $iddOn > $iddOff)} {
-        wave::fail "supply currents off $iddOff A and on $iddOn A are not plausible"
-    }
-
-    set parameters [dict create \
-        GAIN_DB [expr {20.0 * log10($a1)}] \
-        F_LOW_HZ $fLow \
-        F_HIGH_HZ $fHigh \
-        IIP3_V $iip3Pad \
-        NOISE_V_RTHZ $density \
-        DELAY_S $delay \
-        TAU_S $tau \
-        IDD_ON_A $iddOn \
-        IDD_OFF_A $iddOff]
-
-    # The model, driven as the transistors were in the enable run
-    set stimulus [dict create freq1 $model::tone amp1 $padAmplitude freq2 $model::f2 amp2 0 \
-        en_rise $edge stop $model::finalStop]
-    set out [file join $folder model_tone.dat]
-    model::simulate $folder $parameters $stimulus $out
-    lassign [wave::read $out 3] modelTimes modelPad modelOutput modelIdd
-    lassign [derive::gain $modelTimes $modelPad $modelOutput $model::tone \
-        $model::finalStart $model::finalStop] modelGain
-    lassign [derive::envelope $modelTimes $modelOutput $model::tone $edge \
-        $model::finalStart $model::finalStop] - - - modelSettle
-
-    wave::report [list \
-        gain_error_db [expr {abs($modelGain - $tranGain)}] \
-        model_gain_db $modelGain \
-        tran_gain_db $tranGain \
-        ac_gain_db [wave::db20 [dict get $echoed ac_gain] 1.0] \
-        gain_db [dict get $parameters GAIN_DB] \
-        f_low_hz $fLow \
-        f_high_hz $fHigh \
-        iip3_v $iip3Pad \
-        iip3_dbm $iip3Dbm \
-        im3_low_slope $slopeLow \
-        im3_high_slope $slopeHigh \
-        noise_nv_rthz [expr {$density * 1e9}] \
-        nf_db $noiseFigure \
-        delay_ns [expr {$delay * 1e9}] \
-        tau_ns [expr {$tau * 1e9}] \
-        tran_settle_ns [expr {$tranSettle * 1e9}] \
-        model_settle_ns [expr {$modelSettle * 1e9}] \
-        idd_on_ma [expr {$iddOn * 1e3}] \
-        idd_off_ua [expr {$iddOff * 1e6}]]
 }

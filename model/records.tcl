@@ -453,7 +453,7 @@ proc records::make {sweep spectrumLevels aggregate} {
 
     set levelList [join [lmap row $rows {format %g [dict get $row level]}] ,]
     set simulate "signoff sim signoff/lna.toml sweep --corner $corner\
-        --samples 0 -j 2[expr {$netlist eq "schematic" ? " --schematic" : ""}]\
+        --samples 0 -j 6[expr {$netlist eq "schematic" ? " --schematic" : ""}]\
         --at level_dbm=$levelList --at tones=1,2"
 
     # Window and grid, from the first run

@@ -225,7 +225,7 @@ test datasheet-5.2 {ratios record with another header or a blank figure fails} -
 test datasheet-5.3 {linearity record} -body {
     set points [datasheet::readLinearity [case linearity.csv]]
     list [llength $points] [lindex $points 2] [dict get [lindex $points 4] source]
-} -result {5 {pin_dbm -25.0 fund_dbm -6.2 im3_dbm -43.5 source transistors} model}
+} -result {5 {pin_dbm -25.0 fund_dbm -6.2 im3_dbm -43.5 gain_db 18.47 source transistors} model}
 
 test datasheet-5.4 {linearity record with another source fails} -body {
     refused {datasheet::readLinearity [case linearity_source.csv]}

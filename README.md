@@ -34,10 +34,14 @@ extraction are described in `doc/layout.rst`.
 
 ## Results
 
-Every figure below is from `signoff run signoff/lna.toml` (`make check`),
-with `lna_core` extracted from its layout (wiring capacitance, junction
-areas as drawn) and `lna_bias` simulated from its schematic, unless a row
-says otherwise. The worst value over the five locked corners is given,
+The datasheet, `doc/datasheet.md` (`make datasheet`), gives every figure
+with its minimum, typical and maximum over the corners, the plots, the
+model's parameters by corner and the integration notes. Every figure below
+is from `signoff run signoff/lna.toml` (`make check`), with `lna_core`
+extracted from its layout (wiring capacitance, junction areas as drawn) and
+`lna_bias` simulated from its schematic, unless a row says otherwise. The
+model row compares the real-number model, with each corner's parameters
+from its own block runs, against the transistors. The worst value over the five locked corners is given,
 except where a row names fewer corners. The margin is the distance to the
 limit of the specification.
 
@@ -55,7 +59,7 @@ limit of the specification.
 | Function at every corner | at least 12 dB | 16.87 dB | ss_cold | 4.87 dB | extracted core |
 | Stability, least mu 10 MHz to 100 GHz, 1 nH a rail | at least 1 | 1.0022 | ss_cold (100 GHz) | 0.0022 | extracted core |
 | Bias start-up, slow and fast supply ramp | 95 to 105% | 100% | all | 5% | bias schematic |
-| Model gain against transistors | at most 0.5 dB | not built | | | model |
+| Model gain against transistors, 600 MHz tone at -30 dBm | at most 0.5 dB | 0.039 dB | ss_cold | 0.461 dB | model against extracted core |
 | NF stretch at tt | 3.5 dB | 3.54 dB (missed) | tt | -0.04 dB | extracted core |
 | IIP3 stretch at tt | -6 dBm | -6.92 dBm (missed) | tt | -0.92 dB | extracted core |
 
@@ -64,11 +68,17 @@ devices have no power gain left (Mason's U is below 1 from about 13 GHz).
 The specification states IIP3 on the schematic. Here it is taken on the
 extracted core, which is the harder case.
 
-The run ends SIGNOFF OPEN, and `signoff run signoff/lna_core.toml` (the
-drawn core alone: DRC, LVS and its own gain row) ends SIGNOFF PASS. What is
-not built yet (the real-number model, its row, its planted fault and the
-datasheet) is listed in `signoff/pending`, which `make check` prints at the
-end.
+Both runs end SIGNOFF PASS: `signoff run signoff/lna.toml` (every row and
+its two planted circuit faults) and `signoff run signoff/lna_core.toml` (the
+drawn core alone, DRC, LVS, its own gain row and the planted layout fault).
+`signoff/pending`, which `make check` prints at the end, is empty. The two
+stretch rows are printed and gate nothing.
+
+The model's gain agrees with the transistors within 0.04 dB at every
+corner. Over an input sweep at tt (`make model`) it keeps the gain and IIP3
+of the transistors to about -25 dBm per tone, and being a cubic it
+compresses 1 dB near -16 dBm where the transistors reach -11.2 dBm
+(`doc/records/model_linearity.md`, `doc/model.rst`).
 
 ### Noise figure across the band
 
@@ -166,7 +176,7 @@ apt-get install -y make tcl8.6 tcllib && make typ BAND=0.3:1.0G
 
 `.ci/run` installs the packages that it uses and runs the test command,
 `make check`: the tcltest suites, the GDS of the core, `signoff run` on each
-configuration in `signoff/`, and then the pending list. On a clean clone
+configuration in `signoff/`, the datasheet check, and then the pending list. On a clean clone
 `.ci/run` took 7.3 min of wall time (40 CPU minutes) on 8 cores, against a
 target of 30 minutes. It was not timed on a machine with fewer cores.
 
@@ -186,7 +196,7 @@ what the last run gives or when an input of it is absent.
 | `layout` | draws `lna_core` into `build/layout/`, redraws `doc/lna_core.png` and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, its row) |
 | `post` | `ac` and `noise` on the extracted core at every corner |
 | `check` | `test`, the GDS, then `signoff run` on each configuration, then the pending list |
-| `model` | not built yet, fails with a message |
+| `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweep on transistors at tt and the model over the same sweep (`doc/records/`), about 22 min on 8 cores |
 | `datasheet` | runs `ratios` on the schematic into `doc/records/ratios.csv`, then writes `doc/datasheet.md` and its plots from the last `signoff run signoff/lna.toml` (needs gnuplot, `apt-get install -y gnuplot-nox`) |
 
 ## Project layout
@@ -196,6 +206,7 @@ what the last run gives or when an input of it is absent.
 | `circuits/` | one SPICE subcircuit a block: `lna_cg`, `lna_cancel`, `lna_combiner`, `lna_enable`, `lna_decap`, `lna_bias`, and the levels `lna_core` and `lna` |
 | `layout/` | `lna_core.tcl`, the Magic script that draws the core, and `picture.py` for its PNG |
 | `benches/` | the bench fixture, one ngspice deck a bench, `post/` with the Tcl measurement scripts, and the crossings configuration |
+| `model/` | the real-number model `lna.sv`, its testbench `lna_check.sv` and drive top `lna_drive.sv`, the model bench (`model.tcl`, `blocks.sp`, `derive.tcl`) and the record scripts of `make model` |
 | `signoff/` | the locked limits, `lna.toml` (every row, on the whole LNA), `lna_core.toml` (the drawn core, kind analog) and `pending` |
 | `tests/` | tcltest suites, with the inputs that the project writes in `cases/` and the planted faults in `faults/` |
 | `doc/` | the datasheet with its generator `datasheet.tcl`, its plots and `records/`, the design review table, the design failure notes, the drawn-core notes and the layout picture |
@@ -222,6 +233,8 @@ nets only, so that they run on the extracted core.
 | `startup` | bias reference current after a 100 us and a 1 ns supply ramp |
 | `stab` | Edwards-Sinsky mu from the pad node to the loaded output, 10 MHz to 100 GHz, with a bond wire on each rail |
 | `rails` | gain, S11 and NF with bond wires on the rails (no row, `--at lrail=...`) |
+| `model` | command bench `tclsh model/model.tcl`: block runs set the model's parameters, then the model in Icarus against the transistors' tone gain (`doc/model.rst`) |
+| `sweep` | one or two tones at one level for the linearity records of `make model` (no row, `--at level_dbm=... --at tones=1,2`) |
 | `density` | current per um of width in every poly resistor, fails above 100 uA per um (schematic only, no row) |
 | `devices` | thermal noise of a lone poly resistor and gamma of a lone M4, for the noise budget |
 | `core` | gain of the extracted core with the bias schematic (`signoff/lna_core.toml`) |
