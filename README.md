@@ -177,7 +177,7 @@ apt-get install -y make tcl8.6 tcllib && make typ BAND=0.3:1.0G
 `.ci/run` installs the packages that it uses and runs the test command,
 `make check`: the tcltest suites, the GDS of the core, `signoff run` on each
 configuration in `signoff/`, the datasheet check, and then the pending list. On a clean clone
-`.ci/run` took 7.3 min of wall time (40 CPU minutes) on 8 cores, against a
+`make check` inside `.ci/run` took 595 s of wall time on 8 cores, against a
 target of 30 minutes. It was not timed on a machine with fewer cores.
 
 `make datasheet` also needs gnuplot (`apt-get install -y gnuplot-nox`) for
