@@ -2,10 +2,9 @@
 # The model's own testbench at every corner's parameters from the model bench, as a record
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here derive.tcl]
+source [file join $here model.tcl]
 
 namespace eval check {
-    variable here $here
     variable figures {gain_error_db tran_gain_db gain_db f_low_hz f_high_hz iip3_v iip3_dbm
         noise_nv_rthz delay_ns tau_ns idd_on_ma idd_off_ua}
 }
@@ -26,16 +25,8 @@ proc check::parameters {figures} {
 
 # Runs the testbench and returns {passed failingLines}
 proc check::testbench {parameters work} {
-    variable here
-    set overrides {}
-    dict for {name value} $parameters {
-        lappend overrides -Plna_check.$name=$value
-    }
     set image [file join $work lna_check.vvp]
-    if {[catch {exec iverilog -g2012 -o $image {*}$overrides \
-            [file join $here lna.sv] [file join $here lna_check.sv] 2>@1} message]} {
-        wave::fail "iverilog failed: $message"
-    }
+    model::compile lna_check $parameters $image
     set status [catch {exec vvp -n $image 2>@1} output]
     set failing [lmap line [split $output \n] {
         expr {[regexp {\mFAIL\M|fatal|error} $line] ? [string trim $line] : [continue]}

@@ -62,17 +62,21 @@ proc model::ngspice {deck log} {
 #
 # Parameters go in as overrides of the drive top's parameters, so every
 # corner compiles its own copy.
-proc model::simulate {folder parameters stimulus out} {
+proc model::compile {top parameters binary} {
     variable here
     set overrides {}
     dict for {name value} $parameters {
-        lappend overrides -Plna_drive.$name=$value
+        lappend overrides -P$top.$name=$value
     }
-    set binary [file join $folder drive.vvp]
     if {[catch {exec iverilog -g2012 -o $binary {*}$overrides \
-            [file join $here lna.sv] [file join $here lna_drive.sv] 2>@1} message]} {
+            [file join $here lna.sv] [file join $here $top.sv] 2>@1} message]} {
         wave::fail "iverilog failed: $message"
     }
+}
+
+proc model::simulate {folder parameters stimulus out} {
+    set binary [file join $folder drive.vvp]
+    compile lna_drive $parameters $binary
     set plusargs {}
     dict for {name value} $stimulus {
         lappend plusargs +$name=$value
