@@ -5,10 +5,15 @@
 vdd vdd 0 {vdd}
 ven enx 0 {vdd}
 Ren enx en 100
+
+* gain range, 0 for the high range and 1 for the low range
+.param low_range=0
+vrange rangex 0 {low_range*vdd}
+Rrange rangex low_gain 100
 vsource emf 0 dc 0 ac 1
 xinput emf rfin 0 fixture_input
-xcore vdd 0 en rfin rfout vbn3 vbn4 vcg vcasc lna_core
-xbias vdd 0 en vbn3 vbn4 vcg vcasc lna_bias
+xcore vdd 0 en low_gain rfin rfout vbn3 vbn4 vcg vcasc lna_core
+xbias vdd 0 en low_gain vbn3 vbn4 vcg vcasc lna_bias
 xload rfout 0 fixture_load
 
 .control

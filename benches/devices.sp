@@ -8,7 +8,7 @@ Ilone 0 rnode dc 0 ac 1
 * vgate after the operating point so that the bias noise stays out, and its
 * drain current read through a zero-volt source
 vdd vdd 0 {vdd}
-xbias vdd 0 vdd vbn3 vbn4 vcg vcasc lna_bias
+xbias vdd 0 vdd 0 vbn3 vbn4 vcg vcasc lna_bias
 Cvcg vcg 0 2p
 Cvcasc vcasc 0 1p
 XM4lone drain gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=660 nf=132 ad=95.7 as=97.1 pd=698 ps=709

@@ -1,4 +1,4 @@
-* watcg iip3: two tones at 500 and 510 MHz, -45 and -40 dBm each, available power
+* watcg iip3: two tones at 500 and 510 MHz, -45 and -40 dBm each, available power, both ranges
 .include benches/fixture.spice
 .include circuits/lna_core.spice
 .include circuits/lna.spice
@@ -7,13 +7,18 @@ vdd vdd 0 {vdd}
 ven enx 0 {vdd}
 Ren enx en 100
 
+* gain range, 0 for the high range and 1 for the low range
+.param low_range=0
+vrange rangex 0 {low_range*vdd}
+Rrange rangex low_gain 100
+
 * available power of one tone is EMF^2 / (8 Rs), EMF as amplitude
 .param level_dbm=-45
 .param emf={sqrt(8 * 50 * 1e-3 * pow(10, level_dbm / 10))}
 vtone1 emf tone2 sin(0 {emf} 500e6)
 vtone2 tone2 0 sin(0 {emf} 510e6)
 xinput emf rfin 0 fixture_input
-xlna vdd 0 en rfin rfout lna
+xlna vdd 0 en low_gain rfin rfout lna
 xload rfout 0 fixture_load
 
 * Both levels lie where IM3 still rises 3 dB per dB, and the post script
@@ -37,5 +42,21 @@ tran 10p 320n 210n 10p
 linearize v(emf) v(rfout)
 let rfout_ac = v(rfout) - mean(v(rfout))
 wrdata iip3_m40.dat v(emf) rfout_ac
+
+* low range, both levels again
+alterparam low_range=1
+alterparam level_dbm=-45
+reset
+tran 10p 320n 210n 10p
+linearize v(emf) v(rfout)
+let rfout_ac = v(rfout) - mean(v(rfout))
+wrdata iip3_low_m45.dat v(emf) rfout_ac
+
+alterparam level_dbm=-40
+reset
+tran 10p 320n 210n 10p
+linearize v(emf) v(rfout)
+let rfout_ac = v(rfout) - mean(v(rfout))
+wrdata iip3_low_m40.dat v(emf) rfout_ac
 .endc
 .end

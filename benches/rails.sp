@@ -9,13 +9,18 @@ xsupply vdd 0 vddchip vsschip fixture_supply lrail={lrail}
 ven enx 0 {vdd}
 Ren enx en 100
 
+* gain range, 0 for the high range and 1 for the low range
+.param low_range=0
+vrange rangex 0 {low_range*vdd}
+Rrange rangex low_gain 100
+
 * source and DC block on the board, pad and mixer load on the chip
 vsource emf 0 dc 0 ac 1
 Rsource emf src 50
 Cblock src board 47p
 Lbond board rfin 1n
 Cpad rfin vsschip 150f
-xlna vddchip vsschip en rfin rfout lna
+xlna vddchip vsschip en low_gain rfin rfout lna
 xload rfout vsschip fixture_load
 
 Btemp tkelvin 0 v = temper + 273.15

@@ -6,9 +6,14 @@
 vdd vdd 0 {vdd}
 ven enx 0 {vdd}
 Ren enx en 100
+
+* gain range, 0 for the high range and 1 for the low range
+.param low_range=0
+vrange rangex 0 {low_range*vdd}
+Rrange rangex low_gain 100
 vsource emf 0 dc 0 ac 1
 xinput emf rfin 0 fixture_input
-xlna vdd 0 en rfin rfout lna
+xlna vdd 0 en low_gain rfin rfout lna
 xload rfout 0 fixture_load
 
 * test currents across M1, R_B, R1 and RL, each off until its own run

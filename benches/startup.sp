@@ -8,10 +8,10 @@ watcg bias start-up under slow and fast supply ramps
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 ven en vdd 0
 
-* LNA between the bench source and the mixer load
+* LNA between the bench source and the mixer load, high range
 vsource emf 0 0
 xinput emf rfin 0 fixture_input
-xlna vdd 0 en rfin rfout lna
+xlna vdd 0 en 0 rfin rfout lna
 xload rfout 0 fixture_load
 
 * The reference current is read as the voltage across the beta multiplier

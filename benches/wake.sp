@@ -1,4 +1,4 @@
-* watcg wake: settling after every enable edge with 47 pF and 100 pF DC blocks
+* watcg wake: settling after every enable edge with 47 pF and 100 pF DC blocks, both ranges
 .include benches/fixture.spice
 .include circuits/lna_core.spice
 .include circuits/lna.spice
@@ -14,10 +14,15 @@ ven enx 0 pwl(0 0 20n 0 21n {vdd} 320n {vdd} 321n 0
 + 1540n 0 1541n {vdd})
 Ren enx en 100
 
+* gain range, 0 for the high range and 1 for the low range
+.param low_range=0
+vrange rangex 0 {low_range*vdd}
+Rrange rangex low_gain 100
+
 * -30 dBm available
 vsource emf 0 sin(0 20m 600e6)
 xinput emf rfin 0 fixture_input cblock={cblock}
-xlna vdd 0 en rfin rfout lna
+xlna vdd 0 en low_gain rfin rfout lna
 xload rfout 0 fixture_load
 
 .control
@@ -37,5 +42,22 @@ reset
 tran 40p 1840n 0 40p
 linearize v(en) v(rfout)
 wrdata wake100.dat v(en) v(rfout)
+
+* low range, both DC blocks
+alterparam low_range=1
+alterparam cblock=47p
+reset
+tran 40p 1840n 0 40p
+meas tran idd_low_avg avg i(vdd) from=1790n to=1840n
+let p_low_mw = -1000*idd_low_avg*v(vdd)[0]
+echo "p_low_mw = $&p_low_mw"
+linearize v(en) v(rfout)
+wrdata wake47_low.dat v(en) v(rfout)
+
+alterparam cblock=100p
+reset
+tran 40p 1840n 0 40p
+linearize v(en) v(rfout)
+wrdata wake100_low.dat v(en) v(rfout)
 .endc
 .end

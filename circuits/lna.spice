@@ -1,6 +1,6 @@
 * watcg LNA, core and bias
 
-.subckt lna vdd vss en rfin rfout
-xcore vdd vss en rfin rfout vbn3 vbn4 vcg vcasc lna_core
-xbias vdd vss en vbn3 vbn4 vcg vcasc lna_bias
+.subckt lna vdd vss en low_gain rfin rfout
+xcore vdd vss en low_gain rfin rfout vbn3 vbn4 vcg vcasc lna_core
+xbias vdd vss en low_gain vbn3 vbn4 vcg vcasc lna_bias
 .ends

@@ -192,3 +192,73 @@ otherwise.
        departs from the transistors, and the datasheet limits its use to
        about -25 dBm per tone.
      - ``make model`` (``doc/records/model_linearity.md``)
+   * - The stability figure was read where the sweep ends. ``stab``
+       reported mu_min = 1.0022 at 100 GHz, where mu tends to 1 because
+       the devices have no power gain left, and the README gave 0.0022 as
+       the margin. Up to 10 GHz, the range of the row's wording, the least
+       mu was 1.143 (ss_hot) on the extracted core.
+     - moderate
+     - The sweep still runs to 100 GHz and ``mu_min`` is still the row's
+       figure. ``stab`` also prints ``mu_inband_min`` and
+       ``mu_inband_min_freq_hz`` (10 MHz to 10 GHz) for each range and
+       for the worse one, and the README and the datasheet give both, with
+       the in-band figure as the margin.
+     - ``stab`` at every corner (``mu_inband_min``)
+   * - Low gain range, noise: the first budget left out the two
+       cascodes. In the low range M5's channel noise reaches RL through
+       M5b's 1/gm and M5b's through M5's, about 2.4 times RL's own noise,
+       so the low-range NF is 8 to 9.4 dB, not 5.5 dB.
+     - serious
+     - The row ``nf_low`` is at most 10 dB. ``noise`` prints
+       ``nf_low_db`` (and the band edges) from the same ``.noise`` run in
+       the low range.
+     - ``nf_low`` at every corner on the extracted core
+   * - Low gain range, a switch in M5b's gate: at ss_cold the cascode gate
+       sits near 1.25 V on 1.62 V, so a series gate switch has 0.5 to 1
+       kohm, M5b's gate is no AC ground and the step falls to 7.6 to
+       9.7 dB.
+     - serious
+     - M5b's gate is tied to gate5 for good and the range switch is a
+       PMOS at vdd in M5b's drain path, with its gate at a rail. The
+       gate5 filter is 2.5 kohm and 4 pF (MOS), because M5b's channel
+       couples nc to gate5 with about 0.9 pF in the high range, and with
+       the landed 1 pF the high-range gain fell by 0.9 dB.
+     - ``gain_step`` at every corner, ss_cold included, and ``gain``
+   * - Low gain range, the step at ff_hot_low: with its drain at vdd, M5b
+       had more Vds than M5 and the step was feared to exceed 13 dB, so
+       the plan put RL/3 in the dump path. Worked in simulation the step
+       fell short instead (9.3 dB at ff_hot_low with a levelling dump
+       resistor), because the high range loses part of M4's current into
+       gds4 and gds5 when fast and hot and the low range does not.
+     - serious
+     - No dump resistor, a 480 um switch, M5b 3.5 times M5 and replica
+       fingers switched into the vcasc diode in the low range. The step is
+       11.3 to 12.6 dB on the extracted core and the attempts are in
+       ``doc/failures.rst``. A row with both bounds fails either way.
+     - ``gain_step`` (11 to 13 dB) at every corner, and ``make
+       crossings``
+   * - Low gain range, the DC step at the mixer node: a range change moves
+       ``rfout`` by about 0.4 V, which passes the mixer's coupling
+       capacitor and decays in about 105 ns. A row that reads only the tone
+       passes regardless.
+     - moderate
+     - No change in the steering, because an AC-only shunt would load
+       ``rfout`` in the high range. ``range`` prints ``dc_step_mv`` at the
+       mixer node beside ``range_settle_ns``, and the datasheet gives the
+       step with the advice to change range in a receive gap.
+     - ``range`` at every corner (``dc_step_mv``)
+   * - Low gain range, wake-up: the larger gate5 filter must be charged by
+       the 80 uA vcasc mirror, and 8 pF took the wake-up figure from 176.7
+       to 198.3 ns at ss_cold on the schematic.
+     - moderate
+     - The filter is 4 pF, and ``wake`` runs every enable edge in both
+       ranges and reports the slowest as ``settle_ns``.
+     - ``wake`` at every corner
+   * - Low gain range, a circuit slip must be caught. The dump switch
+       driven from ``low_gain`` instead of ``low_gain_b`` puts the high
+       range in the low one.
+     - moderate
+     - Planted as ``tests/faults/dump_switch_phase.patch`` in both the
+       schematic and the drawing, so LVS still matches and the extracted
+       core carries the slip.
+     - ``[[fault]]`` on spec:gain_step in ``signoff/lna.toml``

@@ -403,3 +403,87 @@ transistors at -11.2 dBm, because IM3 on the transistors falls to a null near
 ``doc/records/model_linearity.md``). The model is the cubic that the
 specification asks for, so this is recorded and not fixed, and the datasheet
 limits the model to about -25 dBm per tone.
+
+Gain step
+---------
+
+The low range steers current after the two transconductors have summed. The
+plan put M5b at three times M5 with its drain through RL/3 and a PMOS switch
+to vdd, and M5b's gate on M5's filtered bias, for a step of 12.0 dB. Every
+figure below is the step at 600 MHz (high-range gain less low-range gain,
+``gain_step_db`` as ``ac`` prints it now), from a hand deck that ran ``ac``
+and ``.noise`` in both ranges through ``signoff sim --schematic`` at the five
+locked corners and, where the row says nine, at the four crossings of
+``benches/crossings.toml`` too. The attempts, in order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 35 20
+
+   * - Change
+     - Gain step
+     - Corners
+   * - First cut as planned: M5b 600 um, 48 RL stripes as RL/3, 240 um
+       switch, gate5 filter 10 kohm and 1 pF
+     - 7.6 (ff_hot_low) to 10.0 dB, and the high-range gain at tt fell
+       from 18.79 to 17.88 dB
+     - five
+   * - Cause of the gain loss, an ideal 100 pF on gate5: M5b's channel
+       couples nc to gate5 with about 0.9 pF in the high range, so a 1 pF
+       filter is no AC ground. The 48 stripes hang on nc through M5b and
+       cost 0.4 dB at 1 GHz (17.61 against 18.01 dB with one stripe)
+     - 8.2 (ff_hot_low) to 10.5 dB
+     - five
+   * - 1: gate5 filter 1.25 kohm and 8 pF (MOS), dump resistor 24 ohm in
+       16 short stripes, and replica fingers switched into the vcasc
+       diode in the low range, because the quarter current density raised
+       nc by 0.1 to 0.14 V and M4's gm by up to 18%
+     - 9.33 (ff_hot_low) to 11.18 dB
+     - nine
+   * - 2: M5 and M5b at L = 0.25 um, for less gds5
+     - 9.81 to 11.17 dB, with the low-range NF up to 9.61 dB and the
+       high-range NF 0.1 dB higher. Dropped
+     - nine
+   * - 3: M5 300 um and M5b 900 um, for a lower current density
+     - 9.53 to 11.14 dB. Dropped
+     - nine
+   * - 4: dump resistor cut to about 5 ohm
+     - 10.12 to 11.56 dB
+     - nine
+   * - 5: no dump resistor, M5b 720 um
+     - 11.24 to 12.73 dB
+     - nine
+   * - 6: dump switch 480 um
+     - 11.67 to 12.91 dB
+     - nine
+   * - 7: M5b 700 um, the low-range replica 3.5 times the vcasc diode
+     - 11.58 to 12.75 dB
+     - nine
+   * - 8: gate5 filter 2.5 kohm and 4 pF, for wake-up (below)
+     - 11.42 (ff_hot_low) to 12.68 dB (ss_hot), low-range NF at most
+       9.06 dB on the locked corners and 9.45 dB at the fast, hot, low
+       supply crossing with high resistors
+     - nine
+
+The step falls short where the high range is squeezed. At ff_hot_low M5 has
+0.49 V of Vds and M4 0.47 V in the high range, so gds5 and gds4 take a
+larger share of M4's current than in the low range, where two wide
+cascodes run at a quarter of the density. A dump resistor that levels the
+two drains keeps that difference. Without it M5b's drain sits at vdd less
+the switch drop, above rfout, and the extra Vds adds current to M5b where
+gds is largest, which is the same fast and hot corners. The spread over the
+nine corners went from 1.85 dB to 1.26 dB, and the width ratio of 3.5 puts
+the step inside 11 to 13 dB with 0.42 dB to spare below and 0.32 dB above.
+
+Wake-up with the larger gate filter
+-----------------------------------
+
+With 8 pF on gate5 the ``wake`` figure at ss_cold rose to 198.3 ns on the
+schematic against 176.7 ns for the landed design, because the 80 uA vcasc
+mirror must charge the cascode gates. Doubling that mirror with a 4 pF
+filter gave 186.7 ns, since the start-up kick then overshoots vcasc by
+0.2 V. The 80 uA mirror with 4 pF and 2.5 kohm gave 185.0 ns in the high
+range and 180.0 ns in the low range (``signoff sim signoff/lna.toml wake
+--corner ss_cold --schematic``). In a hand run at tt with ideal capacitors
+on gate5, 5 pF gave 18.58 dB of high-range gain at 600 MHz against 18.75 dB
+with 100 pF, so the smaller filter costs about 0.2 dB.

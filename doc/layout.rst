@@ -16,13 +16,15 @@ Floor plan
 ----------
 
 The devices sit in one row above a metal2 channel, one track a net, with
-the supply decap below the channel. From left to right the row holds the g4
-copy and switches, M4 (four sections of 44 fingers), C_c4, R_B, M1, R1,
-C_c3, R_g3, M3 and its switches, the vcg decap, the cascode with its gate
-filter, RL and the rest of the enable block. The nets that the noise figure
-is most sensitive to (g3 and n1, about 3 dB per pF to vss) are local wires
+the supply decap and C_f5 below the channel. From left to right the row
+holds the g4 copy and switches, M4 (four sections of 44 fingers), C_c4, R_B,
+M1, R1, C_c3, R_g3, M3 and its switches, the vcg decap, the cascodes M5 and
+M5b with the dump switch above them, R_f5, the vcasc decap, RL, the range
+buffer and the rest of the enable block. The nets that the noise figure is
+most sensitive to (g3 and n1, about 3 dB per pF to vss) are local wires
 between neighbours and never enter the long channel, and the rfin and g4
-tracks end left of M1.
+tracks end left of M1. The range input ``low_gain`` is a CMOS input,
+labelled on its own track like the other ports.
 
 A few choices are not what a reader would expect:
 
@@ -36,6 +38,25 @@ A few choices are not what a reader would expect:
   a second, staggered row of poly contacts.
 - R1, R_B and RL are arrays with a dummy stripe at each end, tied to vss.
   LVS drops them as shorted dummies.
+- M5 and M5b are one nfet of 180 fingers of 5 um, so that both ranges see
+  the same gradients and the step between them stays the width ratio. All
+  fingers share the source strips (nc) and the gate (gate5). Of the 90 drain
+  strips, 20 go to rfout and 70 to dump, in a pattern mirrored about the
+  centre. Counting drain strips from 0 at the left, rfout takes 2, 6, 11,
+  15, 20 and so on up to 87, so three or four dump strips lie between two
+  rfout strips. Each drain strip serves two fingers, and LVS merges them
+  into W = 200 um on rfout and W = 700 um on dump. Three metal2 bars run
+  along the row, rfout at the bottom, nc in the middle and dump on top, and
+  each strip has via1 only under its own bar.
+- The dump switch (96 fingers of 5 um) sits right above the cascode row. Up
+  to 8 mA flows in the dump net, so the dump bar of M5b and the drain bar of
+  the switch are joined by one metal3 plate with via2 along both bars, and
+  the dump net never enters the channel. The switch's source and gate leave
+  to the right of the row.
+- C_f5 is a thin-oxide nfet of 24 fingers of 10 um at L = 2 um, with its
+  gate on gate5 and the rest on vss. It sits below the channel right of the
+  decap, its drains and sources join the decap's vss bus, and its gate rises
+  on metal3 into the gate5 track under R_f5.
 - The decap is six thin-oxide nfets of 26 fingers of 25 um at L = 10 um,
   with their gates on ``top``, damped by a 1 ohm res_generic_po of w 80 um
   from vdd. Wide fingers keep the extracted netlist short (156 fingers,
@@ -77,24 +98,38 @@ netlist and rerunning ``noise`` and ``ac``.
      - 43 fF to n1
      - NF 3.4 dB per pF
    * - nc
-     - 224 fF
-     - 41 fF to rfout, 36 fF to g4
+     - 223 fF
+     - 140 fF to dump, 46 fF to rfout, 36 fF to g4, 23 fF to gate5
      - NF 0.03 dB per pF
    * - rfout
      - 40 fF
-     - 41 fF to nc
+     - 46 fF to nc, 9 fF to dump, 9 fF to gate5
      - gain above 1 GHz
+   * - gate5
+     - 144 fF
+     - 26 fF to dump, 23 fF to nc, 9 fF to rfout
+     - not measured
+   * - dump
+     - 7 fF
+     - 140 fF to nc, 101 fF to vdd, 26 fF to gate5, 17 fF to low_gain_b
+     - not measured
 
-The core is 275,100 um2 (``lna_core.area_um2``). The straight 128 um and
-155 um resistors of the enable block set the length of the row, and the row
-could be folded to shrink it.
+Most of the coupling between nc, rfout and dump lies between neighbouring
+strips of the cascode row, and the rfout bar has to run the whole 87 um of
+that row. Trial extractions with other widths and orders of the three bars
+gave 108 to 118 fF in all on rfout. In the high range the switch is off and M5b's channel ties dump
+to nc, so the wiring of dump then loads nc as well.
 
-Gate resistance of M4
----------------------
+The core is 296,073 um2 (``lna_core.area_um2``), 981 um by 302 um. The
+155 um resistor of the pulse delay sets the height, and the row could be
+folded to shrink it.
+
+Gate resistance
+---------------
 
 Neither the kit model (rgatemod 0) nor a capacitance-only extraction sees
 gate resistance, so we estimate it from the drawing. Each of the 176 fingers
-is 5 um wide at L = 0.15 um, or 33 squares of poly at about 48 ohm per
+of M4 is 5 um wide at L = 0.15 um, or 33 squares of poly at about 48 ohm per
 square, 1600 ohm end to end. Contacted at both ends, a finger acts as a
 twelfth of that, 133 ohm, and the 176 fingers in parallel give 0.76 ohm.
 With one poly contact per finger end at about 150 ohm, the contacts add
@@ -130,3 +165,10 @@ noise figure at 600 MHz below. With 0.76 ohm (poly alone) the cost is about
    * - ss_hot_rlow (crossing)
      - 4.17 dB
      - 4.26 dB
+
+The cascode row is drawn the same way, 180 fingers of 5 um at L = 0.15 um
+with a poly contact at each end. A finger is again 133 ohm of poly and 75
+ohm of contacts, so M5 (40 fingers) has about 5.2 ohm, M5b (140 fingers)
+about 1.5 ohm and the whole row 1.2 ohm on gate5. No noise run has been
+made with it. Noise at a cascode gate is degenerated by the high impedance
+at nc, so we expect it to cost far less than the same resistance at M4.

@@ -4,7 +4,8 @@
 set m4 {w 5 l 0.15 nf 44 sections 4}
 set m1 {w 5 l 0.25 nf 40}
 set m3 {w 4 l 0.15 nf 6}
-set m5 {w 5 l 0.15 nf 40}
+set cascode {w 5 l 0.15 nf 188 rfout 20}
+set switch {w 5 l 0.15 nf 48}
 set decap {w 25 l 10 nf 26 count 6}
 set rdamp {w 80 l 1.65}
 set rb {l 21.2 stripes 3}
@@ -12,12 +13,12 @@ set r1 {l 26.8 stripes 3}
 set rl {l 28.6 stripes 16}
 set rg4 {l 1.0}
 set rg3 {l 20.5}
-set rf5 {l 9.7}
+set rf5 {l 9.8}
 set cc4 {w 30 l 30 columns 3 rows 2}
 set cc3 {w 22 l 22}
 set cvcg {w 30 l 30}
 set cvcasc {w 22 l 22}
-set cf5 {w 22 l 22}
+set cf5 {w 10 l 2 nf 24}
 
 # Drawing helpers, coordinates in um
 proc snap5 {value} {
@@ -145,21 +146,31 @@ proc gate_exit {name side level} {
     }
 }
 
-# Via1 on every strip of one parity (0 even, 1 odd, 2 all) under a metal2 bar.
-# A narrow single finger has no room for two bars one above the other, so
-# there each bar covers its own strip only.
+# Via1 on every strip of one parity (0 even, 1 odd, 2 all) under a metal2 bar
 proc sd_bar {name parity y1 y2} {
+    set strips {}
+    for {set i 0} {$i <= [fet_get $name nf]} {incr i} {
+        if {$parity == 2 || $i % 2 == $parity} {
+            lappend strips $i
+        }
+    }
+    strip_bar $name $strips $y1 $y2 [narrow $name]
+}
+
+# Via1 on the strips listed under a metal2 bar along the device. A narrow
+# single finger has no room for two bars one above the other, so there
+# ("local") each bar covers its own strip only.
+proc strip_bar {name strips y1 y2 {local 0}} {
     dict with ::fet($name) {
         set ya [expr {$cy + $y1}]
         set yb [expr {$cy + $y2}]
-        for {set i 0} {$i <= $nf} {incr i} {
-            if {$parity != 2 && $i % 2 != $parity} continue
+        foreach i $strips {
             set sx [strip_x $name $i]
             rect metal1 [expr {$sx - 0.13}] $ya [expr {$sx + 0.13}] $yb
             rect via1 [expr {$sx - 0.13}] [expr {$ya + 0.06}] [expr {$sx + 0.13}] [expr {$yb - 0.06}]
         }
-        if {[narrow $name]} {
-            set sx [strip_x $name $parity]
+        if {$local} {
+            set sx [strip_x $name [lindex $strips 0]]
             rect metal2 [expr {$sx - 0.13}] $ya [expr {$sx + 0.13}] $yb
         } else {
             rect metal2 [expr {[strip_x $name 0] - 0.2}] $ya [expr {[strip_x $name $nf] + 0.2}] $yb
@@ -189,8 +200,9 @@ proc bar_to_ring {name side y1 y2 reach {tie 1}} {
 # g3, n1, rfin and g4 sit at the top, so their drops cross no other track.
 set tracks {
     g3 0.6 n1 0.6 rfin 0.8 g4 0.6 nc 0.8 rfout 0.8 gate5 0.6 vcasc 0.6 vdd 2.0
-    vbn4 0.6 vcg 0.6 vbn3 0.6 en 0.6 enb 0.6 enbuf 0.6 delay 0.6 delay_b 0.6 pc_b 0.6
-    nand 0.6 pc 0.6 top3 0.6 foot3 0.6 top4 0.6 foot4 0.6 top 1.0 vss 3.0
+    vbn4 0.6 vcg 0.6 vbn3 0.6 en 0.6 low_gain 0.6 low_gain_b 0.6 enb 0.6 enbuf 0.6
+    delay 0.6 delay_b 0.6 pc_b 0.6 nand 0.6 pc 0.6 top3 0.6 foot3 0.6 top4 0.6 foot4 0.6
+    top 1.0 vss 3.0
 }
 
 proc track_y {net} {
@@ -253,7 +265,14 @@ rect metal2 [expr {$vssBusX - 1.5}] 1.0 [expr {$vssBusX + 0.5}] $decapTop
 rect metal2 [expr {$vssBusRight - 0.5}] 1.0 [expr {$vssBusRight + 1.5}] $decapTop
 rect metal3 [expr {$topX - 0.5}] [expr {$decapY}] [expr {$topX + 0.5}] $decapTop
 
-
+# Cascode gate capacitor beside the decap, its drains and sources on the vss bus
+dict with cf5 {
+    fet cf5 sky130_fd_pr__nfet_01v8 [expr {$vssBusRight + 3.0}] $decapY $w $l $nf
+    gate_straps cf5 0
+    gate_exit cf5 1 3
+    sd_bar cf5 2 [expr {-$w / 2.0 + 0.6}] [expr {$w / 2.0 - 0.6}]
+    bar_to_ring cf5 -1 [expr {-$w / 2.0 + 0.6}] [expr {$w / 2.0 - 0.6}] 3.0
+}
 
 # Channel tracks above the decap bank, listed top down
 set trackY {}
@@ -456,15 +475,121 @@ enable_fets {
 }
 dict with cvcg { mim cvcg $w $l vcg vss }
 
-# Cascode and load
-dict with m5 { transistor m5 sky130_fd_pr__nfet_01v8 $w $l $nf rfout gate5 nc vss }
-dict with rf5 { resistor rf5 $l vcasc gate5 }
-dict with cf5 { mim cf5 $w $l gate5 vss }
+# Drain strips of the cascode row that go to rfout, spread evenly over the
+# drains and mirrored about the centre
+proc rfout_strips {drains count} {
+    set step [expr {double($drains) / $count}]
+    set strips {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend strips [expr {2 * round(($k + 0.5) * $step - 0.5) + 1}]
+    }
+    return $strips
+}
+
+# Move a placed fet sideways so that its centre lands on x
+proc centre_fet {name x} {
+    lassign $::extent($name) x1
+    set shift [expr {$x - [fet_get $name cx]}]
+    select cell $name
+    move to [snap5 [expr {$x1 + $shift}]]um [snap5 [lindex $::extent($name) 1]]um
+    set ::extent($name) [box_um]
+    select clear
+    lassign $::extent($name) x1 y1 x2 y2
+    set ::centre($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    dict set ::fet($name) cx [lindex $::centre($name) 0]
+}
+
+# Via2 and metal3 over a bar of a fet, centred at x, and the height of its centre
+proc bar_via {name x y1 y2 width} {
+    set y [expr {[fet_get $name cy] + ($y1 + $y2) / 2.0}]
+    via 2 3 $x $y $width [expr {$y2 - $y1 - 0.3}]
+    return $y
+}
+
+# M5 and M5b in one row of fingers sharing nc and gate5, with the dump switch
+# centred above. The dump bar and the switch drains meet in one metal3 plate,
+# because the dump net carries the whole low-range current.
+proc cascodes {w l nf rfout switch} {
+    global x rowY
+    fet m5 sky130_fd_pr__nfet_01v8 $x $rowY $w $l $nf
+    set toRfout [rfout_strips [expr {$nf / 2}] $rfout]
+    set sources {}
+    set toDump {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i % 2 == 0} {
+            lappend sources $i
+        } elseif {$i ni $toRfout} {
+            lappend toDump $i
+        }
+    }
+    gate_straps m5 1
+    gate_exit m5 -1 3
+    dict with ::fet(m5) {}
+    set gx [expr {$cx - $hs - 0.6}]
+    rect metal3 [expr {$gx - 0.2}] [expr {$cy - $w / 2.0 - 0.585}] [expr {$gx + 0.2}] [expr {$cy + $w / 2.0 + 0.585}]
+    drop gate5 $gx [expr {$cy - $w / 2.0 - 0.585}]
+
+    # Bars from the bottom: rfout, nc, dump. The rfout bar has one bar
+    # beside it instead of two, which keeps a few fF off rfout.
+    set edge [expr {$w / 2.0 - 0.25}]
+    lassign [list -$edge [expr {0.8 - $edge}]] rfoutLow rfoutHigh
+    lassign {-1.1 0.05} ncLow ncHigh
+    lassign [list 0.4 $edge] dumpLow dumpHigh
+    strip_bar m5 $toRfout $rfoutLow $rfoutHigh
+    strip_bar m5 $sources $ncLow $ncHigh
+    strip_bar m5 $toDump $dumpLow $dumpHigh
+    bar_to_ring m5 -1 $ncLow $ncHigh 1.2 0
+    bar_to_ring m5 1 $rfoutLow $rfoutHigh 1.2 0
+    set sx [expr {$cx - $ringx - 1.0}]
+    set dx [expr {$cx + $ringx + 1.0}]
+    drop nc $sx [bar_via m5 $sx $ncLow $ncHigh 0.3] 1.0
+    drop rfout $dx [bar_via m5 $dx $rfoutLow $rfoutHigh 0.3] 1.0
+    bar_via m5 $cx $dumpLow $dumpHigh [expr {2.0 * $hs - 0.6}]
+    lassign $::extent(m5) x1 y1 x2 y2
+    rect metal3 [expr {$cx - $hs + 0.2}] [expr {$cy + $dumpLow + 0.05}] [expr {$cx + $hs - 0.2}] $y2
+
+    # Dump switch, drains below and sources above
+    dict with switch {
+        fet psw sky130_fd_pr__pfet_01v8 $x [expr {$y2 + 1.0}] $w $l $nf
+    }
+    centre_fet psw $cx
+    gate_straps psw 1
+    gate_exit psw 1 3
+    set switchY [fet_get psw cy]
+    set switchHalf [fet_get psw hs]
+    set switchW [fet_get psw w]
+    set edge [expr {$switchW / 2.0 - 0.25}]
+    sd_bar psw 1 -$edge -0.15
+    sd_bar psw 0 0.15 $edge
+    bar_via psw $cx -$edge -0.15 [expr {2.0 * $switchHalf - 0.6}]
+    rect metal3 [expr {$cx - $switchHalf + 0.2}] [expr {$y2 - 1.0}] [expr {$cx + $switchHalf - 0.2}] [expr {$switchY - 0.5}]
+
+    # Supply and gate leave to the right, clear of the rfout drop
+    set vddX [expr {$dx + 1.8}]
+    set gateX [expr {$dx + 3.2}]
+    bar_to_ring psw 1 0.15 $edge [expr {$vddX + 0.3 - $cx - [fet_get psw ringx]}]
+    drop vdd $vddX [bar_via psw $vddX 0.15 $edge 0.3] 1.0
+    set gx [expr {$cx + $switchHalf + 0.6}]
+    set gy [expr {$switchY + $switchW / 2.0 + 0.585}]
+    rect metal3 [expr {$gx - 0.2}] [expr {$switchY - $switchW / 2.0 - 0.585}] [expr {$gx + 0.2}] $gy
+    rect metal3 [expr {$gx - 0.2}] [expr {$gy - 0.2}] [expr {$gateX + 0.2}] [expr {$gy + 0.2}]
+    drop low_gain_b $gateX $gy
+
+    set x [expr {max($x2, $gateX) + 4.0}]
+}
+
+# Cascodes and load
+dict with cascode { cascodes $w $l $nf $rfout $switch }
+dict with rf5 { resistor rf5 $l vcasc gate5 1p41 }
 dict with cvcasc { mim cvcasc $w $l vcasc vss }
 dict with rl { stripes rl sky130_fd_pr__res_high_po_5p73 5.73 $l $stripes vdd rfout }
 
-# Enable logic, pulse delay and the vbn3 copy
+# Range input buffer, then the enable logic, pulse delay and the vbn3 copy
 set x [expr {$x + 4.0}]
+enable_fets {
+    nlg n 2 1 low_gain_b low_gain vss
+    plg p 4 1 low_gain_b low_gain vdd
+}
 enable_fets {
     nb1 n 1 1 enb en vss
     pb1 p 2 1 enb en vdd
@@ -504,6 +629,18 @@ dict lappend trackX top $topX
 rect metal2 [expr {$vssBusX - 1.5}] $decapTop [expr {$vssBusX + 0.5}] [track_y vss]
 rect metal2 [expr {$vssBusRight - 0.5}] $decapTop [expr {$vssBusRight + 1.5}] [track_y vss]
 dict lappend trackX vss [expr {$vssBusX - 1.0}] [expr {$vssBusRight + 1.0}]
+
+# Cf5 gate up under the channel and into the gate5 track below rf5
+dict with cf5 {
+    set gx [expr {[fet_get cf5 cx] + [fet_get cf5 hs] + 0.6}]
+    set riseX [lindex $::centre(rf5) 0]
+    set jogY [expr {$decapTop + 0.6}]
+    rect metal3 [expr {$gx - 0.2}] [expr {[fet_get cf5 cy] - $w / 2.0 - 0.585}] [expr {$gx + 0.2}] [expr {$jogY + 0.2}]
+    rect metal3 [expr {min($gx, $riseX) - 0.2}] [expr {$jogY - 0.2}] [expr {max($gx, $riseX) + 0.2}] [expr {$jogY + 0.2}]
+    rect metal3 [expr {$riseX - 0.2}] [expr {$jogY - 0.2}] [expr {$riseX + 0.2}] [track_y gate5]
+    via 2 3 $riseX [track_y gate5] 0.3 0.3
+    dict lappend trackX gate5 $riseX
+}
 
 # Tracks
 foreach net [dict keys $trackX] {
@@ -549,7 +686,7 @@ foreach busX [list [expr {$vssBusX - 0.5}] [expr {$vssBusRight + 0.5}]] {
 }
 
 # Port labels on the tracks, and vss on the ring
-foreach net {vdd en rfin rfout vbn3 vbn4 vcg vcasc} {
+foreach net {vdd en low_gain rfin rfout vbn3 vbn4 vcg vcasc} {
     set xs [lsort -real [dict get $trackX $net]]
     set y [track_y $net]
     port_label $net metal2 [expr {[lindex $xs 0] - 0.6}] [expr {$y - 0.3}] [expr {[lindex $xs 0] + 0.2}] [expr {$y + 0.3}]

@@ -12,11 +12,20 @@ vdd vdd 0 {vdd}
 ven enx 0 pwl(0 {vdd * (1 - enable_at)} 20n {vdd * (1 - enable_at)} 21n {vdd})
 Ren enx en 100
 
+* gain range, 0 for the high range and 1 for the low range, and with
+* toggled=1 the other range from 100 to 260 ns
+.param low_range=0
+.param toggled=0
+.param range_other={abs(low_range - toggled)}
+vrange rangex 0 pwl(0 {low_range * vdd} 100n {low_range * vdd} 101n {range_other * vdd}
++ 260n {range_other * vdd} 261n {low_range * vdd})
+Rrange rangex low_gain 100
+
 * AC and noise source, then two tones or one tone
 vsource emf tone2 dc 0 ac 1 sin(0 {tones == 2 ? emf_two : emf_one} {tones == 2 ? 500e6 : 600e6})
 vtone2 tone2 0 sin(0 {tones == 2 ? emf_two : 0} 510e6)
 xinput emf rfin 0 fixture_input
-xlna vdd 0 en rfin rfout lna
+xlna vdd 0 en low_gain rfin rfout lna
 xload rfout 0 fixture_load
 
 * circuit temperature in kelvin, for moving the source to 290 K
@@ -75,5 +84,53 @@ tran 20p 420n 0 20p
 linearize v(en) v(rfin) v(xload.mix) i(vdd)
 let idd = -i(vdd)
 wrdata model_enable.dat v(en) v(rfin) v(xload.mix) idd
+
+* low range, noise, band and two tones as above
+alterparam low_range=1
+alterparam tones=0
+alterparam enable_at=0
+reset
+noise v(xload.mix) vsource lin 3 500e6 700e6
+setplot previous
+let onoise = onoise_spectrum[1]
+let inoise = inoise_spectrum[1]
+echo "onoise_low = $&onoise"
+echo "inoise_low = $&inoise"
+
+ac dec 40 100e3 20e9
+let gain = mag(v(xload.mix)/v(rfin))
+wrdata model_ac_low.dat gain
+ac lin 1 600e6 600e6
+let gain = mag(v(xload.mix)/v(rfin))
+echo "ac_gain_low = $&gain"
+
+alterparam tones=2
+alterparam level_dbm=-45
+reset
+save v(emf) v(rfin) v(xload.mix)
+tran 10p 320n 210n 10p
+linearize v(emf) v(rfin) v(xload.mix)
+let mix_ac = v(xload.mix) - mean(v(xload.mix))
+let rfin_ac = v(rfin) - mean(v(rfin))
+wrdata model_m45_low.dat v(emf) rfin_ac mix_ac
+
+alterparam level_dbm=-40
+reset
+save v(emf) v(rfin) v(xload.mix)
+tran 10p 320n 210n 10p
+linearize v(emf) v(rfin) v(xload.mix)
+let mix_ac = v(xload.mix) - mean(v(xload.mix))
+let rfin_ac = v(rfin) - mean(v(rfin))
+wrdata model_m40_low.dat v(emf) rfin_ac mix_ac
+
+* range toggles with en high and a -30 dBm tone at 600 MHz, from the low
+* range up at 100 ns and down again at 260 ns
+alterparam tones=1
+alterparam toggled=1
+reset
+save v(low_gain) v(rfin) v(xload.mix)
+tran 20p 420n 0 20p
+linearize v(low_gain) v(rfin) v(xload.mix)
+wrdata model_range.dat v(low_gain) v(rfin) v(xload.mix)
 .endc
 .end

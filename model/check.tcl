@@ -6,7 +6,9 @@ source [file join $here model.tcl]
 
 namespace eval check {
     variable figures {gain_error_db tran_gain_db gain_db f_low_hz f_high_hz iip3_v iip3_dbm
-        noise_nv_rthz delay_ns tau_ns idd_on_ma idd_off_ua}
+        noise_nv_rthz tran_gain_low_db gain_low_db f_high_low_hz iip3_low_v iip3_low_dbm
+        noise_low_nv_rthz delay_ns tau_ns range_delay_ns range_jump range_tau_ns
+        idd_on_ma idd_off_ua}
 }
 
 # Parameters of the model in its own units, from the bench's figures
@@ -17,8 +19,15 @@ proc check::parameters {figures} {
         F_HIGH_HZ [dict get $figures f_high_hz] \
         IIP3_V [dict get $figures iip3_v] \
         NOISE_V_RTHZ [expr {[dict get $figures noise_nv_rthz] * 1e-9}] \
+        GAIN_LOW_DB [dict get $figures gain_low_db] \
+        F_HIGH_LOW_HZ [dict get $figures f_high_low_hz] \
+        IIP3_LOW_V [dict get $figures iip3_low_v] \
+        NOISE_LOW_V_RTHZ [expr {[dict get $figures noise_low_nv_rthz] * 1e-9}] \
         DELAY_S [expr {[dict get $figures delay_ns] * 1e-9}] \
         TAU_S [expr {[dict get $figures tau_ns] * 1e-9}] \
+        RANGE_DELAY_S [expr {[dict get $figures range_delay_ns] * 1e-9}] \
+        RANGE_JUMP [dict get $figures range_jump] \
+        RANGE_TAU_S [expr {[dict get $figures range_tau_ns] * 1e-9}] \
         IDD_ON_A [expr {[dict get $figures idd_on_ma] * 1e-3}] \
         IDD_OFF_A [expr {[dict get $figures idd_off_ua] * 1e-6}]
 }
@@ -56,12 +65,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             if {!$passed} {
                 incr failures
             }
-            lappend rows [format "| %s | %.3f dB | %.2f dB | %.2f dB | %.2f MHz | %.3f GHz | %.1f mV (%.2f dBm) | %.2f nV/rtHz | %.1f ns | %.1f ns | %.2f mA | %.3f uA | %s |" \
+            lappend rows [format "| %s | %.3f dB | %.2f dB | %.2f dB | %.2f dB | %.2f dB | %.2f MHz | %.3f GHz | %.3f GHz | %.1f mV (%.2f dBm) | %.1f mV (%.2f dBm) | %.2f nV/rtHz | %.2f nV/rtHz | %.1f ns | %.1f ns | %.1f ns | %.3f | %.1f ns | %.2f mA | %.3f uA | %s |" \
                 $corner [dict get $figures gain_error_db] [dict get $figures tran_gain_db] \
-                [dict get $figures gain_db] [expr {[dict get $figures f_low_hz] / 1e6}] \
-                [expr {[dict get $figures f_high_hz] / 1e9}] [expr {[dict get $figures iip3_v] * 1e3}] \
-                [dict get $figures iip3_dbm] [dict get $figures noise_nv_rthz] \
+                [dict get $figures tran_gain_low_db] \
+                [dict get $figures gain_db] [dict get $figures gain_low_db] \
+                [expr {[dict get $figures f_low_hz] / 1e6}] \
+                [expr {[dict get $figures f_high_hz] / 1e9}] \
+                [expr {[dict get $figures f_high_low_hz] / 1e9}] \
+                [expr {[dict get $figures iip3_v] * 1e3}] [dict get $figures iip3_dbm] \
+                [expr {[dict get $figures iip3_low_v] * 1e3}] [dict get $figures iip3_low_dbm] \
+                [dict get $figures noise_nv_rthz] [dict get $figures noise_low_nv_rthz] \
                 [dict get $figures delay_ns] [dict get $figures tau_ns] \
+                [dict get $figures range_delay_ns] [dict get $figures range_jump] \
+                [dict get $figures range_tau_ns] \
                 [dict get $figures idd_on_ma] [dict get $figures idd_off_ua] \
                 [expr {$passed ? "passed" : "failed: [join $failing {; }]"}]]
         }
@@ -71,11 +87,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             `signoff sim signoff/lna.toml model --samples 0 -j 5` (extracted lna_core with\
             the lna_bias schematic). Do not edit." "" \
             "Each corner's parameters come from its own block runs. The gain error is the\
-            model's tone gain at 600 MHz less the transistors' tone gain in the enable run,\
-            at -30 dBm. The self-check is \`model/lna_check.sv\` in Icarus at the corner's\
-            parameters." "" \
-            "| Corner | Gain error | Transistors' gain | GAIN_DB | F_LOW_HZ | F_HIGH_HZ | IIP3_V | NOISE_V_RTHZ | DELAY_S | TAU_S | IDD_ON_A | IDD_OFF_A | Self-check |" \
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|" \
+            worse of the two ranges, each the model's tone gain at 600 MHz less the\
+            transistors' at -30 dBm, in the enable run for the high range and in the range\
+            run for the low range. The self-check is \`model/lna_check.sv\` in Icarus at the\
+            corner's parameters." "" \
+            "| Corner | Gain error | Transistors' gain | Transistors' low gain | GAIN_DB | GAIN_LOW_DB | F_LOW_HZ | F_HIGH_HZ | F_HIGH_LOW_HZ | IIP3_V | IIP3_LOW_V | NOISE_V_RTHZ | NOISE_LOW_V_RTHZ | DELAY_S | TAU_S | RANGE_DELAY_S | RANGE_JUMP | RANGE_TAU_S | IDD_ON_A | IDD_OFF_A | Self-check |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|" \
             {*}$rows] \n]
         set channel [open $record w]
         puts $channel $text

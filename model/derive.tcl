@@ -9,6 +9,15 @@ namespace eval derive {
     # Envelope points, as shares of the final amplitude
     variable envelopeLow 0.1
     variable envelopeHigh 0.9
+
+    # Range step: readings over four periods, a period apart, the residual
+    # of a clean reading, and the least rest of the step that the tail fit
+    # takes, as a share of the step in dB. The tone's harmonics leave a
+    # residual near 0.04 at the mixer node.
+    variable readingPeriods 4
+    variable residualLimit 0.2
+    variable tailFloor 0.01
+    variable tailPoints 3
 }
 
 # Band
@@ -183,6 +192,123 @@ proc derive::noise {onoise inoise tcircuit rs} {
     list $density $figure
 }
 
+# Tone amplitude on a drifting node
+#
+# After an enable edge or a range toggle the mixer node carries a DC step
+# that decays with the mixer coupling (50 pF into 2 kohm). A window mean
+# leaves the slope of that drift in the tone, so an offset, a slope and the
+# tone are fitted together by least squares, weighted by the trapezoid rule.
+# Returns the amplitude.
+proc derive::tone {times values frequency start stop} {
+    lindex [fit $times $values $frequency $start $stop] 0
+}
+
+# The same fit, returning {amplitude residual} with the residual RMS as a
+# share of the tone's RMS
+proc derive::fit {times values frequency start stop} {
+    set periods [expr {($stop - $start) * $frequency}]
+    if {$periods < 0.5 || abs($periods - round($periods)) > 1e-6 * max(1.0, $periods)} {
+        wave::fail "window $start to $stop does not hold whole periods of $frequency Hz"
+    }
+    lassign [wave::slice $times $values $start $stop] sliceTimes sliceValues
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set middle [expr {0.5 * ($start + $stop)}]
+    set span [expr {$stop - $start}]
+
+    # Normal equations of the basis 1, u, cos and sin, with u the time from
+    # the middle in window lengths
+    foreach name {w wu wc ws wuu wuc wus wcc wcs wss wy wuy wcy wsy wyy} {
+        set $name 0.0
+    }
+    set count [llength $sliceTimes]
+    if {[catch {
+        for {set index 0} {$index < $count} {incr index} {
+            set time [lindex $sliceTimes $index]
+            set y [lindex $sliceValues $index]
+            set before [lindex $sliceTimes [expr {max(0, $index - 1)}]]
+            set after [lindex $sliceTimes [expr {min($count - 1, $index + 1)}]]
+            set weight [expr {0.5 * ($after - $before)}]
+            set u [expr {($time - $middle) / $span}]
+            set phase [expr {$omega * ($time - $start)}]
+            set c [expr {cos($phase)}]
+            set s [expr {sin($phase)}]
+            set w [expr {$w + $weight}]
+            set wu [expr {$wu + $weight * $u}]
+            set wc [expr {$wc + $weight * $c}]
+            set ws [expr {$ws + $weight * $s}]
+            set wuu [expr {$wuu + $weight * $u * $u}]
+            set wuc [expr {$wuc + $weight * $u * $c}]
+            set wus [expr {$wus + $weight * $u * $s}]
+            set wcc [expr {$wcc + $weight * $c * $c}]
+            set wcs [expr {$wcs + $weight * $c * $s}]
+            set wss [expr {$wss + $weight * $s * $s}]
+            set wy [expr {$wy + $weight * $y}]
+            set wuy [expr {$wuy + $weight * $u * $y}]
+            set wcy [expr {$wcy + $weight * $c * $y}]
+            set wsy [expr {$wsy + $weight * $s * $y}]
+            set wyy [expr {$wyy + $weight * $y * $y}]
+        }
+    }]} {
+        wave::fail "the window from $start s to $stop s holds a value that is not a number"
+    }
+    set rows [list \
+        [list $w $wu $wc $ws $wy] \
+        [list $wu $wuu $wuc $wus $wuy] \
+        [list $wc $wuc $wcc $wcs $wcy] \
+        [list $ws $wus $wcs $wss $wsy]]
+    for {set row 0} {$row < 4} {incr row} {
+        for {set column 0} {$column <= 4} {incr column} {
+            set matrix($row,$column) [lindex $rows $row $column]
+        }
+    }
+    lassign [solve matrix 4] offset slope cosine sine
+
+    # What the fit leaves, as a share of the tone's own RMS
+    set left [expr {max(0.0, ($wyy - $offset * $wy - $slope * $wuy - $cosine * $wcy
+        - $sine * $wsy) / $w)}]
+    set amplitude [expr {hypot($cosine, $sine)}]
+    list $amplitude [expr {$amplitude > 0 ? sqrt(2.0 * $left) / $amplitude : Inf}]
+}
+
+# Gaussian elimination with partial pivoting on an n by n+1 array, by name
+proc derive::solve {name size} {
+    upvar 1 $name matrix
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs($matrix($row,$column)) > abs($matrix($pivot,$column))} {
+                set pivot $row
+            }
+        }
+        if {!(abs($matrix($pivot,$column)) > 0)} {
+            wave::fail "the fit has no unique solution"
+        }
+        for {set index 0} {$index <= $size} {incr index} {
+            set swap $matrix($column,$index)
+            set matrix($column,$index) $matrix($pivot,$index)
+            set matrix($pivot,$index) $swap
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {$matrix($row,$column) / $matrix($column,$column)}]
+            for {set index $column} {$index <= $size} {incr index} {
+                set matrix($row,$index) [expr {$matrix($row,$index) - $factor * $matrix($column,$index)}]
+            }
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        set value [expr {$matrix($row,$size) / $matrix($row,$row)}]
+        if {![wave::finite $value]} {
+            wave::fail "the fit gives $value"
+        }
+        lappend result $value
+    }
+    return $result
+}
+
 # Enable envelope
 #
 # Tone amplitude over windows of two periods, one period apart, from the
@@ -193,7 +319,7 @@ proc derive::noise {onoise inoise tcircuit rs} {
 proc derive::envelope {times output frequency edge finalStart finalStop} {
     variable envelopeLow
     variable envelopeHigh
-    set final [wave::tone $times $output $frequency $finalStart $finalStop]
+    set final [tone $times $output $frequency $finalStart $finalStop]
     wave::resolved "final amplitude" $final $output
     set period [expr {1.0 / $frequency}]
     set low ""
@@ -206,7 +332,7 @@ proc derive::envelope {times output frequency edge finalStart finalStop} {
         if {$stop > $finalStart} {
             break
         }
-        set share [expr {[wave::tone $times $output $frequency $start $stop] / $final}]
+        set share [expr {[tone $times $output $frequency $start $stop] / $final}]
         set middle [expr {$start + $period - $edge}]
         if {$low eq "" && $share >= $envelopeLow} {
             set low $middle
@@ -236,10 +362,182 @@ proc derive::envelope {times output frequency edge finalStart finalStop} {
     list $delay $tau $final $settled
 }
 
+# Range step
+#
+# Gain readings over readingPeriods periods, a period apart, from the one
+# that ends at the toggle until stop, against the settled gains in dB of
+# the range left and the range entered. A reading that straddles the step,
+# or the DC step that comes with it, leaves more than residualLimit of the
+# tone unfitted and is not clean. The delay is the middle of the gap between
+# the last clean reading short of half way (in amplitude) and the first
+# clean one past it. The tail is the rest of the step in dB, as {time rest}
+# pairs from the clean readings that start a period or more after that
+# first one, while the rest stays over tailFloor. Settling is the end of the
+# last reading more than 1 dB from the range entered. Returns a dict of
+# delay, settle and tail, times from the toggle.
+proc derive::rangeReadings {times input output frequency toggle stop from to} {
+    variable readingPeriods
+    variable residualLimit
+    variable tailFloor
+    foreach {name value} [list toggle $toggle stop $stop from $from to $to] {
+        if {![wave::finite $value]} {
+            wave::fail "range step: $name must be a number, got \"$value\""
+        }
+    }
+    set step [expr {$to - $from}]
+    if {abs($step) < 1.0} {
+        wave::fail [format "the ranges are %.3g dB apart, under 1 dB" $step]
+    }
+    set period [expr {1.0 / $frequency}]
+    set width [expr {$readingPeriods * $period}]
+    set amplitudeFrom [expr {10.0 ** ($from / 20.0)}]
+    set amplitudeTo [expr {10.0 ** ($to / 20.0)}]
+    set inputFloor [expr {1e-6 * [largest $input]}]
+    set outputFloor [expr {1e-6 * [largest $output]}]
+
+    set short ""
+    set past ""
+    set settle 0.0
+    set tail {}
+    set tailOpen 1
+    set count 0
+    for {set index 0} {1} {incr index} {
+        set start [expr {$toggle - $width + $index * $period}]
+        set end [expr {$start + $width}]
+        if {$end > $stop} {
+            break
+        }
+        lassign [fit $times $input $frequency $start $end] in inputLeft
+        lassign [fit $times $output $frequency $start $end] out outputLeft
+        if {!($in > $inputFloor && $out > $outputFloor)} {
+            wave::fail "the tone from $start s to $end s is below the resolution of the data"
+        }
+        set reading [wave::db20 $out $in]
+        set clean [expr {$inputLeft <= $residualLimit && $outputLeft <= $residualLimit}]
+        set share [expr {($out / $in - $amplitudeFrom) / ($amplitudeTo - $amplitudeFrom)}]
+        if {$index == 0 && !($clean && $share < 0.5)} {
+            wave::fail "the reading that ends at the toggle at $toggle s is not clean at $from dB"
+        }
+        if {abs($reading - $to) > 1.0} {
+            set settle [expr {$end - $toggle}]
+        }
+        if {$clean && $past eq ""} {
+            if {$share < 0.5} {
+                set short $end
+            } else {
+                set past $start
+            }
+        } elseif {$clean && $tailOpen && $start >= $past + $period} {
+            set rest [expr {($to - $reading) / $step}]
+            if {$rest >= $tailFloor} {
+                lappend tail [list [expr {$start + 0.5 * $width - $toggle}] $rest]
+            } else {
+                set tailOpen 0
+            }
+        }
+        set last $reading
+        incr count
+    }
+    if {$count < 2} {
+        wave::fail "the range step from $toggle s to $stop s holds $count readings"
+    }
+    if {$past eq ""} {
+        wave::fail "no clean reading is half way from $from dB to $to dB before $stop s"
+    }
+    if {abs($last - $to) > 1.0} {
+        wave::fail [format "the gain ends %.3g dB from %.3g dB at %g s" \
+            [expr {$last - $to}] $to $stop]
+    }
+    dict create delay [expr {max(0.0, 0.5 * ($short + $past) - $toggle)}] settle $settle tail $tail
+}
+
+# Range run
+#
+# low_gain falls at the first toggle, to the high range, and rises at the
+# second, both after the end of the low-range window. Returns their times
+# at half the swing.
+proc derive::toggles {times range windowStop} {
+    set level [expr {0.5 * [tcl::mathfunc::max {*}$range]}]
+    if {!($level > 0)} {
+        wave::fail "low_gain never rises"
+    }
+    set toHigh [wave::cross $times $range $level falling]
+    set toLow [wave::cross $times $range $level rising $toHigh]
+    if {$toHigh < $windowStop} {
+        wave::fail "low_gain falls at $toHigh s, inside the low-range window ending at $windowStop s"
+    }
+    list $toHigh $toLow
+}
+
+# Tail of the range steps
+#
+# Fits the rest of the step with (1 - jump) exp(-(t - delay) / tau) through
+# the tail points of one or more steps, each {time rest} with the time from
+# the toggle, by least squares on the logarithm. With fewer than tailPoints
+# points the step is taken as done at once (jump 1, tau one period of the
+# given frequency). Returns {jump tau}.
+proc derive::rangeTail {tails delay frequency} {
+    variable tailPoints
+    set points [concat {*}$tails]
+    if {[llength $points] < $tailPoints} {
+        return [list 1.0 [expr {1.0 / $frequency}]]
+    }
+    set sumTime 0.0
+    set sumLog 0.0
+    foreach point $points {
+        lassign $point time rest
+        if {![wave::finite $time] || ![wave::finite $rest] || !($rest > 0)} {
+            wave::fail "tail point \"$point\" is not a time and a positive rest"
+        }
+        set sumTime [expr {$sumTime + $time - $delay}]
+        set sumLog [expr {$sumLog + log($rest)}]
+    }
+    set count [llength $points]
+    set meanTime [expr {$sumTime / $count}]
+    set meanLog [expr {$sumLog / $count}]
+    set spread 0.0
+    set covariance 0.0
+    foreach point $points {
+        lassign $point time rest
+        set spread [expr {$spread + ($time - $delay - $meanTime) ** 2}]
+        set covariance [expr {$covariance + ($time - $delay - $meanTime) * (log($rest) - $meanLog)}]
+    }
+    if {!($spread > 0)} {
+        wave::fail "the tail points all fall at one time"
+    }
+    set slope [expr {$covariance / $spread}]
+    if {!($slope < 0)} {
+        wave::fail "the rest of the range step does not decay"
+    }
+    set start [expr {exp($meanLog - $slope * $meanTime)}]
+    list [expr {max(0.0, 1.0 - $start)}] [expr {-1.0 / $slope}]
+}
+
+proc derive::largest {values} {
+    set result 0.0
+    foreach value $values {
+        set result [expr {max($result, abs($value))}]
+    }
+    return $result
+}
+
+# Larger of two or more figures, each of which must be finite
+proc derive::worst {args} {
+    if {[llength $args] == 0} {
+        wave::fail "no figure to take the worst of"
+    }
+    foreach value $args {
+        if {![wave::finite $value]} {
+            wave::fail "figure \"$value\" is not a finite number"
+        }
+    }
+    tcl::mathfunc::max {*}$args
+}
+
 # Tone gain from one node to another over whole periods
 proc derive::gain {times input output frequency start stop} {
-    set in [wave::tone $times $input $frequency $start $stop]
-    set out [wave::tone $times $output $frequency $start $stop]
+    set in [tone $times $input $frequency $start $stop]
+    set out [tone $times $output $frequency $start $stop]
     wave::resolved "input at $frequency Hz" $in $input
     wave::resolved "output at $frequency Hz" $out $output
     list [wave::db20 $out $in] $in

@@ -1,27 +1,38 @@
 `timescale 1ps/1fs
 
 // Real-number model of the whole LNA, from the pad node rfin to the mixer
-// input. It samples rfin every TIME_STEP_S and passes each sample through a
-// bilinear first-order high-pass, the cubic a1 x + a3 x^3 clamped where its
-// slope reaches zero, an exact exponential first-order low-pass step and the
-// enable envelope, then adds white output noise from its own seeded
-// generator. While en is low, X or Z the output is exactly zero, the filters
-// are cleared and the supply current is the disabled figure.
+// input. Each sample of rfin passes through a bilinear first-order high-pass,
+// the cubic a1 x + a3 x^3 clamped where its slope reaches zero, an exact
+// exponential low-pass step and the enable envelope, and white noise from the
+// model's own seeded generator is added. low_gain high selects the low gain
+// range, and a toggle with en high moves the gain, intercept and upper corner
+// in dB by a range share that steps after RANGE_DELAY_S, RANGE_JUMP of the way
+// at once and the rest with RANGE_TAU_S. While en is low, X or Z the output is
+// exactly zero, the filters are cleared and the share follows low_gain at
+// once, and a low_gain of X or Z counts as the high range.
 module lna_model #(
-    parameter real    GAIN_DB      = 17.6,
-    parameter real    F_LOW_HZ     = 4e6,
-    parameter real    F_HIGH_HZ    = 3e9,
-    parameter real    IIP3_V       = 0.2,
-    parameter real    NOISE_V_RTHZ = 12e-9,
-    parameter real    DELAY_S      = 30e-9,
-    parameter real    TAU_S        = 15e-9,
-    parameter real    IDD_ON_A     = 6.4e-3,
-    parameter real    IDD_OFF_A    = 0.7e-6,
-    parameter real    TIME_STEP_S  = 5e-12,
-    parameter integer SEED         = 1
+    parameter real    GAIN_DB          = 17.6,
+    parameter real    F_LOW_HZ         = 4e6,
+    parameter real    F_HIGH_HZ        = 3e9,
+    parameter real    IIP3_V           = 0.2,
+    parameter real    NOISE_V_RTHZ     = 12e-9,
+    parameter real    GAIN_LOW_DB      = 6.6,
+    parameter real    F_HIGH_LOW_HZ    = 4e9,
+    parameter real    IIP3_LOW_V       = 0.22,
+    parameter real    NOISE_LOW_V_RTHZ = 6e-9,
+    parameter real    DELAY_S          = 30e-9,
+    parameter real    TAU_S            = 15e-9,
+    parameter real    RANGE_DELAY_S    = 1e-9,
+    parameter real    RANGE_JUMP       = 0.93,
+    parameter real    RANGE_TAU_S      = 45e-9,
+    parameter real    IDD_ON_A         = 6.4e-3,
+    parameter real    IDD_OFF_A        = 0.7e-6,
+    parameter real    TIME_STEP_S      = 5e-12,
+    parameter integer SEED             = 1
 ) (
     input  real  rfin,
     input  logic en,
+    input  logic low_gain,
     output real  rfout,
     output real  idd
 );
@@ -29,21 +40,19 @@ module lna_model #(
     localparam real PI = 3.14159265358979323846;
     localparam real UNITS_PER_SECOND = 1e12;  // timescale unit of 1 ps
 
-    // Cubic
-    localparam real A1 = 10.0 ** (GAIN_DB / 20.0);
-    localparam real A3 = -4.0 * A1 / (3.0 * IIP3_V * IIP3_V);
-    localparam real X_LIMIT = IIP3_V / 2.0;
-
     // Bilinear high-pass, y = POLE y' + GAIN (x - x')
     localparam real OMEGA_LOW_STEP = 2.0 * PI * F_LOW_HZ * TIME_STEP_S;
     localparam real HIGH_PASS_POLE = (2.0 - OMEGA_LOW_STEP) / (2.0 + OMEGA_LOW_STEP);
     localparam real HIGH_PASS_GAIN = 2.0 / (2.0 + OMEGA_LOW_STEP);
 
-    // Exact low-pass step
-    localparam real LOW_PASS_STEP = 1.0 - $exp(-2.0 * PI * F_HIGH_HZ * TIME_STEP_S);
-
     // One-sided density up to the Nyquist frequency
     localparam real NOISE_SIGMA = NOISE_V_RTHZ * $sqrt(1.0 / (2.0 * TIME_STEP_S));
+    localparam real NOISE_LOW_SIGMA = NOISE_LOW_V_RTHZ * $sqrt(1.0 / (2.0 * TIME_STEP_S));
+
+    // The envelope and the range step are taken as complete once what is
+    // left of them is under 1e-9, which saves an exponential every step.
+    localparam real ENVELOPE_DONE_S = DELAY_S + TAU_S * $ln(1e9);
+    localparam real RANGE_DONE_S = RANGE_DELAY_S + RANGE_TAU_S * $ln(1e9);
 
     real input_previous;
     real high_passed;
@@ -53,6 +62,14 @@ module lna_model #(
     bit [63:0] noise_state;
     real noise_spare;
     logic noise_spare_ready;
+
+    // Range share and the terms that follow it
+    real range_share;
+    real range_from;
+    real range_target;
+    real range_time;
+    real terms_share;
+    real a1, a3, x_limit, low_pass_step, noise_sigma;
 
     // Noise generator
     function automatic bit [63:0] splitmix(input bit [63:0] word);
@@ -91,51 +108,96 @@ module lna_model #(
         end
     endtask
 
+    // Gain, intercept and corner at the present share, in dB between the
+    // ranges. The noise moves linearly, because either density may be zero.
+    task automatic range_terms;
+        real gain_db, iip3, f_high;
+        gain_db = GAIN_DB + range_share * (GAIN_LOW_DB - GAIN_DB);
+        iip3 = IIP3_V * (IIP3_LOW_V / IIP3_V) ** range_share;
+        f_high = F_HIGH_HZ * (F_HIGH_LOW_HZ / F_HIGH_HZ) ** range_share;
+        a1 = 10.0 ** (gain_db / 20.0);
+        a3 = -4.0 * a1 / (3.0 * iip3 * iip3);
+        x_limit = iip3 / 2.0;
+        low_pass_step = 1.0 - $exp(-2.0 * PI * f_high * TIME_STEP_S);
+        noise_sigma = NOISE_SIGMA + range_share * (NOISE_LOW_SIGMA - NOISE_SIGMA);
+        terms_share = range_share;
+    endtask
+
     // Transfer
     function automatic real cubic(input real x);
         real limited;
-        limited = (x > X_LIMIT) ? X_LIMIT : ((x < -X_LIMIT) ? -X_LIMIT : x);
-        return A1 * limited + A3 * limited * limited * limited;
+        limited = (x > x_limit) ? x_limit : ((x < -x_limit) ? -x_limit : x);
+        return a1 * limited + a3 * limited * limited * limited;
     endfunction
 
     function automatic real envelope(input real elapsed);
         if (elapsed < DELAY_S)
             return 0.0;
+        if (elapsed >= ENVELOPE_DONE_S)
+            return 1.0;
         return 1.0 - $exp(-(elapsed - DELAY_S) / TAU_S);
     endfunction
 
-    task automatic clear;
+    // Part of a range step still to go, RANGE_JUMP of it at once after
+    // RANGE_DELAY_S and the rest with RANGE_TAU_S
+    function automatic real range_rest(input real elapsed);
+        if (elapsed < RANGE_DELAY_S)
+            return 1.0;
+        if (elapsed >= RANGE_DONE_S)
+            return 0.0;
+        return (1.0 - RANGE_JUMP) * $exp(-(elapsed - RANGE_DELAY_S) / RANGE_TAU_S);
+    endfunction
+
+    task automatic clear(input real target);
         input_previous = 0.0;
         high_passed = 0.0;
         low_passed = 0.0;
         enabled = 1'b0;
+        range_share = target;
+        range_from = target;
+        range_target = target;
         rfout = 0.0;
         idd = IDD_OFF_A;
     endtask
 
-    // One model step. Enable is sampled here, so a low pulse shorter than a
-    // step does not restart the envelope.
+    // One model step. Enable and range are sampled here, so a pulse shorter
+    // than a step is not seen.
     task automatic step;
         real now;
+        real target;
         real noise;
         now = $realtime / UNITS_PER_SECOND;
+        target = (low_gain === 1'b1) ? 1.0 : 0.0;
         if (en !== 1'b1) begin
-            clear();
+            clear(target);
         end else begin
             if (!enabled) begin
                 enabled = 1'b1;
                 enable_time = now;
             end
+
+            // Range step, from wherever the share stands
+            if (target != range_target) begin
+                range_from = range_share;
+                range_target = target;
+                range_time = now;
+            end
+            if (range_share != range_target)
+                range_share = range_target
+                            + (range_from - range_target) * range_rest(now - range_time);
+            if (range_share != terms_share)
+                range_terms();
+
             high_passed = HIGH_PASS_POLE * high_passed
                         + HIGH_PASS_GAIN * (rfin - input_previous);
             input_previous = rfin;
-            low_passed = low_passed + LOW_PASS_STEP * (cubic(high_passed) - low_passed);
+            low_passed = low_passed + low_pass_step * (cubic(high_passed) - low_passed);
             rfout = envelope(now - enable_time) * low_passed;
 
             // The generator is skipped without noise, to save run time
-            if (NOISE_SIGMA > 0.0) begin
+            if (noise_sigma > 0.0) begin
                 gaussian(noise);
-                rfout = rfout + NOISE_SIGMA * noise;
+                rfout = rfout + noise_sigma * noise;
             end
             idd = IDD_ON_A;
         end
@@ -143,12 +205,18 @@ module lna_model #(
 
     initial begin
         if (!(TIME_STEP_S > 0.0 && F_LOW_HZ > 0.0 && F_HIGH_HZ > F_LOW_HZ
-              && IIP3_V > 0.0 && NOISE_V_RTHZ >= 0.0 && DELAY_S >= 0.0 && TAU_S > 0.0))
+              && F_HIGH_LOW_HZ > F_LOW_HZ && IIP3_V > 0.0 && IIP3_LOW_V > 0.0
+              && NOISE_V_RTHZ >= 0.0 && NOISE_LOW_V_RTHZ >= 0.0
+              && DELAY_S >= 0.0 && TAU_S > 0.0 && RANGE_DELAY_S >= 0.0
+              && RANGE_JUMP >= 0.0 && RANGE_JUMP <= 1.0 && RANGE_TAU_S > 0.0))
             $fatal(1, "lna_model: parameters out of range");
         noise_state = splitmix({32'd0, SEED[31:0]});
         noise_spare_ready = 1'b0;
         enable_time = 0.0;
-        clear();
+        range_time = 0.0;
+        clear((low_gain === 1'b1) ? 1.0 : 0.0);
+        terms_share = -1.0;
+        range_terms();
         forever begin
             step();
             #(TIME_STEP_S * UNITS_PER_SECOND);

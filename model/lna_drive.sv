@@ -2,32 +2,43 @@
 
 // Drives lna_model with one or two tones and writes its waveforms for the model bench
 module lna_drive #(
-    parameter real    GAIN_DB      = 17.6,
-    parameter real    F_LOW_HZ     = 4e6,
-    parameter real    F_HIGH_HZ    = 3e9,
-    parameter real    IIP3_V       = 0.2,
-    parameter real    NOISE_V_RTHZ = 12e-9,
-    parameter real    DELAY_S      = 30e-9,
-    parameter real    TAU_S        = 15e-9,
-    parameter real    IDD_ON_A     = 6.4e-3,
-    parameter real    IDD_OFF_A    = 0.7e-6,
-    parameter real    TIME_STEP_S  = 5e-12,
-    parameter integer SEED         = 1
+    parameter real    GAIN_DB          = 17.6,
+    parameter real    F_LOW_HZ         = 4e6,
+    parameter real    F_HIGH_HZ        = 3e9,
+    parameter real    IIP3_V           = 0.2,
+    parameter real    NOISE_V_RTHZ     = 12e-9,
+    parameter real    GAIN_LOW_DB      = 6.6,
+    parameter real    F_HIGH_LOW_HZ    = 4e9,
+    parameter real    IIP3_LOW_V       = 0.22,
+    parameter real    NOISE_LOW_V_RTHZ = 6e-9,
+    parameter real    DELAY_S          = 30e-9,
+    parameter real    TAU_S            = 15e-9,
+    parameter real    RANGE_DELAY_S    = 1e-9,
+    parameter real    RANGE_JUMP       = 0.93,
+    parameter real    RANGE_TAU_S      = 45e-9,
+    parameter real    IDD_ON_A         = 6.4e-3,
+    parameter real    IDD_OFF_A        = 0.7e-6,
+    parameter real    TIME_STEP_S      = 5e-12,
+    parameter integer SEED             = 1
 );
 
     localparam real PI = 3.14159265358979323846;
     localparam real UNITS_PER_SECOND = 1e12;
 
-    logic en;
+    logic en, low_gain;
     real rfin, rfout, idd;
 
     lna_model #(
         .GAIN_DB(GAIN_DB), .F_LOW_HZ(F_LOW_HZ), .F_HIGH_HZ(F_HIGH_HZ), .IIP3_V(IIP3_V),
-        .NOISE_V_RTHZ(NOISE_V_RTHZ), .DELAY_S(DELAY_S), .TAU_S(TAU_S),
+        .NOISE_V_RTHZ(NOISE_V_RTHZ), .GAIN_LOW_DB(GAIN_LOW_DB), .F_HIGH_LOW_HZ(F_HIGH_LOW_HZ),
+        .IIP3_LOW_V(IIP3_LOW_V), .NOISE_LOW_V_RTHZ(NOISE_LOW_V_RTHZ),
+        .DELAY_S(DELAY_S), .TAU_S(TAU_S), .RANGE_DELAY_S(RANGE_DELAY_S),
+        .RANGE_JUMP(RANGE_JUMP), .RANGE_TAU_S(RANGE_TAU_S),
         .IDD_ON_A(IDD_ON_A), .IDD_OFF_A(IDD_OFF_A), .TIME_STEP_S(TIME_STEP_S), .SEED(SEED)
-    ) dut (.rfin(rfin), .en(en), .rfout(rfout), .idd(idd));
+    ) dut (.rfin(rfin), .en(en), .low_gain(low_gain), .rfout(rfout), .idd(idd));
 
     real freq1, amp1, freq2, amp2, en_rise, stop;
+    real low_start, toggle1, toggle2;
     string out;
     integer file;
     integer sample;
@@ -48,8 +59,10 @@ module lna_drive #(
         return value;
     endfunction
 
+    // low_gain starts at +low_gain= and flips at +toggle1= and +toggle2=
     task automatic apply(input real time_s);
         en = (time_s >= en_rise) ? 1'b1 : 1'b0;
+        low_gain = (low_start != 0.0) ^ (time_s >= toggle1) ^ (time_s >= toggle2);
         rfin = amp1 * $sin(2.0 * PI * freq1 * time_s);
         if (amp2 != 0.0)
             rfin = rfin + amp2 * $sin(2.0 * PI * freq2 * time_s);
@@ -62,6 +75,9 @@ module lna_drive #(
         freq2 = number("freq2", amp2 != 0.0, 0.0);
         en_rise = number("en_rise", 1'b1, 0.0);
         stop = number("stop", 1'b1, 0.0);
+        low_start = number("low_gain", 1'b0, 0.0);
+        toggle1 = number("toggle1", $test$plusargs("toggle2="), stop + 1.0);
+        toggle2 = number("toggle2", 1'b0, stop + 2.0);
         if (!$value$plusargs("out=%s", out) || out == "")
             $fatal(1, "lna_drive: +out= is missing");
         if (!(freq1 > 0.0) || (amp2 != 0.0 && !(freq2 > 0.0)))
@@ -70,6 +86,10 @@ module lna_drive #(
             $fatal(1, "lna_drive: tone amplitudes must not be negative");
         if (!(en_rise >= 0.0 && stop > en_rise))
             $fatal(1, "lna_drive: need 0 <= en_rise < stop");
+        if (low_start != 0.0 && low_start != 1.0)
+            $fatal(1, "lna_drive: +low_gain= must be 0 or 1");
+        if (!(toggle1 >= 0.0 && toggle2 > toggle1))
+            $fatal(1, "lna_drive: need 0 <= toggle1 < toggle2");
 
         file = $fopen(out, "w");
         if (file == 0)

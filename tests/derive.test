@@ -64,6 +64,34 @@ proc enableRun {edge delay tau amplitude} {
     list $times $output
 }
 
+# Range run at the pad node and the mixer node. The gain in dB steps from
+# one range to the other a delay after the toggle, by jump of the step at
+# once and the rest with tau, and the mixer node takes a DC step of 0.4 V
+# that decays with the mixer coupling (105 ns) at the same time.
+proc rangeRun {toggle delay jump tau from to stop} {
+    set times {}
+    set pad {}
+    set output {}
+    set omega [expr {2.0 * $::pi * 600e6}]
+    set count [expr {round($stop / 20e-12)}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * 20e-12}]
+        set age [expr {$time - $toggle - $delay}]
+        if {$age < 0} {
+            set gain $from
+            set drift 0.0
+        } else {
+            set gain [expr {$to + ($from - $to) * (1.0 - $jump) * exp(-$age / $tau)}]
+            set drift [expr {0.4 * exp(-$age / 105e-9)}]
+        }
+        set x [expr {0.01 * sin($omega * $time + 0.4)}]
+        lappend times $time
+        lappend pad $x
+        lappend output [expr {0.7 + $drift + 10.0 ** ($gain / 20.0) * $x}]
+    }
+    list $times $pad $output
+}
+
 # Band corners
 
 test band-1 {corners and peak of a first-order band} -body {
@@ -223,6 +251,155 @@ test gain-1 {gain and input amplitude of a tone} -body {
     lassign [derive::gain $times $input $output 600e6 100e-9 200e-9] gain amplitude
     list [near $gain [expr {20.0 * log10(8.0)}] 1e-3] [relative $amplitude 0.01 1e-3]
 } -result {1 1}
+
+# Tone on a drifting node
+
+# Four periods right after a 0.4 V step that decays in 105 ns
+proc drifting {amplitude} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 400} {incr index} {
+        set time [expr {$index * 20e-12}]
+        lappend times $time
+        lappend values [expr {0.4 * exp(-$time / 105e-9)
+            + $amplitude * sin(2.0 * $::pi * 600e6 * $time + 1.1)}]
+    }
+    list $times $values
+}
+
+test tone-1 {a tone on a decaying DC step, where a window mean is off} -body {
+    lassign [drifting 0.02] times values
+    set stop [expr {4.0 / 600e6}]
+    list [relative [derive::tone $times $values 600e6 0.0 $stop] 0.02 2e-3] \
+        [relative [wave::tone $times $values 600e6 0.0 $stop] 0.02 0.02]
+} -result {1 0}
+
+test tone-2 {twice the tone reads twice} -body {
+    lassign [drifting 0.04] times values
+    relative [derive::tone $times $values 600e6 0.0 [expr {4.0 / 600e6}]] 0.04 2e-3
+} -result 1
+
+test tone-3 {a clean tone leaves little, a DC step inside the window a lot} -body {
+    lassign [drifting 0.02] times values
+    set stop [expr {4.0 / 600e6}]
+    lassign [derive::fit $times $values 600e6 0.0 $stop] - clean
+    set stepped [lmap time $times value $values {
+        expr {$time > 3e-9 ? $value + 0.3 : $value}
+    }]
+    lassign [derive::fit $times $stepped 600e6 0.0 $stop] - straddled
+    list [expr {$clean < 0.01}] [expr {$straddled > $derive::residualLimit}]
+} -result {1 1}
+
+test tone-4 {a window of part of a period, and a garbled value, fail} -body {
+    lassign [drifting 0.02] times values
+    lset values 100 nan
+    list [refusal {derive::tone $times $values 600e6 0.0 [expr {3.5 / 600e6}]}] \
+        [refusal {derive::tone $times $values 600e6 0.0 [expr {4.0 / 600e6}]}]
+} -result {WAVE WAVE}
+
+# Range steps
+
+set rangeStop 420e-9
+
+# Readings of a range run with the toggle at 100 ns, up to the end of the data
+proc readings {run from to} {
+    lassign $run times pad output
+    derive::rangeReadings $times $pad $output 600e6 100e-9 [lindex $times end] $from $to
+}
+
+proc tail {readings} {
+    derive::rangeTail [list [dict get $readings tail]] [dict get $readings delay] 600e6
+}
+
+# Known tail points, 0.08 of the step 2 ns after the toggle and 45 ns on
+proc tailPoints {times} {
+    lmap time $times {list $time [expr {0.08 * exp(-($time - 2e-9) / 45e-9)}]}
+}
+
+test range-1 {delay, tail and settling of a step to the high range} -body {
+    set readings [readings [rangeRun 100e-9 10e-9 0.9 40e-9 6.0 18.5 $rangeStop] 6.0 18.5]
+    lassign [tail $readings] jump tau
+    # The delay is read to half a period. 1.25 dB of tail reach 1 dB 40 ns
+    # ln(1.25) after the delay, and the last reading outside ends within a
+    # reading and a period of that
+    set settled [expr {10e-9 + 40e-9 * log(1.25)}]
+    set settle [dict get $readings settle]
+    list [near [dict get $readings delay] 10e-9 0.9e-9] [near $jump 0.9 0.01] \
+        [relative $tau 40e-9 0.05] \
+        [expr {$settle >= $settled && $settle <= $settled + 5.0 / 600e6}]
+} -result {1 1 1 1}
+
+test range-2 {a step to the low range, read the same way} -body {
+    set readings [readings [rangeRun 100e-9 3e-9 0.95 60e-9 18.5 6.0 $rangeStop] 18.5 6.0]
+    lassign [tail $readings] jump tau
+    list [near [dict get $readings delay] 3e-9 0.9e-9] [near $jump 0.95 0.01] \
+        [relative $tau 60e-9 0.05] [expr {[dict get $readings settle] <= 3e-9 + 5.0 / 600e6}]
+} -result {1 1 1 1}
+
+test range-3 {twice the delay and twice the time constant are seen} -body {
+    set readings [readings [rangeRun 100e-9 20e-9 0.9 80e-9 6.0 18.5 $rangeStop] 6.0 18.5]
+    lassign [tail $readings] jump tau
+    list [near [dict get $readings delay] 20e-9 0.9e-9] [relative $tau 80e-9 0.05]
+} -result {1 1}
+
+test range-4 {a step done at once has no tail} -body {
+    set readings [readings [rangeRun 100e-9 5e-9 1.0 40e-9 6.0 18.5 $rangeStop] 6.0 18.5]
+    list [llength [dict get $readings tail]] [tail $readings]
+} -result [list 0 [list 1.0 [expr {1.0 / 600e6}]]]
+
+test range-5 {the ranges given the wrong way round fail} -body {
+    set run [rangeRun 100e-9 10e-9 0.9 40e-9 6.0 18.5 $rangeStop]
+    refusal {readings $run 18.5 6.0}
+} -result WAVE
+
+test range-6 {a still gain, a step under 1 dB, a garbled gain and a toggle past the data fail} -body {
+    set run [rangeRun 100e-9 10e-9 0.9 40e-9 6.0 6.0 $rangeStop]
+    lassign $run times pad output
+    list [refusal {readings $run 6.0 18.5}] [refusal {readings $run 6.0 6.5}] \
+        [refusal {readings $run 6.0 high}] \
+        [refusal {derive::rangeReadings $times $pad $output 600e6 500e-9 600e-9 6.0 18.5}]
+} -result {WAVE WAVE WAVE WAVE}
+
+test range-7 {a step that has not settled within 1 dB by the stop fails} -body {
+    set run [rangeRun 100e-9 10e-9 0.5 400e-9 6.0 18.5 $rangeStop]
+    refusal {readings $run 6.0 18.5}
+} -result WAVE
+
+test tail-1 {jump and time constant of known points, pooled in either order} -body {
+    set first [tailPoints {5e-9 10e-9 20e-9 40e-9}]
+    set second [tailPoints {6e-9 30e-9 60e-9}]
+    lassign [derive::rangeTail [list $first $second] 2e-9 600e6] jump tau
+    lassign [derive::rangeTail [list $second $first] 2e-9 600e6] jumpSwapped tauSwapped
+    list [near $jump 0.92 1e-9] [relative $tau 45e-9 1e-9] \
+        [expr {$jump == $jumpSwapped && $tau == $tauSwapped}]
+} -result {1 1 1}
+
+test tail-2 {a rest that grows, and a garbled point, fail} -body {
+    set growing [lmap time {5e-9 10e-9 20e-9} {list $time [expr {0.01 * exp($time / 45e-9)}]}]
+    list [refusal {derive::rangeTail [list $growing] 0.0 600e6}] \
+        [refusal {derive::rangeTail [list {{5e-9 0.05} {10e-9 0.04} {20e-9 -0.01}}] 0.0 600e6}]
+} -result {WAVE WAVE}
+
+test toggles-1 {toggle times at half the swing, falling then rising} -body {
+    set times {0 100e-9 101e-9 260e-9 261e-9 420e-9}
+    set range {1.8 1.8 0 0 1.8 1.8}
+    lassign [derive::toggles $times $range 100e-9] toHigh toLow
+    list [near $toHigh 100.5e-9 1e-12] [near $toLow 260.5e-9 1e-12]
+} -result {1 1}
+
+test toggles-2 {a toggle inside the low window, and a low_gain that never rises, fail} -body {
+    set times {0 100e-9 101e-9 260e-9 261e-9 420e-9}
+    list [refusal {derive::toggles $times {1.8 1.8 0 0 1.8 1.8} 150e-9}] \
+        [refusal {derive::toggles $times {0 0 0 0 0 0} 100e-9}]
+} -result {WAVE WAVE}
+
+test worst-1 {the larger of unequal figures, in either order} -body {
+    list [derive::worst 0.12 0.31] [derive::worst 0.31 0.12] [derive::worst 0.2]
+} -result {0.31 0.31 0.2}
+
+test worst-2 {a garbled or missing figure fails} -body {
+    list [refusal {derive::worst 0.1 nan}] [refusal {derive::worst}] [refusal {derive::worst 0.1 {}}]
+} -result {WAVE WAVE WAVE}
 
 # Logs
 

@@ -552,5 +552,408 @@ test settle-7.4 {a last on time that ends too soon fails} -body {
     refused settle.tcl $path 1e9
 } -match glob -result {failed: settle: data ends at 280 ns, too soon after the enable edge at 250 ns}
 
+# Gain range
+
+set tone 600e6
+set period [expr {1.0 / $tone}]
+set gainHigh [expr {10.0 ** (18.8 / 20.0)}]
+set gainLow [expr {10.0 ** (7.8 / 20.0)}]
+set rangeEdges {400.5e-9 700.5e-9}
+
+# Gain lambdas of the time since the segment began
+proc steady {gain} {
+    list t [list expr $gain]
+}
+
+proc approach {from to tau} {
+    list t "expr {$to + ($from - $to) * exp(-\$t / $tau)}"
+}
+
+# Writes a range file with the bench's edges unless told otherwise
+proc ranged {name gains steps {tau 105e-9} {start 0} {edges bench} {stop 1000e-9}} {
+    if {$edges eq "bench"} {
+        set edges $::rangeEdges
+    }
+    signals::range [file join $::scratch $name.dat] $::tone $stop $edges $gains $steps $tau $start
+}
+
+proc settling {gain final {tolerance 1.0}} {
+    expr {1e9 * [signals::settled $gain $final $tolerance 290e-9]}
+}
+
+# The DC step of one edge as range.tcl defines it: the mean over the third
+# period after the edge less the mean over the 10 ns that end 2 ns before it
+proc stepAt {steps tau index {edges ""}} {
+    if {$edges eq ""} {
+        set edges $::rangeEdges
+    }
+    set edge [lindex $edges $index]
+    set after [signals::stepMean $edges $steps $tau \
+        [expr {$edge + 2.0 * $::period}] [expr {$edge + 3.0 * $::period}]]
+    set before [signals::stepMean $edges $steps $tau [expr {$edge - 12e-9}] [expr {$edge - 2e-9}]]
+    expr {1e3 * ($after - $before)}
+}
+
+test wave-6.1 {drifting fit reads a tone under an offset and a decaying step} -body {
+    set times [signals::grid 50e-9 [expr {1.0 / ($tone * 40)}]]
+    set values [lmap time $times {
+        expr {0.025 * cos(2.0 * acos(-1) * $tone * $time + 1.1) + 0.4 * exp(-$time / 105e-9) - 0.2}
+    }]
+    set start 10e-9
+    set stop [expr {$start + 2.0 * $period}]
+    list [relative [wave::drifting $times $values $tone $start $stop] 0.025 1e-4] \
+        [expr {![relative [wave::tone $times $values $tone $start $stop] 0.025 0.01]}]
+} -result {1 1}
+
+test wave-6.2 {drifting fit needs a whole period} -body {
+    set times [signals::grid 50e-9 [expr {1.0 / ($tone * 40)}]]
+    set values [signals::tones $times [list [list $tone 0.1 0.0]]]
+    wave::drifting $times $values $tone 10e-9 11e-9
+} -returnCodes error -match glob -result {*less than one period*}
+
+test wave-6.3 {edges in time order with their directions} -body {
+    wave::edges {0.0 1.0 2.0 3.0 4.0} {0.0 1.0 1.0 0.0 1.0} 0.25
+} -result {{0.25 rise} {2.75 fall} {3.25 rise}}
+
+test range-1.1 {rising edge slower than the falling edge} -body {
+    set rise [approach $gainHigh $gainLow 15e-9]
+    set fall [approach $gainLow $gainHigh 8e-9]
+    set path [ranged range [list [steady $gainHigh] $rise $fall] {0.4 -0.4}]
+    set result [figures range.tcl $path $tone]
+    list [near [dict get $result range_settle_rise_ns] [settling $rise $gainLow] 3.4] \
+        [near [dict get $result range_settle_fall_ns] [settling $fall $gainHigh] 3.4] \
+        [expr {[dict get $result range_settle_ns] == [dict get $result range_settle_rise_ns]}] \
+        [expr {[settling $rise $gainLow] > 2.0 * [settling $fall $gainHigh]}] \
+        [near [dict get $result gain_high_db] 18.8 0.01] \
+        [near [dict get $result gain_low_db] 7.8 0.01]
+} -result {1 1 1 1 1 1}
+
+test range-1.2 {falling edge slower than the rising edge} -body {
+    set rise [approach $gainHigh $gainLow 5e-9]
+    set fall [approach $gainLow $gainHigh 25e-9]
+    set path [ranged range [list [steady $gainHigh] $rise $fall] {0.4 -0.4}]
+    set result [figures range.tcl $path $tone]
+    list [near [dict get $result range_settle_rise_ns] [settling $rise $gainLow] 3.4] \
+        [near [dict get $result range_settle_fall_ns] [settling $fall $gainHigh] 3.4] \
+        [expr {[dict get $result range_settle_ns] == [dict get $result range_settle_fall_ns]}] \
+        [expr {[settling $fall $gainHigh] > 2.0 * [settling $rise $gainLow]}] \
+        [near [dict get $result gain_high_db] 18.8 0.01] \
+        [near [dict get $result gain_low_db] 7.8 0.01]
+} -result {1 1 1 1 1 1}
+
+# While the gain still moves, the tone no longer averages out over one period,
+# which puts about 1 mV on the DC step of range-1.3.
+test range-1.3 {starting in the low range, the ranges follow low_gain} -body {
+    set fall [approach $gainLow $gainHigh 20e-9]
+    set rise [approach $gainHigh $gainLow 6e-9]
+    set path [ranged range [list [steady $gainLow] $fall $rise] {-0.4 0.4} 105e-9 1]
+    set result [figures range.tcl $path $tone]
+    list [near [dict get $result range_settle_fall_ns] [settling $fall $gainHigh] 3.4] \
+        [near [dict get $result range_settle_rise_ns] [settling $rise $gainLow] 3.4] \
+        [near [dict get $result gain_high_db] 18.8 0.01] \
+        [near [dict get $result gain_low_db] 7.8 0.01] \
+        [near [dict get $result dc_step_fall_mv] [stepAt {-0.4 0.4} 105e-9 0] 2.0] \
+        [near [dict get $result dc_step_rise_mv] [stepAt {-0.4 0.4} 105e-9 1] 2.0]
+} -result {1 1 1 1 1 1}
+
+test range-1.4 {a wider tolerance settles sooner} -body {
+    set rise [approach $gainHigh $gainLow 15e-9]
+    set path [ranged range [list [steady $gainHigh] $rise [steady $gainHigh]] {0.4 -0.4}]
+    dict get [figures range.tcl $path $tone 3.0] range_settle_rise_ns
+} -match near -result [list [settling [approach $gainHigh $gainLow 15e-9] $gainLow 3.0] 3.4]
+
+test range-1.5 {figures of the bench} -body {
+    set path [ranged range [list [steady $gainHigh] [steady $gainLow] [steady $gainHigh]] {0.4 -0.4}]
+    lsort [dict keys [figures range.tcl $path $tone]]
+} -result {dc_step_fall_mv dc_step_mv dc_step_rise_mv gain_high_db gain_low_db range_settle_fall_ns range_settle_ns range_settle_rise_ns}
+
+# Two toggles, 200 ns apart. The slowest edge and the largest step of each
+# direction and the last segment of each range are reported. The steps get
+# the same 2 mV as in range-1.3, because the gain still moves.
+set number 5
+foreach {slowFirst} {1 0} {
+    incr number
+    test range-1.$number "two toggles, slower rising edge [expr {$slowFirst ? "first" : "last"}]" -body {
+        set slow [approach $gainHigh $gainLow 15e-9]
+        set fast [approach $gainHigh [expr {1.1 * $gainLow}] 5e-9]
+        set rises [expr {$slowFirst ? [list $slow $fast] : [list $fast $slow]}]
+        set steps [expr {$slowFirst ? {0.4 -0.4 0.3 -0.3} : {0.3 -0.3 0.4 -0.4}}]
+        set lasting [expr {$slowFirst ? [expr {1.1 * $gainLow}] : $gainLow}]
+        set gains [list [steady $gainHigh] [lindex $rises 0] [steady $gainHigh] \
+            [lindex $rises 1] [steady $gainHigh]]
+        set path [ranged toggles $gains $steps 1.0 0 {400.5e-9 600.5e-9 800.5e-9 1000.5e-9} 1300e-9]
+        set result [figures range.tcl $path $tone]
+        list [near [dict get $result range_settle_rise_ns] [settling $slow $gainLow] 3.4] \
+            [expr {[settling $slow $gainLow] > 2.0 * [settling $fast [expr {1.1 * $gainLow}]]}] \
+            [near [dict get $result gain_low_db] [expr {20.0 * log10($lasting)}] 0.01] \
+            [near [dict get $result dc_step_rise_mv] 400.0 2.0] \
+            [near [dict get $result dc_step_fall_mv] -400.0 2.0]
+    } -result {1 1 1 1 1}
+}
+
+# DC step at the mixer node. A lasting step (tau of 1 s) reads its own size.
+set number 0
+foreach {steps largest} {{0.4 -0.3} 400.0 {0.3 -0.4} 400.0 {-0.2 0.1} 200.0} {
+    incr number
+    test range-2.$number "lasting steps of $steps V" -body {
+        set gains [list [steady $gainHigh] [steady $gainLow] [steady $gainHigh]]
+        set result [figures range.tcl [ranged range $gains $steps 1.0] $tone]
+        list [near [dict get $result dc_step_rise_mv] [expr {1e3 * [lindex $steps 0]}] 0.5] \
+            [near [dict get $result dc_step_fall_mv] [expr {1e3 * [lindex $steps 1]}] 0.5] \
+            [near [dict get $result dc_step_mv] $largest 0.5]
+    } -result {1 1 1}
+}
+
+test range-2.4 {a 0.4 V step decaying with 105 ns under a steady tone is settled from the first window} -body {
+    set gains [list [steady $gainLow] [steady $gainLow] [steady $gainLow]]
+    set path [ranged decay $gains {0.4 -0.4}]
+    set result [figures range.tcl $path $tone]
+    set tight [figures range.tcl $path $tone 0.3]
+    set window [expr {2e9 * $period}]
+    list [near [dict get $result range_settle_rise_ns] $window 0.01] \
+        [near [dict get $result range_settle_fall_ns] $window 0.01] \
+        [near [dict get $tight range_settle_ns] $window 0.01] \
+        [near [dict get $result dc_step_rise_mv] [stepAt {0.4 -0.4} 105e-9 0] 0.5] \
+        [near [dict get $result dc_step_fall_mv] [stepAt {0.4 -0.4} 105e-9 1] 0.5] \
+        [near [dict get $result dc_step_mv] [expr {max(abs([stepAt {0.4 -0.4} 105e-9 0]),
+            abs([stepAt {0.4 -0.4} 105e-9 1]))}] 0.5] \
+        [near [dict get $result gain_low_db] 7.8 0.01]
+} -result {1 1 1 1 1 1 1}
+
+test range-2.5 {the same steps read with the mean taken out alone are gain errors} -body {
+    lassign [wave::read [file join $scratch decay.dat] 3] times control input output
+    set result {}
+    foreach edge $rangeEdges {
+        set start [expr {$edge + $period}]
+        set stop [expr {$start + 2.0 * $period}]
+        set plain [wave::db20 [wave::tone $times $output $tone $start $stop] \
+            [wave::tone $times $input $tone $start $stop]]
+        set fitted [wave::db20 [wave::drifting $times $output $tone $start $stop] \
+            [wave::drifting $times $input $tone $start $stop]]
+        lappend result [expr {abs($plain - 7.8) > 0.5}] [near $fitted 7.8 0.01]
+    }
+    return $result
+} -result {1 1 1 1}
+
+# Inputs that cannot be judged
+
+set number 0
+foreach {name message} {
+    missing        {does not exist}
+    empty          {no waveform}
+    sweep_garbled  {not a finite number}
+    sweep_nan      {not a finite number}
+    sweep_columns  {columns, expected 6}
+    sweep_backwards {does not increase}
+    garbled        {columns, expected 6}
+} {
+    incr number
+    test range-3.$number "range rejects $name data" -body {
+        refused range.tcl [file join $cases $name.dat] $tone
+    } -match glob -result "failed: range: *$message*"
+}
+
+test range-4.1 {low_gain that never moves fails} -body {
+    refused range.tcl [ranged still [list [steady $gainHigh]] {} 105e-9 0 {}] $tone
+} -match glob -result {failed: range: low_gain has no edge*}
+
+test range-4.2 {an edge too close to the end of the data fails} -body {
+    set gains [list [steady $gainHigh] [steady $gainLow] [steady $gainHigh]]
+    refused range.tcl [ranged short $gains {0.4 -0.4} 105e-9 0 bench 740e-9] $tone
+} -match glob -result {failed: range: falling edge of low_gain at 700.5 ns is too close to the end of the data to judge*}
+
+test range-4.3 {an edge too close to the next edge fails} -body {
+    set gains [list [steady $gainHigh] [steady $gainLow] [steady $gainHigh]]
+    refused range.tcl [ranged close $gains {0.4 -0.4} 105e-9 0 {400.5e-9 440.5e-9}] $tone
+} -match glob -result {failed: range: rising edge of low_gain at 400.5 ns is too close to the next edge to judge*}
+
+test range-4.4 {an edge too close to the start of the data fails} -body {
+    set gains [list [steady $gainHigh] [steady $gainLow] [steady $gainHigh]]
+    refused range.tcl [ranged early $gains {0.4 -0.4} 105e-9 0 {8.5e-9 700.5e-9}] $tone
+} -match glob -result {failed: range: rising edge of low_gain at 8.5 ns is too close to the start*}
+
+test range-4.5 {a gain that keeps rising never settles} -body {
+    set creep [list t "expr {$gainLow * pow(10.0, \$t / 25e-9 / 20.0)}"]
+    set gains [list [steady $gainHigh] $creep [steady $gainHigh]]
+    refused range.tcl [ranged creep $gains {0.4 -0.4}] $tone
+} -match glob -result {failed: range: rising edge of low_gain at 400.5 ns: the gain never settles*}
+
+test range-4.6 {a silent mixer node fails} -body {
+    set gains [list [steady 0.0] [steady 0.0] [steady 0.0]]
+    refused range.tcl [ranged silent $gains {0.4 -0.4}] $tone
+} -match glob -result {failed: range: mixer tone * below the resolution*}
+
+test range-4.7 {bad arguments fail} -body {
+    list [refused range.tcl] [refused range.tcl x.dat fast] \
+        [refused range.tcl x.dat $tone -1] [refused range.tcl x.dat $tone 1 2]
+} -match glob -result {{failed: range: usage*} {failed: range: FTONE must be a number*} {failed: range: TOL_DB must be positive*} {failed: range: usage*}}
+
+test range-5.1 {default file in the run folder} -setup {
+    set saved [array get env SIGNOFF_DIR]
+    set env(SIGNOFF_DIR) $scratch
+} -body {
+    set rise [approach $gainHigh $gainLow 15e-9]
+    ranged range [list [steady $gainHigh] $rise [steady $gainHigh]] {0.4 -0.4}
+    dict get [figures range.tcl $tone] range_settle_rise_ns
+} -cleanup {
+    unset env(SIGNOFF_DIR)
+    array set env $saved
+} -match near -result [list [settling [approach $gainHigh $gainLow 15e-9] $gainLow] 3.4]
+
+# Intercept of both ranges. The low range has the tones 12 dB lower and its
+# products 12 dB lower plus offset dB, so its intercept sits offset / 2 dB above.
+
+proc rangeLevels {offset} {
+    set paths [lmap name {high_weak high_strong low_weak low_strong} {
+        file join $::scratch range_$name.dat
+    }]
+    set scale [expr {10.0 ** (-12.0 / 20.0)}]
+    set products [expr {$scale * 10.0 ** (-$offset / 20.0)}]
+    set high [signals::levels {*}[lrange $paths 0 1] $::f1 $::f2 $::rs 0.01 5.0 5.0 \
+        2e-3 2e-4 3.0 3.0]
+    set low [signals::levels {*}[lrange $paths 2 3] $::f1 $::f2 $::rs 0.01 5.0 \
+        [expr {5.0 * $scale}] [expr {2e-3 * $products}] [expr {2e-4 * $products}] 3.0 3.0]
+    list $paths [tcl::mathfunc::min {*}$high] [tcl::mathfunc::min {*}$low] $high $low
+}
+
+set number 0
+foreach {offset worse} {2.0 high -2.0 low} {
+    foreach order {{high low} {low high}} {
+        incr number
+        test iip3-6.$number "ranges given as $order, $worse range worse" -body {
+            lassign [rangeLevels $offset] paths high low highLevels lowLevels
+            set groups [dict create high [lrange $paths 0 1] low [lrange $paths 2 3]]
+            set arguments {}
+            foreach name $order {
+                lappend arguments --range $name {*}[dict get $groups $name]
+            }
+            set result [figures iip3.tcl {*}$arguments $f1 $f2 $rs]
+            list [near [dict get $result iip3_dbm] [expr {$worse eq "high" ? $high : $low}] 0.01] \
+                [near [dict get $result iip3_high_dbm] $high 0.01] \
+                [near [dict get $result iip3_low_dbm] $low 0.01] \
+                [near [expr {$low - $high}] [expr {$offset / 2.0}] 0.01] \
+                [near [dict get $result high_weak_iip3_low_dbm] [lindex $highLevels 0] 0.01] \
+                [near [dict get $result low_strong_iip3_high_dbm] [lindex $lowLevels 3] 0.01] \
+                [near [dict get $result low_weak_gain_tone_db] \
+                    [expr {20.0 * log10(5.0) - 12.0}] 0.01] \
+                [near [dict get $result high_strong_gain_tone_db] [expr {20.0 * log10(5.0)}] 0.01] \
+                [near [dict get $result low_im3_high_slope] 3.0 0.01]
+        } -result {1 1 1 1 1 1 1 1 1}
+    }
+}
+
+test iip3-6.5 {figures of two ranges} -body {
+    set paths [lindex [rangeLevels 2.0] 0]
+    set result [figures iip3.tcl --range high {*}[lrange $paths 0 1] \
+        --range low {*}[lrange $paths 2 3] $f1 $f2 $rs]
+    set single [figures iip3.tcl {*}[lrange $paths 0 1] $f1 $f2 $rs]
+    set expected [list iip3_dbm iip3_high_dbm iip3_low_dbm]
+    foreach name {high low} {
+        foreach key [lrange [dict keys $single] 1 end] {
+            lappend expected ${name}_$key
+        }
+    }
+    list [llength [dict keys $single]] [expr {[dict keys $result] eq $expected}] \
+        [expr {[dict get $result high_weak_iip3_low_dbm] == [dict get $single weak_iip3_low_dbm]}]
+} -result {11 1 1}
+
+set number 0
+foreach failing {high low} {
+    incr number
+    test iip3-7.$number "a slope outside 3 +/- 0.2 in the $failing range fails the run" -body {
+        set paths [lindex [rangeLevels 2.0] 0]
+        set bad [lmap name {weak strong} {file join $scratch range_bad_$name.dat}]
+        signals::levels {*}$bad $f1 $f2 $rs 0.01 5.0 5.0 2e-3 2e-4 2.7 3.0
+        set groups [dict create high [lrange $paths 0 1] low [lrange $paths 2 3]]
+        dict set groups $failing $bad
+        refused iip3.tcl --range high {*}[dict get $groups high] \
+            --range low {*}[dict get $groups low] $f1 $f2 $rs
+    } -match glob -result "failed: iip3: range $failing: IM3 at 2 F1 - F2 rises *outside 3 +/- 0.2*"
+}
+
+test iip3-7.3 {bad data in one range fails} -body {
+    set paths [lindex [rangeLevels 2.0] 0]
+    list [refused iip3.tcl --range high {*}[lrange $paths 0 1] \
+            --range low [lindex $paths 2] [file join $cases garbled.dat] $f1 $f2 $rs] \
+        [refused iip3.tcl --range high [file join $cases missing.dat] [lindex $paths 1] \
+            --range low {*}[lrange $paths 2 3] $f1 $f2 $rs]
+} -match glob -result {{failed: iip3: range low: *not a finite number*} {failed: iip3: range high: *does not exist*}}
+
+test iip3-7.4 {bad range arguments fail} -body {
+    list [refused iip3.tcl --range high a.dat --range low c.dat d.dat $f1 $f2 $rs] \
+        [refused iip3.tcl --range high a.dat b.dat --range high c.dat d.dat $f1 $f2 $rs] \
+        [refused iip3.tcl --range 2x a.dat b.dat $f1 $f2 $rs] \
+        [refused iip3.tcl --range high a.dat b.dat $f1 $f2] \
+        [refused iip3.tcl a.dat b.dat c.dat $f1 $f2 $rs]
+} -match glob -result {{failed: iip3: usage*} {failed: iip3: range high is given twice} {failed: iip3: range name must be*} {failed: iip3: usage*} {failed: iip3: usage*}}
+
+# Wake settling of both ranges. The slow file of the slow range is the second
+# of its group when high comes first and the first one otherwise.
+
+set number 0
+foreach {slowGroup} {high low} {
+    foreach order {{high low} {low high}} {
+        incr number
+        test settle-8.$number "ranges given as $order, slower edge in the $slowGroup range" -body {
+            set slow [dict get $envelopes rise]
+            set fast [dict get $envelopes step]
+            set envelope [dict create high {} low {}]
+            foreach name {high low} {
+                set slot [expr {$name ne $slowGroup ? {fast fast}
+                    : [lindex $order 0] eq "high" ? {fast slow} : {slow fast}}]
+                dict set envelope $name [lmap speed $slot {set $speed}]
+            }
+            set files [dict create \
+                high [list \
+                    [signals::wake [file join $scratch wake47.dat] 20e-9 1e9 [lindex [dict get $envelope high] 0]] \
+                    [signals::wake [file join $scratch wake100.dat] 20e-9 1e9 [lindex [dict get $envelope high] 1]]] \
+                low [list \
+                    [signals::wake [file join $scratch wake47_low.dat] 20e-9 1e9 [lindex [dict get $envelope low] 0]] \
+                    [signals::wake [file join $scratch wake100_low.dat] 20e-9 1e9 [lindex [dict get $envelope low] 1]]]]
+            set arguments {}
+            foreach name $order {
+                lappend arguments --range $name {*}[dict get $files $name]
+            }
+            set result [figures settle.tcl {*}$arguments 1e9]
+            set other [expr {$slowGroup eq "high" ? "low" : "high"}]
+            list [near [dict get $result settle_ns] [expected rise] 2.0] \
+                [near [dict get $result settle_${slowGroup}_ns] [expected rise] 2.0] \
+                [near [dict get $result settle_${other}_ns] [expected step] 2.0] \
+                [expr {[expected rise] > [expected step] + 10.0}] \
+                [expr {[dict get $result settle_ns] == [dict get $result settle_${slowGroup}_ns]}]
+        } -result {1 1 1 1 1}
+    }
+}
+
+test settle-8.5 {figures of two ranges} -body {
+    set step [dict get $envelopes step]
+    set arguments [list --range high \
+        [signals::wake [file join $scratch wake47.dat] 20e-9 1e9 $step] \
+        [signals::wake [file join $scratch wake100.dat] 20e-9 1e9 $step] \
+        --range low [signals::wake [file join $scratch wake47_low.dat] 20e-9 1e9 $step]]
+    dict keys [figures settle.tcl {*}$arguments 1e9]
+} -result {settle_ns final_amp_mv settle_high_ns settle_low_ns final_wake47_mv settle_wake47_edge1_ns final_wake100_mv settle_wake100_edge1_ns final_wake47_low_mv settle_wake47_low_edge1_ns}
+
+test settle-9.1 {bad data in one range fails} -body {
+    set good [signals::wake [file join $scratch wake47.dat] 20e-9 1e9 [dict get $envelopes step]]
+    refused settle.tcl --range high $good --range low [file join $cases garbled.dat] 1e9
+} -match glob -result {failed: settle: range low, garbled.dat: *not a finite number*}
+
+test settle-9.2 {an edge too short to judge in one range fails} -body {
+    set good [signals::wake [file join $scratch wake47.dat] 20e-9 1e9 [dict get $envelopes step]]
+    refused settle.tcl --range high [file join $cases short.dat] --range low $good 1e9
+} -match glob -result {failed: settle: range high, short.dat: *too soon*}
+
+test settle-9.3 {bad range arguments fail} -body {
+    set good [signals::wake [file join $scratch wake47.dat] 20e-9 1e9 [dict get $envelopes step]]
+    file mkdir [file join $scratch other]
+    set twin [signals::wake [file join $scratch other wake47.dat] 20e-9 1e9 [dict get $envelopes step]]
+    list [refused settle.tcl --range high --range low $good 1e9] \
+        [refused settle.tcl --range high $good --range high $good 1e9] \
+        [refused settle.tcl --range high $good --range low $twin 1e9] \
+        [refused settle.tcl --range high $good] \
+        [refused settle.tcl --range x-y $good 1e9]
+} -match glob -result {{failed: settle: range high has no data file} {failed: settle: range high is given twice} {failed: settle: two data files are both named wake47} {failed: settle: usage*} {failed: settle: range name must be*}}
+
 file delete -force $scratch
 cleanupTests

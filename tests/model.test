@@ -13,26 +13,34 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
     watcg-model-[pid]]
 file mkdir $scratch
 
-# Parameter sets near tt, low gain and slow, high gain and fast
+# Parameter sets near tt, low gain and slow, high gain and fast. The range
+# step of the typical set lands within 1 dB at once, and those of the other
+# two settle into the band along their tails.
 set parameterSets {
     typical {}
     slow {
         GAIN_DB 12.5 F_LOW_HZ 8e6 F_HIGH_HZ 1.8e9 IIP3_V 0.12 NOISE_V_RTHZ 20e-9
-        DELAY_S 50e-9 TAU_S 20e-9 IDD_ON_A 3.6e-3 IDD_OFF_A 0.3e-6 SEED 7
+        GAIN_LOW_DB 1.5 F_HIGH_LOW_HZ 2.4e9 IIP3_LOW_V 0.13 NOISE_LOW_V_RTHZ 11e-9
+        DELAY_S 50e-9 TAU_S 20e-9 RANGE_DELAY_S 4e-9 RANGE_JUMP 0.8 RANGE_TAU_S 60e-9
+        IDD_ON_A 3.6e-3 IDD_OFF_A 0.3e-6 SEED 7
     }
     fast {
         GAIN_DB 21 F_LOW_HZ 2e6 F_HIGH_HZ 4.5e9 IIP3_V 0.35 NOISE_V_RTHZ 7e-9
-        DELAY_S 8e-9 TAU_S 4e-9 IDD_ON_A 10.9e-3 IDD_OFF_A 1.6e-6 TIME_STEP_S 4e-12
-        SEED 12345
+        GAIN_LOW_DB 9.5 F_HIGH_LOW_HZ 6e9 IIP3_LOW_V 0.4 NOISE_LOW_V_RTHZ 3e-9
+        DELAY_S 8e-9 TAU_S 4e-9 RANGE_DELAY_S 0.5e-9 RANGE_JUMP 0.85 RANGE_TAU_S 10e-9
+        IDD_ON_A 10.9e-3 IDD_OFF_A 1.6e-6 TIME_STEP_S 4e-12 SEED 12345
     }
 }
 
-# Every check that the testbench prints at a non-zero noise density
-set checks [lsort {
-    finite disabled_zero supply gain_600m iip3_low iip3_high compression
-    clamp_highest clamp_crest clamp_lowest clamp_trough settle_first settle_restart
-    noise_density noise_lag_one
-}]
+# Every check that the testbench prints at non-zero noise densities
+set rangeChecks {
+    gain_600m iip3_low iip3_high compression clamp_highest clamp_crest clamp_lowest
+    clamp_trough settle_first settle_restart noise_density noise_lag_one
+}
+set checks [lsort [concat {finite disabled_zero supply} $rangeChecks \
+    [lmap check $rangeChecks {string cat low_ $check}] \
+    {range_down_settle range_down_gain range_up_settle range_up_gain range_off_settle
+        range_off_gain}]]
 
 # Helpers
 
@@ -137,9 +145,10 @@ foreach {label parameters} $parameterSets {
 
 set slips {
     a3_sign
-        {A3 = -4.0 * A1}
-        {A3 = 4.0 * A1}
-        {clamp_crest clamp_highest clamp_lowest clamp_trough compression}
+        {a3 = -4.0 * a1}
+        {a3 = 4.0 * a1}
+        {clamp_crest clamp_highest clamp_lowest clamp_trough compression low_clamp_crest
+            low_clamp_highest low_clamp_lowest low_clamp_trough low_compression}
     noise_tenfold
         {NOISE_SIGMA = NOISE_V_RTHZ *}
         {NOISE_SIGMA = 10.0 * NOISE_V_RTHZ *}
@@ -147,11 +156,30 @@ set slips {
     enable_kept
         "        low_passed = 0.0;\n        enabled = 1'b0;\n"
         "        low_passed = 0.0;\n"
-        {settle_first settle_restart}
+        {low_settle_first low_settle_restart range_off_settle settle_first settle_restart}
     x_enables
         {if (en !== 1'b1) begin}
         {if (en == 1'b0) begin}
         {disabled_zero supply}
+    low_gain_ignored
+        {gain_db = GAIN_DB + range_share * (GAIN_LOW_DB - GAIN_DB);}
+        {gain_db = GAIN_DB;}
+        {low_clamp_crest low_clamp_highest low_clamp_lowest low_clamp_trough low_gain_600m
+            range_down_gain range_down_settle range_off_gain range_off_settle range_up_gain
+            range_up_settle}
+    range_stuck
+        {if (elapsed < RANGE_DELAY_S)}
+        {if (elapsed >= 0.0)}
+        {range_down_gain range_down_settle range_up_gain range_up_settle}
+    x_low_range
+        {target = (low_gain === 1'b1) ? 1.0 : 0.0;}
+        {target = (low_gain !== 1'b0) ? 1.0 : 0.0;}
+        {clamp_crest clamp_highest clamp_lowest clamp_trough compression gain_600m iip3_high
+            iip3_low noise_density}
+    range_kept_disabled
+        {            clear(target);}
+        {            clear(range_target);}
+        {range_off_settle}
 }
 
 set number 0
@@ -163,16 +191,16 @@ foreach {name original replacement expected} $slips {
             status output
         list [expr {$status != 0}] [passed $output] [failed $output] \
             [regexp -line {^FATAL: .*checks failed} $output]
-    } -result [list 1 0 $expected 1]
+    } -result [list 1 0 [lsort $expected] 1]
 }
 
-test model-2.5 {a slip that is not found in the model is an error} -body {
-    broken missing {A3 = -5.0 * A1} {A3 = 5.0 * A1}
+test model-2.[incr number] {a slip that is not found in the model is an error} -body {
+    broken missing {a3 = -5.0 * a1} {a3 = 5.0 * a1}
 } -returnCodes error -match glob -result {slip missing: * not found exactly once*}
 
 # Drive top for the model bench
 
-set driveParameters {GAIN_DB 17.2 NOISE_V_RTHZ 0 DELAY_S 10e-9 TAU_S 5e-9}
+set driveParameters {GAIN_DB 17.2 NOISE_V_RTHZ 0 NOISE_LOW_V_RTHZ 0 DELAY_S 10e-9 TAU_S 5e-9}
 
 test model-3.1 {one tone is written in wrdata layout with -P parameters} -body {
     set path [file join $scratch one.dat]
@@ -203,7 +231,21 @@ test model-3.2 {second tone is added} -body {
                      / [wave::tone $times $rfout 500e6 100e-9 200e-9]}] 0.5 0.01]
 } -result {0 1 1 1}
 
-set number 2
+test model-3.3 {low_gain starts high and flips at both toggles} -body {
+    set path [file join $scratch toggled.dat]
+    lassign [simulate drive_toggled lna_drive [file join $model lna.sv] \
+        [concat $driveParameters {GAIN_LOW_DB 6.2 F_HIGH_LOW_HZ 3e9 RANGE_JUMP 1}] \
+        +freq1=600e6 +amp1=1e-3 +en_rise=5e-9 +low_gain=1 +toggle1=100e-9 +toggle2=200e-9 \
+        +stop=300e-9 +out=$path] status output
+    lassign [wave::read $path 3] times rfin rfout idd
+    set gains [lmap {start stop} {50e-9 100e-9 150e-9 200e-9 250e-9 300e-9} {
+        format %.2f [wave::db20 [wave::tone $times $rfout 600e6 $start $stop] \
+            [wave::tone $times $rfin 600e6 $start $stop]]
+    }]
+    list $status $gains
+} -result {0 {6.03 17.03 6.03}}
+
+set number 3
 foreach {arguments message} {
     {+amp1=1e-3 +en_rise=2e-9 +stop=3e-9}                         {+freq1= is missing}
     {+freq1=1e9 +amp1=1e-3 +amp2=1e-3 +en_rise=2e-9 +stop=3e-9}    {+freq2= is missing}
@@ -212,6 +254,10 @@ foreach {arguments message} {
     {+freq1=1e9 +amp1=1e-3x +en_rise=2e-9 +stop=3e-9}              {+amp1=1e-3x ends in "x"}
     {+freq1=1e9 +amp1=1e-3 +en_rise=4e-9 +stop=3e-9}               {need 0 <= en_rise < stop}
     {+freq1=-1e9 +amp1=1e-3 +en_rise=2e-9 +stop=3e-9}              {tone frequencies must be positive}
+    {+freq1=1e9 +amp1=1e-3 +en_rise=2e-9 +stop=3e-9 +low_gain=2}   {+low_gain= must be 0 or 1}
+    {+freq1=1e9 +amp1=1e-3 +en_rise=2e-9 +stop=3e-9 +toggle2=2e-9} {+toggle1= is missing}
+    {+freq1=1e9 +amp1=1e-3 +en_rise=1e-9 +stop=3e-9 +toggle1=2e-9 +toggle2=1e-9}
+        {need 0 <= toggle1 < toggle2}
 } {
     incr number
     test model-3.$number "drive refuses: $message" -body {

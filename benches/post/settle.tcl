@@ -113,14 +113,54 @@ proc settle::measure {path frequency tolerance} {
     return $result
 }
 
+# Files in named groups, each --range NAME FILE ?FILE ...?, from the front of
+# the arguments. Returns {{name paths ...} rest}.
+proc settle::groups {arguments} {
+    set result {}
+    set names {}
+    while {[lindex $arguments 0] eq "--range"} {
+        set arguments [lassign $arguments flag name]
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            wave::fail "range name must be letters, digits and _, got \"$name\""
+        }
+        if {$name in $names} {
+            wave::fail "range $name is given twice"
+        }
+        lappend names $name
+        set paths {}
+        while {[llength $arguments] > 0 && [lindex $arguments 0] ne "--range"
+                && [wave::parse [lindex $arguments 0]] eq ""} {
+            set arguments [lassign $arguments path]
+            lappend paths $path
+        }
+        if {[llength $paths] == 0} {
+            wave::fail "range $name has no data file"
+        }
+        lappend result $name $paths
+    }
+    list $result $arguments
+}
+
 wave::main settle {
     set arguments $argv
-    set paths {}
-    while {[llength $arguments] > 0 && [wave::parse [lindex $arguments 0]] eq ""} {
-        set arguments [lassign $arguments path]
-        lappend paths $path
+    set grouped [expr {[lindex $arguments 0] eq "--range"}]
+    if {$grouped} {
+        lassign [settle::groups $arguments] groups arguments
+    } else {
+        set paths {}
+        while {[llength $arguments] > 0 && [wave::parse [lindex $arguments 0]] eq ""} {
+            set arguments [lassign $arguments path]
+            lappend paths $path
+        }
+        if {[llength $paths] == 0} {
+            lappend paths ""
+        }
+        set groups [list "" $paths]
     }
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        if {$grouped} {
+            wave::fail "usage: settle.tcl --range NAME FILE ?FILE ...? ?--range ...? FTONE ?TOL_DB?"
+        }
         wave::fail "usage: settle.tcl ?FILE ...? FTONE ?TOL_DB?"
     }
     set frequency [wave::positive FTONE [lindex $arguments 0]]
@@ -128,33 +168,46 @@ wave::main settle {
     if {[llength $arguments] == 2} {
         set tolerance [wave::positive TOL_DB [lindex $arguments 1]]
     }
-    if {[llength $paths] == 0} {
-        lappend paths ""
-    }
 
-    # The slowest edge of any file (one per DC block, say) is the figure
+    # The slowest edge of any file (one per DC block, say) is the figure, and
+    # with groups each group's slowest is printed as well
     set figures {}
+    set groupFigures {}
     set roots {}
     set slowest -1.0
-    foreach path $paths {
-        set data [wave::datafile $path wake.dat]
-        set root [file rootname [file tail $data]]
-        if {$root in $roots} {
-            wave::fail "two data files are both named $root"
-        }
-        lappend roots $root
-        set times [lassign [settle::measure $data $frequency $tolerance] final]
-        lappend figures final_${root}_mv [expr {$final * 1e3}]
-        set number 0
-        foreach seconds $times {
-            incr number
-            lappend figures settle_${root}_edge${number}_ns [expr {$seconds * 1e9}]
-            if {$seconds > $slowest} {
-                set slowest $seconds
-                set slowestFinal $final
+    foreach {name paths} $groups {
+        set groupSlowest -1.0
+        foreach path $paths {
+            set data [wave::datafile $path wake.dat]
+            set root [file rootname [file tail $data]]
+            if {$root in $roots} {
+                wave::fail "two data files are both named $root"
             }
+            lappend roots $root
+            if {$grouped} {
+                if {[catch {settle::measure $data $frequency $tolerance} result]} {
+                    wave::fail "range $name, [file tail $data]: $result"
+                }
+            } else {
+                set result [settle::measure $data $frequency $tolerance]
+            }
+            set times [lassign $result final]
+            lappend figures final_${root}_mv [expr {$final * 1e3}]
+            set number 0
+            foreach seconds $times {
+                incr number
+                lappend figures settle_${root}_edge${number}_ns [expr {$seconds * 1e9}]
+                if {$seconds > $slowest} {
+                    set slowest $seconds
+                    set slowestFinal $final
+                }
+                set groupSlowest [expr {max($groupSlowest, $seconds)}]
+            }
+        }
+        if {$grouped} {
+            lappend groupFigures settle_${name}_ns [expr {$groupSlowest * 1e9}]
         }
     }
     wave::report [list settle_ns [expr {$slowest * 1e9}] \
-        final_amp_mv [expr {$slowestFinal * 1e3}] {*}$figures]
+        final_amp_mv [expr {$slowestFinal * 1e3}] {*}$groupFigures {*}$figures]
 }

@@ -316,3 +316,113 @@ proc wave::dbm {watts} {
     }
     expr {10.0 * log10($watts / 1e-3)}
 }
+
+# Tone on a drifting baseline
+#
+# Least-squares fit of an offset, a slope, a cosine and a sine over the
+# window, each point weighted by the trapezoid rule. Use it where the
+# baseline moves within the window, as behind a coupling capacitor that
+# recovers from a step, because wave::tone takes out only the mean and a
+# slope of b leaks into its sine term as about 2 b / omega. Returns the
+# amplitude.
+proc wave::drifting {times values frequency start stop} {
+    set periods [expr {($stop - $start) * $frequency}]
+    if {$periods < 1.0 - 1e-6} {
+        fail "window $start to $stop holds less than one period of $frequency Hz"
+    }
+    lassign [slice $times $values $start $stop] sliceTimes sliceValues
+
+    # Trapezoid weights
+    set count [llength $sliceTimes]
+    set weights {}
+    for {set index 0} {$index < $count} {incr index} {
+        set before [lindex $sliceTimes [expr {max(0, $index - 1)}]]
+        set after [lindex $sliceTimes [expr {min($count - 1, $index + 1)}]]
+        lappend weights [expr {0.5 * ($after - $before)}]
+    }
+
+    # Normal equations, time scaled to -1 .. 1 to keep them well conditioned
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set middle [expr {0.5 * ($start + $stop)}]
+    set half [expr {0.5 * ($stop - $start)}]
+    set size 4
+    for {set row 0} {$row < $size} {incr row} {
+        for {set column 0} {$column <= $size} {incr column} {
+            set matrix($row,$column) 0.0
+        }
+    }
+    foreach time $sliceTimes value $sliceValues weight $weights {
+        set phase [expr {$omega * ($time - $start)}]
+        set basis [list 1.0 [expr {($time - $middle) / $half}] \
+            [expr {cos($phase)}] [expr {sin($phase)}]]
+        for {set row 0} {$row < $size} {incr row} {
+            set scaled [expr {$weight * [lindex $basis $row]}]
+            for {set column $row} {$column < $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column)
+                    + $scaled * [lindex $basis $column]}]
+            }
+            set matrix($row,$size) [expr {$matrix($row,$size) + $scaled * $value}]
+        }
+    }
+    for {set row 1} {$row < $size} {incr row} {
+        for {set column 0} {$column < $row} {incr column} {
+            set matrix($row,$column) $matrix($column,$row)
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    set scale [expr {$matrix(0,0)}]
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} {
+                set best $row
+            }
+        }
+        if {!(abs($matrix($best,$pivot)) > 1e-9 * $scale)} {
+            fail "window $start to $stop has too few points to fit a tone"
+        }
+        if {$best != $pivot} {
+            for {set column 0} {$column <= $size} {incr column} {
+                set swap $matrix($pivot,$column)
+                set matrix($pivot,$column) $matrix($best,$column)
+                set matrix($best,$column) $swap
+            }
+        }
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set factor [expr {$matrix($row,$pivot) / $matrix($pivot,$pivot)}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column)
+                    - $factor * $matrix($pivot,$column)}]
+            }
+        }
+    }
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum $matrix($row,$size)
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - $matrix($row,$column) * $solution($column)}]
+        }
+        set solution($row) [expr {$sum / $matrix($row,$row)}]
+    }
+    expr {hypot($solution(2), $solution(3))}
+}
+
+# Edges of a logic waveform
+#
+# Returns {time direction} pairs in time order, direction rise or fall, with
+# each time interpolated where the waveform crosses level.
+proc wave::edges {times values level} {
+    set result {}
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            x0 [lrange $values 0 end-1] x1 [lrange $values 1 end] {
+        if {$x0 < $level && $x1 >= $level} {
+            set direction rise
+        } elseif {$x0 >= $level && $x1 < $level} {
+            set direction fall
+        } else {
+            continue
+        }
+        lappend result [list [expr {$t0 + ($level - $x0) * ($t1 - $t0) / ($x1 - $x0)}] $direction]
+    }
+    return $result
+}

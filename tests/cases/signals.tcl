@@ -248,3 +248,60 @@ proc signals::compressionPoint {a1 a3 rs} {
     set amplitude [expr {sqrt(4.0 / 3.0 * $a1 / $a3 * (1.0 - 10.0 ** (-0.05)))}]
     expr {10.0 * log10($amplitude ** 2 / (2.0 * $rs) / 1e-3)}
 }
+
+# Gain range toggled under a steady input tone
+#
+# low_gain starts at level start (0 or 1, times 1.8 V) and goes to the other
+# level at each edge, ramping over 1 ns with its midpoint at the edge time.
+# rfin is a 10 mV tone on 0.45 V. The mixer node carries the tone times a
+# gain and a DC step at each edge that follows the ramp and then decays with
+# tau. gains holds one lambda a segment, of the time since the segment
+# began (the edge, or zero for the first), and steps one signed step in
+# volts an edge. The phase of the mixer tone is chosen so that the slope of
+# a step leaks into it in phase at 600 MHz, about 0.65 dB for 0.4 V and
+# 105 ns, where a fit that takes out the mean alone would go wrong.
+proc signals::range {path frequency stop edges gains steps {tau 105e-9} {start 0}} {
+    variable pi
+    set times [grid $stop [expr {1.0 / ($frequency * 40)}]]
+    set control {}
+    set input {}
+    set output {}
+    foreach time $times {
+        set level $start
+        set value $start
+        set gain [lindex $gains 0]
+        set since $time
+        set offset 0.0
+        foreach edge $edges step $steps next [lrange $gains 1 end] {
+            set ramp [expr {min(1.0, max(0.0, ($time - $edge) / 1e-9 + 0.5))}]
+            set target [expr {1 - $level}]
+            if {$ramp > 0} {
+                set value [expr {$level + ($target - $level) * $ramp}]
+            }
+            set level $target
+            if {$time >= $edge} {
+                set gain $next
+                set since [expr {$time - $edge}]
+            }
+            set offset [expr {$offset + $step * $ramp * exp(-max(0.0, $time - $edge) / $tau)}]
+        }
+        set phase [expr {2.0 * $pi * $frequency * $time}]
+        lappend control [expr {1.8 * $value}]
+        lappend input [expr {0.45 + 0.01 * cos($phase + 0.3)}]
+        lappend output [expr {$offset + 0.01 * [apply $gain $since] * cos($phase + 2.6)}]
+    }
+    write $path $times $control $input $output
+}
+
+# Mean over from to of the DC steps that signals::range puts on the mixer
+# node, for a window clear of every ramp
+proc signals::stepMean {edges steps tau from to} {
+    set sum 0.0
+    foreach edge $edges step $steps {
+        if {$edge < $from} {
+            set sum [expr {$sum + $step * $tau / ($to - $from)
+                * (exp(-($from - $edge) / $tau) - exp(-($to - $edge) / $tau))}]
+        }
+    }
+    return $sum
+}
