@@ -7,7 +7,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 BAND ?= 0.3:1.0G
-BENCHES = ac noise iip3 function wake off startup stab devices
+BENCHES = ac noise iip3 function wake off startup stab range devices
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 band_start = $(word 1,$(subst :, ,$(BAND)))
@@ -71,11 +71,18 @@ post:
 	$(SIGNOFF) sim signoff/lna.toml noise --samples 0 -j 2
 
 # Model parameters and gain error at every corner, the model's own testbench at
-# each corner's parameters, then the linearity sweep on transistors at tt and the
-# model over the same sweep. Results go to doc/records/, failures too.
+# each corner's parameters, then the linearity sweeps on transistors at tt, one
+# for each gain range, and the model over the high range's sweep. Results go to
+# doc/records/, failures too. The low range's output power over the available
+# power first rises near -10 dBm and falls 1 dB only near +1 dBm (tt, schematic),
+# so its sweep runs to +4 dBm with 1 dB steps from -2 dBm, in a run folder of
+# its own.
 SWEEP_LEVELS = -60,-55,-50,-45,-40,-35,-30,-25,-20,-17,-15,-14,-13,-12,-11,-10
+SWEEP_LOW_LEVELS = -60,-50,-40,-35,-30,-25,-20,-15,-10,-6,-4,-2,-1,0,1,2,3,4
 MODEL_RUNS = build/signoff/lna.sim.model/spec/model
 SWEEP_RUNS = build/signoff/lna.sim.sweep/spec/sweep
+SWEEP_LOW_OUT = build/signoff/lna.sim.sweep_low
+SWEEP_LOW_RUNS = $(SWEEP_LOW_OUT)/spec/sweep
 
 model:
 	$(SIGNOFF) sim signoff/lna.toml model --samples 0 -j 5
@@ -84,7 +91,13 @@ model:
 	  --at level_dbm=$(SWEEP_LEVELS) --at tones=1,2 (make model)."; echo; \
 	  $(SIGNOFF) sim signoff/lna.toml sweep --corner tt --samples 0 -j 6 \
 	  --at level_dbm=$(SWEEP_LEVELS) --at tones=1,2; } > doc/records/sweep.log
+	{ echo "Printed by signoff sim signoff/lna.toml sweep --corner tt --samples 0 -j 6\
+	  --out $(SWEEP_LOW_OUT) --at level_dbm=$(SWEEP_LOW_LEVELS) --at tones=1,2 --at low_range=1\
+	  (make model)."; echo; \
+	  $(SIGNOFF) sim signoff/lna.toml sweep --corner tt --samples 0 -j 6 --out $(SWEEP_LOW_OUT) \
+	  --at level_dbm=$(SWEEP_LOW_LEVELS) --at tones=1,2 --at low_range=1; } > doc/records/sweep_low.log
 	$(TCLSH) model/records.tcl $(SWEEP_RUNS) doc/records -40 -12
+	$(TCLSH) model/records.tcl --range low $(SWEEP_LOW_RUNS) doc/records -40 0
 	$(TCLSH) model/sweep_model.tcl $(SWEEP_RUNS) $(MODEL_RUNS)/tt/command.log doc/records build/model/sweep
 
 # Datasheet from the last signoff run of signoff/lna.toml (make check) and the

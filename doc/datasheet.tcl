@@ -17,11 +17,15 @@ namespace eval datasheet {
         off      ff_hot  {run.log}
         startup  all     {run.log}
         stab     all     {run.log}
+        range    all     {post.log}
     }
 
     variable modelFigures {
-        gain_error_db model_gain_db tran_gain_db gain_db f_low_hz f_high_hz
-        iip3_v iip3_dbm noise_nv_rthz delay_ns tau_ns idd_on_ma idd_off_ua
+        gain_error_db gain_error_high_db gain_error_low_db model_gain_db tran_gain_db
+        model_gain_low_db tran_gain_low_db gain_db gain_low_db f_low_hz f_high_hz
+        f_high_low_hz iip3_v iip3_dbm iip3_low_v iip3_low_dbm noise_nv_rthz
+        noise_low_nv_rthz delay_ns tau_ns range_delay_ns range_jump range_tau_ns
+        idd_on_ma idd_off_ua
     }
 
     variable ratioFigures {
@@ -31,39 +35,84 @@ namespace eval datasheet {
     }
     variable linearityColumns {pin_dbm fund_dbm im3_dbm gain_db source}
 
+    # Linearity results of make model, one record a range
+    variable resultColumns {
+        corner netlist range gain_db p1db_dbm p1db_out_dbm iip3_dbm iip3_best_dbm
+        iip3_from_dbm iip3_to_dbm
+    }
+    variable resultFiles {high linearity_results.csv low linearity_low_results.csv}
+
     # Plot name, bench, data files and corners
     variable plots {
-        gain_s11     ac      {ac_wide.dat}                     all
-        noise_figure noise   {noise_nf.dat}                    all
-        linearity    iip3    {post.log}                        tt
-        wake         wake    {wake47.dat post.log}             {tt ss_cold}
-        startup      startup {startup_slow.dat startup_fast.dat run.log} all
+        gain_s11         ac      {ac_wide.dat}                     all
+        gain_s11_low     ac      {ac_wide_low.dat}                 all
+        noise_figure     noise   {noise_nf.dat}                    all
+        noise_figure_low noise   {noise_nf_low.dat}                all
+        linearity        iip3    {post.log}                        tt
+        wake             wake    {wake47.dat post.log}             {tt ss_cold}
+        range            range   {range.dat}                       tt
+        startup          startup {startup_slow.dat startup_fast.dat run.log} all
     }
 
-    # Characteristics: key, label, bench, source, unit, digits. A source is a
-    # row of values.csv or its samples, a figure of the bench's run.log or of
-    # the model's command.log, or the current from the power.
+    # Characteristics: key, label, range, bench, source, unit, digits. A
+    # source is a row of values.csv or its samples, a figure of the bench's
+    # run.log or post.log or of the model's command.log, the current from a
+    # power, or a figure of a range's linearity results. A figure may name
+    # the row whose limit it carries.
     variable characteristics {
-        gain      "Gain, pad node to mixer load, least over 0.3 to 1.0 GHz" ac {row gain} dB 2
-        gain600   "Gain at 600 MHz" ac {figure gain_600m_db} dB 2
-        s11       "S11 at the source, greatest over 0.3 to 1.0 GHz" ac {row s11} dB 2
-        nf        "Spot noise figure at 600 MHz" noise {row nf} dB 2
-        nf300     "Noise figure at 0.3 GHz" noise {figure nf_300m_db} dB 2
-        nf1000    "Noise figure at 1.0 GHz" noise {figure nf_1g_db} dB 2
-        mismatch  "Spot noise figure, 30 mismatch samples at tt" noise {samples nf_mismatch} dB 2
-        iip3      "IIP3, tones at 500 and 510 MHz" iip3 {row iip3} dBm 2
-        function  "Gain in transient, enable rising, 600 MHz tone" function {row function} dB 2
-        vds       "M1 drain-source voltage" function {figure m1_vds} V 2
-        rfin      "DC level of rfin" function {figure rfin_dc} V 2
-        rfout     "DC level of rfout" function {figure rfout_dc} V 2
-        wake      "Wake-up to within 1 dB of final gain, 47 and 100 pF" wake {row wake} ns 1
-        power     "Active power, settled, input tone applied" wake {figure p_mw power} mW 2
-        current   "Active supply current" wake {current} mA 2
-        off       "Disabled supply current, en low" off {row idd_off} uA 2
-        mu        "Least mu, 10 MHz to 100 GHz, 1 nH a rail" stab {row stability} "" 4
-        slow      "Bias reference after a 100 us supply ramp" startup {row startup_slow} % 1
-        fast      "Bias reference after a 1 ns supply ramp" startup {row startup_fast} % 1
-        model     "Model gain less transistor gain at 600 MHz" model {model gain_error_db model_gain} dB 2
+        gain       "Gain, pad node to mixer load, least over 0.3 to 1.0 GHz" high ac {row gain} dB 2
+        gainLow    "Gain, pad node to mixer load, least over 0.3 to 1.0 GHz" low ac {figure gain_low_min_db} dB 2
+        gain600    "Gain at 600 MHz" high ac {figure gain_600m_db} dB 2
+        gain600Low "Gain at 600 MHz" low ac {figure gain_low_600m_db} dB 2
+        step       "Gain step at 600 MHz, high range less low range" both ac {row gain_step} dB 2
+        flat       "Gain flatness, greatest less least over 0.3 to 1.0 GHz" low ac {row gain_low_flat} dB 2
+        s11        "S11 at the source, greatest over 0.3 to 1.0 GHz" high ac {figure s11_high_max_db s11} dB 2
+        s11Low     "S11 at the source, greatest over 0.3 to 1.0 GHz" low ac {figure s11_low_max_db s11} dB 2
+        nf         "Spot noise figure at 600 MHz" high noise {row nf} dB 2
+        nfLow      "Spot noise figure at 600 MHz" low noise {row nf_low} dB 2
+        nf300      "Noise figure at 0.3 GHz" high noise {figure nf_300m_db} dB 2
+        nf300Low   "Noise figure at 0.3 GHz" low noise {figure nf_low_300m_db} dB 2
+        nf1000     "Noise figure at 1.0 GHz" high noise {figure nf_1g_db} dB 2
+        nf1000Low  "Noise figure at 1.0 GHz" low noise {figure nf_low_1g_db} dB 2
+        mismatch   "Spot noise figure, 30 mismatch samples at tt" high noise {samples nf_mismatch} dB 2
+        iip3       "IIP3, tones at 500 and 510 MHz" high iip3 {post iip3_high_dbm iip3} dBm 2
+        iip3Low    "IIP3, tones at 500 and 510 MHz" low iip3 {post iip3_low_dbm iip3} dBm 2
+        p1db       "Input 1 dB compression point, 600 MHz tone" high sweep {record high p1db_dbm} dBm 2
+        p1dbLow    "Input 1 dB compression point, 600 MHz tone" low sweep {record low p1db_dbm} dBm 2
+        function   "Gain in transient, enable rising, 600 MHz tone" high function {row function} dB 2
+        functionLow "Gain in transient, enable rising, 600 MHz tone" low function {figure gain_low_db} dB 2
+        vds        "M1 drain-source voltage" high function {figure m1_vds} V 2
+        rfin       "DC level of rfin" high function {figure rfin_dc} V 2
+        rfout      "DC level of rfout" high function {figure rfout_dc} V 2
+        rfoutLow   "DC level of rfout" low function {figure rfout_low_dc} V 2
+        wake       "Wake-up to within 1 dB of final gain, 47 and 100 pF" high wake {post settle_high_ns wake} ns 1
+        wakeLow    "Wake-up to within 1 dB of final gain, 47 and 100 pF" low wake {post settle_low_ns wake} ns 1
+        power      "Active power, settled, input tone applied" high wake {figure p_mw power} mW 2
+        powerLow   "Active power, settled, input tone applied" low wake {figure p_low_mw} mW 2
+        current    "Active supply current" high wake {current p_mw} mA 2
+        currentLow "Active supply current" low wake {current p_low_mw} mA 2
+        off        "Disabled supply current, en low" high off {figure idd_high_ua idd_off} uA 2
+        offLow     "Disabled supply current, en low" low off {figure idd_low_ua idd_off} uA 2
+        settle     "Range change, tone within 1 dB of final gain, slower edge" both range {post range_settle_ns range_settle} ns 1
+        dcStep     "Range change, DC step at the mixer node, larger edge" both range {post dc_step_mv} mV 0
+        mu         "Least mu, 10 MHz to 10 GHz, 1 nH a rail" both stab {figure mu_inband_min stability} "" 4
+        muSweep    "Least mu, 10 MHz to 100 GHz, 1 nH a rail" both stab {row stability} "" 4
+        slow       "Bias reference after a 100 us supply ramp" high startup {row startup_slow} % 1
+        fast       "Bias reference after a 1 ns supply ramp" high startup {row startup_fast} % 1
+        model      "Model gain less transistor gain at 600 MHz" high model {model gain_error_high_db model_gain} dB 2
+        modelLow   "Model gain less transistor gain at 600 MHz" low model {model gain_error_low_db model_gain} dB 2
+    }
+
+    # Rows that judge the worse of the two ranges, with the figures of each
+    # range and the direction in which a figure is worse
+    variable rangeRows {
+        s11         ac    {row s11}           {figure s11_high_max_db}   {figure s11_low_max_db}   max
+        iip3        iip3  {row iip3}          {post iip3_high_dbm}       {post iip3_low_dbm}       min
+        wake        wake  {row wake}          {post settle_high_ns}      {post settle_low_ns}      max
+        idd_off     off   {row idd_off}       {figure idd_high_ua}       {figure idd_low_ua}       max
+        stability   stab  {row stability}     {figure mu_high_min}       {figure mu_low_min}       min
+        mu_inband   stab  {figure mu_inband_min} {figure mu_high_inband_min} {figure mu_low_inband_min} min
+        model_gain  model {model gain_error_db} {model gain_error_high_db} {model gain_error_low_db} max
     }
 
     variable absent {}
@@ -318,6 +367,23 @@ proc datasheet::readLinearity {path} {
     return $points
 }
 
+# One range's linearity results of make model, a single point
+proc datasheet::readResults {path range} {
+    variable resultColumns
+    set points [readRecord $path [list {*}$resultColumns] {corner netlist range}]
+    if {[llength $points] != 1} {
+        fail "$path holds [llength $points] points, expected one"
+    }
+    set point [lindex $points 0]
+    if {[dict get $point range] ne $range} {
+        fail "$path is the record of the [dict get $point range] range, not of the $range range"
+    }
+    if {[dict get $point netlist] ni {extracted schematic}} {
+        fail "$path: netlist must be extracted or schematic, got \"[dict get $point netlist]\""
+    }
+    return $point
+}
+
 # signoff/pending as a list of {key reason}
 proc datasheet::readPending {path} {
     set result {}
@@ -450,6 +516,7 @@ proc datasheet::load {run core records pending} {
     variable plots
     variable modelFigures
     variable ratioFigures
+    variable resultFiles
     variable absent {}
 
     set spec [file join $run spec]
@@ -559,8 +626,19 @@ proc datasheet::load {run core records pending} {
     set path [file join $records linearity.csv]
     if {[file isfile $path]} {
         dict set data linearity [readLinearity $path]
+    } else {
+        missing "the linearity record (doc/records/linearity.csv)"
+    }
+    foreach {range name} $resultFiles {
+        set path [file join $records $name]
+        if {[file isfile $path]} {
+            dict set data results $range [readResults $path $range]
+        } else {
+            missing "the linearity results of the $range range (doc/records/$name)"
+        }
     }
 
+    checkRanges $data
     dict set data pending [readPending $pending]
     dict set data absent $absent
     return $data
@@ -641,13 +719,14 @@ proc datasheet::valuesOf {data bench source} {
             }
             return [dict map {place entry} [dict get $data values $name] {dict get $entry value}]
         }
-        figure {
+        figure - post {
             if {![dict exists $data benches $bench]} {
                 return ""
             }
+            set log [expr {$kind eq "figure" ? "run" : "post"}]
             set result {}
             dict for {corner entry} [dict get $data benches $bench] {
-                dict set result $corner [figure [dict get $entry run] $name "$bench run.log at $corner"]
+                dict set result $corner [figure [dict get $entry $log] $name "$bench $log.log at $corner"]
             }
             return $result
         }
@@ -658,7 +737,7 @@ proc datasheet::valuesOf {data bench source} {
             return [dict map {corner figures} [dict get $data model] {dict get $figures $name}]
         }
         current {
-            set powers [valuesOf $data $bench {figure p_mw}]
+            set powers [valuesOf $data $bench [list figure $name]]
             if {$powers eq ""} {
                 return ""
             }
@@ -666,13 +745,64 @@ proc datasheet::valuesOf {data bench source} {
                 expr {$power / [dict get $data conditions $corner vdd]}
             }]
         }
+        record {
+            set figure [lindex $source 2]
+            if {![dict exists $data results $name]} {
+                return ""
+            }
+            set point [dict get $data results $name]
+            return [dict create [dict get $point corner] [dict get $point $figure]]
+        }
     }
     fail "unknown source $source"
 }
 
-proc datasheet::netlistOf {data bench} {
+# Rows that judge the worse range must be what the two ranges give, at
+# every place of the row
+proc datasheet::checkRanges {data} {
+    variable rangeRows
+    foreach {row bench whole high low direction} $rangeRows {
+        set wholeValues [valuesOf $data $bench $whole]
+        set highValues [valuesOf $data $bench $high]
+        set lowValues [valuesOf $data $bench $low]
+        if {$wholeValues eq "" || $highValues eq "" || $lowValues eq ""} {
+            continue
+        }
+        dict for {place value} $wholeValues {
+            if {![dict exists $highValues $place] || ![dict exists $lowValues $place]} {
+                fail "$row at $place has no figure of each range"
+            }
+            set worse [worse $direction [dict get $highValues $place] [dict get $lowValues $place]]
+            if {![agree $worse $value]} {
+                fail "$row at $place is $value, but the worse of [lindex $high 1] and\
+                    [lindex $low 1] there is $worse"
+            }
+        }
+    }
+}
+
+# The worse of two figures, the least for min and the greatest for max
+proc datasheet::worse {direction first second} {
+    switch $direction {
+        min {return [expr {min($first, $second)}]}
+        max {return [expr {max($first, $second)}]}
+    }
+    fail "direction must be min or max, got \"$direction\""
+}
+
+proc datasheet::netlistWords {netlist} {
+    expr {$netlist eq "extracted" ? "extracted core with the bias schematic" : "schematic"}
+}
+
+proc datasheet::netlistOf {data bench {source {}}} {
     if {$bench eq "model"} {
         return model
+    }
+    if {[lindex $source 0] eq "record"} {
+        if {![dict exists $data results [lindex $source 1]]} {
+            return ""
+        }
+        return [netlistWords [dict get $data results [lindex $source 1] netlist]]
     }
     if {![dict exists $data benches $bench]} {
         return ""
@@ -695,16 +825,30 @@ proc datasheet::limitOf {data row} {
     return $limit
 }
 
+# The row whose limit a characteristic carries
+proc datasheet::limitRow {source} {
+    switch [lindex $source 0] {
+        row - samples {return [lindex $source 1]}
+        figure - post - model {return [lindex $source 2]}
+    }
+    return ""
+}
+
 proc datasheet::characteristicRows {data} {
     variable characteristics
     set rows {}
-    foreach {key label bench source unit digits} $characteristics {
+    foreach {key label range bench source unit digits} $characteristics {
         set values [valuesOf $data $bench $source]
-        set netlist [netlistOf $data $bench]
-        set limitRow [expr {[lindex $source 0] in {figure model} ? [lindex $source 2] : [lindex $source 1]}]
-        set limit [limitOf $data $limitRow]
+        set netlist [netlistOf $data $bench $source]
+        set limit [limitOf $data [limitRow $source]]
+        set where "`$bench`"
+        set missingText "not in this run"
+        if {[lindex $source 0] eq "record"} {
+            set where "`$bench`, `make model`"
+            set missingText "not in the records"
+        }
         if {$values eq ""} {
-            lappend rows [list $label $limit "not in this run" "" "" $unit $netlist "`$bench`"]
+            lappend rows [list $label $range $limit $missingText "" "" $unit $netlist $where]
             continue
         }
         lassign [spread $values] leastPlace least greatestPlace greatest
@@ -724,13 +868,41 @@ proc datasheet::characteristicRows {data} {
         if {[dict size $values] > 1 && $low ne $high} {
             set low "$low ($leastPlace)"
             set high "$high ($greatestPlace)"
+        } elseif {[dict size $values] == 1 && [dict exists $values tt]} {
+            set low ""
+            set high ""
         } elseif {[dict size $values] == 1} {
             set low ""
             set high "$high ($greatestPlace)"
         }
-        lappend rows [list $label $limit $low $typical $high $unit $netlist "`$bench`"]
+        lappend rows [list $label $range $limit $low $typical $high $unit $netlist $where]
     }
     return $rows
+}
+
+proc datasheet::ghz {hertz} {
+    format "%g GHz" [expr {$hertz / 1e9}]
+}
+
+# Where the stability margin is read and where the row's figure sits
+proc datasheet::stabilityText {data} {
+    set band [valuesOf $data stab {figure mu_inband_min}]
+    set whole [valuesOf $data stab {row stability}]
+    if {$band eq "" || $whole eq ""} {
+        return
+    }
+    set bandFrequencies [valuesOf $data stab {figure mu_inband_min_freq_hz}]
+    set wholeFrequencies [valuesOf $data stab {figure mu_min_freq_hz}]
+    lassign [spread $band] bandPlace bandLeast
+    lassign [spread $whole] wholePlace wholeLeast
+    paragraph "The stability margin is read from 10 MHz to 10 GHz, where the least\
+        mu of either range is [fixed $bandLeast 4] ($bandPlace, at\
+        [ghz [dict get $bandFrequencies $bandPlace]]), [fixed [expr {$bandLeast - 1.0}] 4]\
+        above the limit. The stability row judges the whole sweep to 100 GHz,\
+        whose least mu is [fixed $wholeLeast 4] ($wholePlace, at\
+        [ghz [dict get $wholeFrequencies $wholePlace]]). Near the end of the sweep\
+        mu tends to 1 because the devices have no power gain left, so that figure\
+        says little about the margin."
 }
 
 proc datasheet::figureText {data plot alt caption} {
@@ -766,6 +938,21 @@ proc datasheet::markdown {data} {
         the load and the signal adds. The cancelling ratio is gm4/gm3 =\
         R1/(Rs || R_B)."
 
+    set steps [valuesOf $data ac {row gain_step}]
+    if {$steps ne ""} {
+        lassign [spread $steps] - low - high
+        set stepText "[fixed $low 2] to [fixed $high 2] dB"
+        set fallText "falls by $stepText over the corners"
+        set pinText "high selects the low gain range ($stepText less gain at 600 MHz)"
+    } else {
+        set fallText "falls (the step is not in this run)"
+        set pinText "high selects the low gain range"
+    }
+    paragraph "A second, lower gain range is selected with `low_gain`. In the low\
+        range a second cascode (M5b) beside M5 and a PMOS switch to vdd steer about\
+        78% of the summed signal current away from the load, so the gain at 600\
+        MHz $fallText while the input stages run as before."
+
     emit "```"
     foreach line [split [string trim {
  50 ohm source, DC block, 1 nH bond wire, 150 fF pad      (bench fixture)
@@ -777,10 +964,13 @@ proc datasheet::markdown {data} {
        vss    n1 -- R1 -- vdd                        M4 (CS, cancelling)
                |                                      |
           C_c3, R_g3 from vbn3 -- M3 (CS) ------------+-- nc -- M5 -- rfout -- RL -- vdd
-                                                                        |
-                                                   mixer input, 400 fF || 2 kohm (bench)
+                                                          |             |
+                                                          |   mixer input, 400 fF || 2 kohm (bench)
+                                                          |
+                                                          +-- M5b -- dump -- PMOS switch to vdd, on when low_gain is high
 
- lna_bias    beta multiplier and start-up -> vbn3, vbn4, vcg, vcasc
+ lna_bias    beta multiplier and start-up -> vbn3, vbn4, vcg, vcasc,
+             replica fingers switched into the vcasc diode by low_gain
  lna_enable  en -> buffers, precharge pulse with its reset, gate copies,
              power-down pulls and holds
  lna_decap   300 pF supply decap with a 1 ohm damping resistor
@@ -817,6 +1007,8 @@ proc datasheet::markdown {data} {
         [list `vdd` supply "supply, [fixed $vddLow 2] to [fixed $vddHigh 2] V"] \
         [list `vss` ground "ground and substrate"] \
         [list `en` input "CMOS level, high enables the LNA, low powers every block down"] \
+        [list `low_gain` input "CMOS level, $pinText, low the high range. Tied low, the IP\
+            is the high-range amplifier"] \
         [list `rfin` input $rfinText] \
         [list `rfout` output $rfoutText]]
     paragraph "`lna_core` also has the bias ports `vbn3`, `vbn4`, `vcg` and `vcasc`,\
@@ -855,8 +1047,18 @@ proc datasheet::markdown {data} {
     paragraph "Min and max are taken over the five corners and typ is tt, unless a\
         row names fewer places. For the mismatch row, min and max are over the 30\
         samples and typ is their mean. Every figure comes from the bench named in\
-        its row in the run above, and a limit is the specification's."
-    table {Characteristic Limit Min Typ Max Unit Netlist Bench} [characteristicRows $data]
+        its row in the run above, except the compression points, which come from\
+        the linearity records of `make model` at tt (`doc/records/linearity.md`\
+        and `doc/records/linearity_low.md`). A limit is the specification's or\
+        the project's own."
+    paragraph "The range column names the gain range of a row. A row of both ranges\
+        gives the worse of the two, or the difference for the step. Where one\
+        row of the specification judges the worse range (S11, IIP3, wake-up,\
+        disabled current and the model), the rows of each range carry its limit.\
+        The limits on gain, noise figure, power and the transient function are\
+        stated for the high range."
+    table {Characteristic Range Limit Min Typ Max Unit Netlist Bench} [characteristicRows $data]
+    stabilityText $data
 
     set rows {}
     dict for {name row} [dict get $data rows] {
@@ -877,17 +1079,27 @@ proc datasheet::markdown {data} {
     emit "### Gain and match"
     emit
     figureText $data gain_s11 "Gain and S11 against frequency" \
-        "Gain into the mixer node and S11 at the source from 0.1 to 3 GHz at every\
-        corner, with tt and the worst corner of each row marked and the band\
-        shaded. Plotted by `make datasheet` with gnuplot from `ac_wide.dat` of\
-        each `ac` run."
+        "Gain into the mixer node and S11 at the source from 0.1 to 3 GHz in the\
+        high range at every corner, with tt and the worst corner of each marked\
+        and the band shaded. Plotted by `make datasheet` with gnuplot from\
+        `ac_wide.dat` of each `ac` run."
+    figureText $data gain_s11_low "Gain and S11 against frequency, low range" \
+        "The same in the low range, with the corners of the least gain and of\
+        the greatest S11 in the band marked. Plotted by `make datasheet` with\
+        gnuplot from `ac_wide_low.dat` of each `ac` run."
 
     emit "### Noise figure"
     emit
     figureText $data noise_figure "Noise figure against frequency" \
-        "Noise figure over the band at every corner, with tt and the worst corner\
-        at 600 MHz marked. Plotted by `make datasheet` with gnuplot from\
-        `noise_nf.dat` of each `noise` run."
+        "Noise figure over the band in the high range at every corner, with tt\
+        and the worst corner at 600 MHz marked. Plotted by `make datasheet` with\
+        gnuplot from `noise_nf.dat` of each `noise` run."
+    figureText $data noise_figure_low "Noise figure against frequency, low range" \
+        "The same in the low range, against the project's limit of 10 dB. The\
+        load's noise counts for more behind the lower gain, and the channel noise\
+        of each cascode reaches the load through the 1/gm of the other, about 2.4\
+        times the noise of RL itself (`doc/design_review.rst`). Plotted by `make\
+        datasheet` with gnuplot from `noise_nf_low.dat` of each `noise` run."
 
     emit "### Linearity"
     emit
@@ -906,18 +1118,35 @@ proc datasheet::markdown {data} {
             the two levels of the `iip3` bench alone."
     }
     figureText $data linearity "Fundamental and IM3 against input power" \
-        "Fundamental and third-order products at tt against the available power\
-        of one tone, from the two levels of the `iip3` bench (-45 and -40 dBm),\
+        "Fundamental and third-order products in the high range at tt against\
+        the available power of one tone, from the two levels of the `iip3` bench\
+        (-45 and -40 dBm),\
         with the 1:1 and 3:1 lines through them. Output levels are the input\
         level plus the gain from the matched input, so the lines meet at the\
         input intercept. $linearityText Plotted by `make datasheet` with gnuplot\
         from `post.log` of the `iip3` run at tt."
+    if {[dict exists $data results high] && [dict exists $data results low]} {
+        set high [dict get $data results high]
+        set low [dict get $data results low]
+        paragraph "The low range keeps the input stages of the high range, and its own\
+            record (`doc/records/linearity_low.md`, transistors alone) gives its\
+            compression point at [fixed [dict get $low p1db_dbm] 2] dBm against\
+            [fixed [dict get $high p1db_dbm] 2] dBm in the high range, and its IIP3\
+            in the 3:1 region at [fixed [dict get $low iip3_dbm] 2] to\
+            [fixed [dict get $low iip3_best_dbm] 2] dBm against\
+            [fixed [dict get $high iip3_dbm] 2] to [fixed [dict get $high iip3_best_dbm] 2]\
+            dBm, both at tt. The model is compared over the sweep in the high range\
+            only."
+    } else {
+        paragraph "The linearity results of `make model` are not in the records, so the\
+            compression points are not given."
+    }
 
     emit "### Wake-up"
     emit
     figureText $data wake "Wake-up waveform" \
-        "`rfout` after its slowest enable edge with the 47 pF DC block, at tt\
-        and ss_cold. The grey bands are the 1 dB window around the final\
+        "`rfout` after its slowest enable edge with the 47 pF DC block in the high\
+        range, at tt and ss_cold. The grey bands are the 1 dB window around the final\
         amplitude, and the red line is where the settling time is read. Plotted\
         by `make datasheet` with gnuplot from `wake47.dat` and `post.log` of the\
         `wake` runs."
@@ -935,22 +1164,83 @@ proc datasheet::markdown {data} {
     emit "## Supply current and power"
     emit
     if {[dict exists $data benches wake]} {
-        paragraph "Taken by `wake` once the last enable has settled, with the input\
-            tone applied, on the [netlistOf $data wake]. The current is the power\
-            over the corner supply."
+        paragraph "Taken by `wake` in each range once the last enable has settled,\
+            with the input tone applied, on the [netlistOf $data wake]. The\
+            current is the power over the corner supply, and the power row of the\
+            specification is the high range's."
         set rows {}
         foreach corner $corners {
             set vdd [dict get $data conditions $corner vdd]
-            set power [figure [dict get $data benches wake $corner run] p_mw "wake run.log at $corner"]
-            lappend rows [list $corner "[fixed $vdd 2] V" "[fixed [expr {$power / $vdd}] 2] mA" \
-                "[fixed $power 2] mW"]
+            set row [list $corner "[fixed $vdd 2] V"]
+            foreach name {p_mw p_low_mw} {
+                set power [figure [dict get $data benches wake $corner run] $name "wake run.log at $corner"]
+                lappend row "[fixed [expr {$power / $vdd}] 2] mA" "[fixed $power 2] mW"
+            }
+            lappend rows $row
         }
-        table {Corner Supply Current Power} $rows
+        table {Corner Supply "Current, high range" "Power, high range" \
+            "Current, low range" "Power, low range"} $rows
     } else {
         paragraph [absentText "The `wake` bench"]
     }
     paragraph "The constant-gm bias holds gm R constant, so the current follows the\
         resistor corners and the temperature more than the process."
+
+    # Changing range
+    emit "## Changing range"
+    emit
+    if {[dict exists $data benches range]} {
+        lassign [spread [valuesOf $data range {post range_settle_ns}]] - - slowPlace slowest
+        lassign [spread [valuesOf $data range {post dc_step_mv}]] - smallest largePlace largest
+        set limit [limitOf $data range_settle]
+        set limitText [expr {$limit eq "" ? "" : " The project's limit is $limit ns."}]
+        set rises [dict values [valuesOf $data range {post dc_step_rise_mv}]]
+        set falls [dict values [valuesOf $data range {post dc_step_fall_mv}]]
+        set signText ""
+        if {[tcl::mathfunc::min {*}$rises] > 0 && [tcl::mathfunc::max {*}$falls] < 0} {
+            set signText ", upward into the low range and downward out of it"
+        }
+        paragraph "`low_gain` may change while `en` is high. The `range` bench toggles it\
+            to the low range and back at every corner with a -30 dBm tone at 600 MHz\
+            applied, and reads the gain of the tone into the mixer node over\
+            windows of two periods. The tone is within 1 dB of its final gain\
+            [fixed $slowest 1] ns after either edge at the slowest corner\
+            ($slowPlace).$limitText"
+        paragraph "The DC level of `rfout` moves with the range, because the current in\
+            RL changes, and the step passes the mixer's 50 pF coupling capacitor.\
+            At the mixer node it is [fixed [expr {$smallest / 1000.0}] 2] to\
+            [fixed [expr {$largest / 1000.0}] 2] V over the corners (largest at\
+            $largePlace)$signText. It\
+            decays with a time constant of about 105 ns (50 pF into the 2 kohm of\
+            the mixer input and RL), so it is down to 1% after about 0.5 us.\
+            Change range in a receive gap, or give the mixer a coupling time\
+            constant that suits this step, to avoid a mixer input that is pushed\
+            off its bias while it receives."
+        set rows {}
+        foreach corner $corners {
+            set post [dict get $data benches range $corner post]
+            set where "range post.log at $corner"
+            set row [list $corner]
+            foreach name {gain_high_db gain_low_db} {
+                lappend row "[fixed [figure $post $name $where] 2] dB"
+            }
+            foreach name {range_settle_rise_ns range_settle_fall_ns} {
+                lappend row "[fixed [figure $post $name $where] 1] ns"
+            }
+            foreach name {dc_step_rise_mv dc_step_fall_mv} {
+                lappend row "[fixed [figure $post $name $where] 0] mV"
+            }
+            lappend rows $row
+        }
+        table {Corner "Gain, high range" "Gain, low range" "Settling into low" \
+            "Settling into high" "DC step into low" "DC step into high"} $rows
+    } else {
+        paragraph [absentText "The `range` bench"]
+    }
+    figureText $data range "Mixer node as the range changes" \
+        "The mixer node at tt as `low_gain` rises to select the low range and\
+        falls again, with `low_gain` above it. Plotted by `make datasheet` with\
+        gnuplot from `range.dat` of the `range` run at tt."
 
     # Cancelling ratio
     emit "## Cancelling ratio"
@@ -996,7 +1286,8 @@ proc datasheet::markdown {data} {
     if {[dict exists $data model]} {
         paragraph "The real-number model takes its parameters from block simulations\
             at each corner, in the `model` bench of the run. Its gain at 600 MHz is\
-            compared with the transistors' at the same corner."
+            compared with the transistors' at the same corner, in each range. The\
+            parameters below are the high range's and those that both ranges share."
         set rows {}
         foreach corner $corners {
             set figures [dict get $data model $corner]
@@ -1014,18 +1305,42 @@ proc datasheet::markdown {data} {
         }
         table {Corner "Gain (dB)" "Low corner (MHz)" "High corner (GHz)" "IIP3 (dBm)" \
             "IIP3 (V)" "Noise (nV/rtHz)" "Delay (ns)" "Tau (ns)" "On (mA)" "Off (uA)"} $rows
+        paragraph "In the low range the model has a gain, an upper corner, a cubic term\
+            and a noise of its own, and keeps the lower corner of the high range. A\
+            range change moves its gain after a delay, a share of the way (the jump)\
+            at once and the rest with a time constant."
         set rows {}
         foreach corner $corners {
             set figures [dict get $data model $corner]
-            lappend rows [list $corner "[fixed [dict get $figures model_gain_db] 2] dB" \
-                "[fixed [dict get $figures tran_gain_db] 2] dB" \
-                "[fixed [dict get $figures gain_error_db] 2] dB"]
+            lappend rows [list $corner \
+                [fixed [dict get $figures gain_low_db] 2] \
+                [fixed [expr {[dict get $figures f_high_low_hz] / 1e9}] 2] \
+                [fixed [dict get $figures iip3_low_dbm] 2] \
+                [fixed [dict get $figures iip3_low_v] 3] \
+                [fixed [dict get $figures noise_low_nv_rthz] 2] \
+                [fixed [dict get $figures range_delay_ns] 1] \
+                [fixed [dict get $figures range_jump] 3] \
+                [fixed [dict get $figures range_tau_ns] 1]]
+        }
+        table {Corner "Gain (dB)" "High corner (GHz)" "IIP3 (dBm)" "IIP3 (V)" \
+            "Noise (nV/rtHz)" "Range delay (ns)" "Range jump" "Range tau (ns)"} $rows
+        set rows {}
+        foreach corner $corners {
+            set figures [dict get $data model $corner]
+            set row [list $corner]
+            foreach suffix {"" _low} range {high low} {
+                lappend row "[fixed [dict get $figures model_gain${suffix}_db] 2] dB" \
+                    "[fixed [dict get $figures tran_gain${suffix}_db] 2] dB" \
+                    "[fixed [dict get $figures gain_error_${range}_db] 2] dB"
+            }
+            lappend rows $row
         }
         set limit [limitOf $data model_gain]
         if {$limit ne ""} {
-            paragraph "The error must be $limit dB at every corner."
+            paragraph "The error must be $limit dB at every corner, in each range."
         }
-        table {Corner "Model gain" "Transistor gain" "Error"} $rows
+        table {Corner "Model gain, high" "Transistor gain, high" "Error, high" \
+            "Model gain, low" "Transistor gain, low" "Error, low"} $rows
     } else {
         paragraph [absentText "The `model` bench"]
     }
@@ -1058,6 +1373,9 @@ proc datasheet::markdown {data} {
     paragraph "`en` is a CMOS input. The wake-up row covers off times of 20, 100 and\
         500 ns, and a hand run on the schematic with 2, 5 and 10 ns off settled\
         within 177 ns. Shorter off times were not run."
+    paragraph "`low_gain` is a CMOS input as well. Tied low, the IP is the\
+        high-range amplifier. Changing it while the LNA receives is covered under\
+        Changing range above."
 
     # Layout
     emit "## Layout"
@@ -1187,7 +1505,9 @@ proc datasheet::quoted {path} {
     return "\"[string map {\\ \\\\ \" \\\"} $path]\""
 }
 
-proc datasheet::plotGain {data run work out} {
+# Gain and S11 of one range. The gain limit line is drawn where a limit is
+# given.
+proc datasheet::plotGain {data run work out name file gainSource matchSource gainLimit} {
     variable corners
     variable preamble
     set spec [file join $run spec ac]
@@ -1201,13 +1521,15 @@ set xtics (0.1, 0.2, 0.3, 0.5, 1, 2, 3)
 set object 1 rect from 0.3, graph 0 to 1.0, graph 1 fc rgb "#eeeeee" fs solid noborder behind
 set lmargin 9
 set ylabel "Gain (dB)"
-set arrow 1 from graph 0, first 12 to graph 1, first 12 nohead dt 2 lc rgb "#000000"
 }
-    set worstGain [lindex [spread [valuesOf $data "" {row gain}]] 0]
-    set worstMatch [lindex [spread [valuesOf $data "" {row s11}]] 2]
+    if {$gainLimit ne ""} {
+        append script "set arrow 1 from graph 0, first $gainLimit to graph 1, first $gainLimit nohead dt 2 lc rgb \"#000000\"\n"
+    }
+    set worstGain [lindex [spread [valuesOf $data ac $gainSource]] 0]
+    set worstMatch [lindex [spread [valuesOf $data ac $matchSource]] 2]
     set curves {}
     foreach corner [lreverse $corners] {
-        lappend curves "[quoted [file join $spec $corner ac_wide.dat]] using (\$1/1e9):2 with lines\
+        lappend curves "[quoted [file join $spec $corner $file]] using (\$1/1e9):2 with lines\
             [cornerStyle $corner $worstGain] [cornerTitle $corner $worstGain {least gain}]"
     }
     append script "plot [join $curves {, }]\n"
@@ -1218,36 +1540,88 @@ set arrow 1 from graph 0, first -8 to graph 1, first -8 nohead dt 2 lc rgb "#000
 }
     set curves {}
     foreach corner [lreverse $corners] {
-        lappend curves "[quoted [file join $spec $corner ac_wide.dat]] using (\$1/1e9):4 with lines\
+        lappend curves "[quoted [file join $spec $corner $file]] using (\$1/1e9):4 with lines\
             [cornerStyle $corner $worstMatch] [cornerTitle $corner $worstMatch {worst S11}]"
     }
     append script "plot [join $curves {, }]\nunset multiplot\n"
-    gnuplot $work gain_s11 $script $out
+    gnuplot $work $name $script $out
 }
 
-proc datasheet::plotNoise {data run work out} {
+# Noise figure of one range over the band, with its limit and, for the high
+# range, the stretch goal
+proc datasheet::plotNoise {data run work out name file worstSource limit stretch} {
     variable corners
     variable preamble
     set spec [file join $run spec noise]
-    set worst [lindex [spread [valuesOf $data "" {row nf}]] 2]
+    set worst [lindex [spread [valuesOf $data noise $worstSource]] 2]
     set script $preamble
-    append script {
-set xrange [0.3:1.0]
-set xlabel "Frequency (GHz)"
-set ylabel "Noise figure (dB)"
+    append script "
+set xrange \[0.3:1.0\]
+set xlabel \"Frequency (GHz)\"
+set ylabel \"Noise figure (dB)\"
 set key bottom right invert
-set arrow 1 from graph 0, first 4.5 to graph 1, first 4.5 nohead dt 2 lc rgb "#000000"
-set arrow 2 from graph 0, first 3.5 to graph 1, first 3.5 nohead dt 3 lc rgb "#000000"
-set label 1 "limit" at graph 0.02, first 4.5 offset 0, 0.6
-set label 2 "stretch at tt" at graph 0.02, first 3.5 offset 0, 0.6
-}
+set arrow 1 from graph 0, first $limit to graph 1, first $limit nohead dt 2 lc rgb \"#000000\"
+set label 1 \"limit\" at graph 0.02, first $limit offset 0, 0.6
+"
+    if {$stretch ne ""} {
+        append script "set arrow 2 from graph 0, first $stretch to graph 1, first $stretch nohead dt 3 lc rgb \"#000000\"
+set label 2 \"stretch at tt\" at graph 0.02, first $stretch offset 0, 0.6
+"
+    }
     set curves {}
     foreach corner [lreverse $corners] {
-        lappend curves "[quoted [file join $spec $corner noise_nf.dat]] using (\$1/1e9):2 with linespoints pt 7 ps 0.5\
+        lappend curves "[quoted [file join $spec $corner $file]] using (\$1/1e9):2 with linespoints pt 7 ps 0.5\
             [cornerStyle $corner $worst] [cornerTitle $corner $worst {worst at 600 MHz}]"
     }
     append script "plot [join $curves {, }]\n"
-    gnuplot $work noise_figure $script $out
+    gnuplot $work $name $script $out
+}
+
+# low_gain and the mixer node at tt, from 100 ns before the first edge of
+# low_gain
+proc datasheet::plotRange {data run work out} {
+    variable preamble
+    set path [file join $run spec range tt range.dat]
+    lassign [wave::read $path 3] times control input output
+    set low [tcl::mathfunc::min {*}$control]
+    set high [tcl::mathfunc::max {*}$control]
+    set edges [wave::edges $times $control [expr {0.5 * ($low + $high)}]]
+    if {[llength $edges] == 0} {
+        fail "range.dat at tt has no edge of low_gain"
+    }
+    set start [expr {[lindex $edges 0 0] - 100e-9}]
+    set rows {}
+    foreach time $times level $control value $output {
+        if {$time >= $start} {
+            lappend rows [format "%.3f %.4g %.6g" [expr {$time * 1e9}] $level $value]
+        }
+    }
+    writeText [file join $work range_tt.dat] "[join $rows \n]\n"
+    set data [quoted [file join $work range_tt.dat]]
+    set script $preamble
+    append script [format {
+set multiplot
+set key off
+set lmargin 9
+set xrange [%.1f:%.1f]
+set origin 0, 0.72
+set size 1, 0.28
+set ylabel "low_gain (V)"
+set format x ""
+set yrange [-0.3:2.3]
+set ytics 1
+plot %s using 1:2 with lines lc rgb "#000000" lw 2
+set origin 0, 0
+set size 1, 0.74
+set format x "%%g"
+set autoscale y
+set ytics auto
+set xlabel "Time (ns)"
+set ylabel "Mixer node (V)"
+plot %s using 1:3 with lines lc rgb "#000000"
+unset multiplot
+} [expr {$start * 1e9}] [expr {[lindex $times end] * 1e9}] $data $data]
+    gnuplot $work range $script $out
 }
 
 proc datasheet::plotLinearity {data run work out} {
@@ -1258,10 +1632,10 @@ proc datasheet::plotLinearity {data run work out} {
     set fundOffsets {}
     set im3Offsets {}
     foreach level {weak strong} {
-        set pin [figure $post ${level}_pin_dbm $where]
-        set gain [figure $post ${level}_gain_tone_db $where]
-        set intercept [expr {min([figure $post ${level}_iip3_low_dbm $where],
-            [figure $post ${level}_iip3_high_dbm $where])}]
+        set pin [figure $post high_${level}_pin_dbm $where]
+        set gain [figure $post high_${level}_gain_tone_db $where]
+        set intercept [expr {min([figure $post high_${level}_iip3_low_dbm $where],
+            [figure $post high_${level}_iip3_high_dbm $where])}]
         set fund [expr {$pin + $gain}]
         set im3 [expr {$fund - 2.0 * ($intercept - $pin)}]
         lappend rows [format "%.4f %.4f %.4f" $pin $fund $im3]
@@ -1271,7 +1645,7 @@ proc datasheet::plotLinearity {data run work out} {
     writeText [file join $work linearity_iip3.dat] "[join $rows \n]\n"
     set fundOffset [expr {([lindex $fundOffsets 0] + [lindex $fundOffsets 1]) / 2.0}]
     set im3Offset [expr {([lindex $im3Offsets 0] + [lindex $im3Offsets 1]) / 2.0}]
-    set intercept [dict get $data values iip3 tt value]
+    set intercept [figure $post iip3_high_dbm $where]
 
     set low -50.0
     set high [expr {max(0.0, $intercept + 5.0)}]
@@ -1474,10 +1848,21 @@ proc datasheet::plot {data run work out} {
             continue
         }
         switch $name {
-            gain_s11 {plotGain $data $run $work $out}
-            noise_figure {plotNoise $data $run $work $out}
+            gain_s11 {
+                plotGain $data $run $work $out gain_s11 ac_wide.dat {row gain} \
+                    {figure s11_high_max_db} 12
+            }
+            gain_s11_low {
+                plotGain $data $run $work $out gain_s11_low ac_wide_low.dat \
+                    {figure gain_low_min_db} {figure s11_low_max_db} ""
+            }
+            noise_figure {plotNoise $data $run $work $out noise_figure noise_nf.dat {row nf} 4.5 3.5}
+            noise_figure_low {
+                plotNoise $data $run $work $out noise_figure_low noise_nf_low.dat {row nf_low} 10 ""
+            }
             linearity {plotLinearity $data $run $work $out}
             wake {plotWake $data $run $work $out}
+            range {plotRange $data $run $work $out}
             startup {plotStartup $data $run $work $out}
         }
     }

@@ -231,10 +231,12 @@ otherwise.
        resistor), because the high range loses part of M4's current into
        gds4 and gds5 when fast and hot and the low range does not.
      - serious
-     - No dump resistor, a 480 um switch, M5b 3.5 times M5 and replica
+     - No dump resistor, a 240 um switch, M5b 3.7 times M5 and replica
        fingers switched into the vcasc diode in the low range. The step is
-       11.3 to 12.6 dB on the extracted core and the attempts are in
-       ``doc/failures.rst``. A row with both bounds fails either way.
+       11.17 to 12.81 dB on the extracted core and the attempts are in
+       ``doc/failures.rst``. A row with both bounds fails either way. A
+       wider switch narrows the spread but bends IM3 at the fast corners
+       off its 3:1 slope, which the ``iip3`` post refuses.
      - ``gain_step`` (11 to 13 dB) at every corner, and ``make
        crossings``
    * - Low gain range, the DC step at the mixer node: a range change moves

@@ -464,6 +464,15 @@ locked corners and, where the row says nine, at the four crossings of
        9.06 dB on the locked corners and 9.45 dB at the fast, hot, low
        supply crossing with high resistors
      - nine
+   * - 9: the drawn core of attempt 8 gave 11.30 to 12.64 dB, but the
+       ``iip3`` post failed at ff_hot_low and ff_hot, where IM3 rose 3.21
+       and 3.26 dB per dB. The switch's gate overlap, off with its gate at
+       vdd, hangs on nc through M5b in the high range (taking the switch
+       out gave 2.98). The switch went to 240 um, which gave 3.11 on the
+       schematic at ff_hot, and M5b to 740 um with the replica at 3.7
+     - 11.29 (ff_hot_low) to 12.83 dB (ss_hot) on the schematic, 11.17
+       to 12.81 dB extracted, and IM3 slopes of at most 3.14 extracted
+     - nine, five extracted
 
 The step falls short where the high range is squeezed. At ff_hot_low M5 has
 0.49 V of Vds and M4 0.47 V in the high range, so gds5 and gds4 take a
@@ -472,8 +481,11 @@ cascodes run at a quarter of the density. A dump resistor that levels the
 two drains keeps that difference. Without it M5b's drain sits at vdd less
 the switch drop, above rfout, and the extra Vds adds current to M5b where
 gds is largest, which is the same fast and hot corners. The spread over the
-nine corners went from 1.85 dB to 1.26 dB, and the width ratio of 3.5 puts
-the step inside 11 to 13 dB with 0.42 dB to spare below and 0.32 dB above.
+nine corners went from 1.85 dB to 1.26 dB with a 480 um switch and to 1.54
+dB with the 240 um switch that IIP3 allows. With the width ratio of 3.7 the
+extracted step is inside 11 to 13 dB with 0.17 dB to spare below and 0.19
+dB above. A wider switch buys step margin only at the cost of the IM3 slope
+at the fast corners.
 
 Wake-up with the larger gate filter
 -----------------------------------

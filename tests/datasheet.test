@@ -50,6 +50,11 @@ proc refused {body} {
     return "failed: $message"
 }
 
+# Whether a text holds a phrase, whatever the line breaks
+proc says {text phrase} {
+    expr {[string first $phrase [regsub -all {\s+} $text " "]] >= 0}
+}
+
 # Lines of a text that begin with a string
 proc linesWith {text string} {
     set length [string length $string]
@@ -66,9 +71,57 @@ set conditions {
     ff_hot     {* run at ff, 1.98 V, 85 C, res low, cap low}
 }
 
+# Least mu of each range at each corner, as {high low} over the whole sweep
+# and then in band. The worse of the whole-sweep pair is the stability row of
+# values.csv, from the high range at tt and ff_hot_low and from the low range
+# elsewhere.
+set stability {
+    tt         {1.00276 1.00301 1.1650 1.1837}
+    ss_cold    {1.00250 1.00219 1.1430 1.1500}
+    ss_hot     {1.00240 1.0022  1.2010 1.1820}
+    ff_hot_low {1.00417 1.00500 1.2500 1.2400}
+    ff_hot     {1.00600 1.0042  1.3000 1.3100}
+}
+
+proc stabilityLog {corner} {
+    lassign [dict get $::stability $corner] high low bandHigh bandLow
+    set frequency [expr {$corner eq "ss_cold" ? 9.12e9 : 1e10}]
+    set text ""
+    foreach {name value} [list \
+            mu_high_min $high mu_high_min_freq_hz 1E+11 \
+            mu_high_inband_min $bandHigh mu_high_inband_min_freq_hz $frequency \
+            mu_low_min $low mu_low_min_freq_hz 1E+11 \
+            mu_low_inband_min $bandLow mu_low_inband_min_freq_hz $frequency \
+            mu_min [expr {min($high, $low)}] mu_min_freq_hz 1E+11 \
+            mu_inband_min [expr {min($bandHigh, $bandLow)}] mu_inband_min_freq_hz $frequency] {
+        append text "$name = $value\n"
+    }
+    return $text
+}
+
+# Range changes at each corner, as {settle rise fall} in ns and
+# {step rise fall} in mV
+set changes {
+    tt         {8.33333 3.33333 8.33333 360.563 360.563 -304.541}
+    ss_cold    {6.66667 3.33333 6.66667 220.982 220.982 -194.057}
+    ss_hot     {5 3.33333 5 393.794 393.794 -351.796}
+    ff_hot_low {5 3.33333 5 457.067 457.067 -381.439}
+    ff_hot     {5 5 3.33333 548.695 548.695 -447.198}
+}
+
+proc rangeLog {corner} {
+    set text ""
+    foreach name {range_settle_ns range_settle_rise_ns range_settle_fall_ns dc_step_mv \
+            dc_step_rise_mv dc_step_fall_mv} value [dict get $::changes $corner] {
+        append text "$name = $value\n"
+    }
+    append text "gain_high_db = 18.2228\ngain_low_db = 5.61828\n"
+}
+
 # A run of every bench at its corners from the case files, with the run of
-# the drawn core beside it. Every run.log is the same, so that the figures
-# differ between corners only where the supply enters.
+# the drawn core beside it. Every run.log and post.log is the same, so that
+# the figures differ between corners only where the supply enters, except
+# for the stab and range runs.
 proc buildRun {name {model 0}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
@@ -85,6 +138,10 @@ proc buildRun {name {model 0}} {
             }
             place cells_extracted.spice $here/cells.spice
             writeFile $here/run.sp "[dict get $::conditions $corner]\n.end\n"
+            switch $bench {
+                stab {writeFile $here/run.log [stabilityLog $corner]}
+                range {writeFile $here/post.log [rangeLog $corner]}
+            }
         }
     }
     if {$model} {
@@ -97,6 +154,8 @@ proc buildRun {name {model 0}} {
 
 set records [file join $scratch records]
 place ratios.csv [file join $records ratios.csv]
+place results_high.csv [file join $records linearity_results.csv]
+place results_low.csv [file join $records linearity_low_results.csv]
 
 proc loadRun {run} {
     datasheet::load $run [file join [file dirname $run] lna_core] $::records [case pending]
@@ -159,7 +218,7 @@ test datasheet-3.1 {run.log figures, measure lines without their at= and from=} 
     set figures [datasheet::readFigures [case run.log]]
     list [dict size $figures] [dict get $figures gain_min_db] [dict get $figures rfin_dc] \
         [dict get $figures m1_vds] [dict get $figures mu_min_freq_hz]
-} -result {13 17.51992 0.4536994 0.779627 100000000000.0}
+} -result {24 17.51992 0.4536994 0.779627 100000000000.0}
 
 set number 1
 foreach {name message} {
@@ -180,7 +239,7 @@ test datasheet-3.7 {a figure that the log does not print fails} -body {
 } -result {failed: noise run.log has no nf_db}
 
 test datasheet-3.8 {post.log and command.log read the same way} -body {
-    list [dict get [datasheet::readFigures [case post.log]] weak_gain_tone_db] \
+    list [dict get [datasheet::readFigures [case post.log]] high_weak_gain_tone_db] \
         [dict get [datasheet::readFigures [case command.log]] f_high_hz]
 } -result {19.1493 2140000000.0}
 
@@ -334,17 +393,20 @@ test datasheet-9.1 {supply current is the power over the corner supply} -body {
     set text [datasheet::markdown [loadRun [buildRun plain]]]
     list [linesWith $text "| tt | 1.80 V |"] [linesWith $text "| ss_cold | 1.62 V |"] \
         [linesWith $text "| ff_hot | 1.98 V |"]
-} -result {{{| tt | 1.80 V | 5.56 mA | 10.00 mW |}} {{| ss_cold | 1.62 V | 6.17 mA | 10.00 mW |}} {{| ff_hot | 1.98 V | 5.05 mA | 10.00 mW |}}}
+} -result {{{| tt | 1.80 V | 5.56 mA | 10.00 mW | 5.83 mA | 10.50 mW |}} {{| ss_cold | 1.62 V | 6.17 mA | 10.00 mW | 6.48 mA | 10.50 mW |}} {{| ff_hot | 1.98 V | 5.05 mA | 10.00 mW | 5.30 mA | 10.50 mW |}}}
 
 test datasheet-9.2 {characteristics take least, tt and greatest with their places} -body {
     set text [datasheet::markdown [loadRun [buildRun plain]]]
     list [linesWith $text "| Gain, pad node"] [linesWith $text "| Spot noise figure, 30"] \
         [linesWith $text "| Disabled supply"] [linesWith $text "| Active supply current"]
 } -result [list \
-    {{| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | at least 12 | 15.70 (ss_cold) | 17.52 | 17.75 (ff_hot) | dB | extracted core with the bias schematic | `ac` |}} \
-    {{| Spot noise figure, 30 mismatch samples at tt | at most 4.5 | 3.38 (tt sample 3) | 3.55 | 3.78 (tt sample 2) | dB | extracted core with the bias schematic | `noise` |}} \
-    {{| Disabled supply current, en low | at most 2 at ff_hot |  |  | 0.68 (ff_hot) | uA | extracted core with the bias schematic | `off` |}} \
-    {{| Active supply current |  | 5.05 (ff_hot) | 5.56 | 6.17 (ss_cold) | mA | extracted core with the bias schematic | `wake` |}}]
+    [list {| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | high | at least 12 | 15.70 (ss_cold) | 17.52 | 17.75 (ff_hot) | dB | extracted core with the bias schematic | `ac` |} \
+        {| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | low |  | 4.77 | 4.77 | 4.77 | dB | extracted core with the bias schematic | `ac` |}] \
+    {{| Spot noise figure, 30 mismatch samples at tt | high | at most 4.5 | 3.38 (tt sample 3) | 3.55 | 3.78 (tt sample 2) | dB | extracted core with the bias schematic | `noise` |}} \
+    [list {| Disabled supply current, en low | high | at most 2 at ff_hot |  |  | 0.68 (ff_hot) | uA | extracted core with the bias schematic | `off` |} \
+        {| Disabled supply current, en low | low | at most 2 at ff_hot |  |  | 0.52 (ff_hot) | uA | extracted core with the bias schematic | `off` |}] \
+    [list {| Active supply current | high |  | 5.05 (ff_hot) | 5.56 | 6.17 (ss_cold) | mA | extracted core with the bias schematic | `wake` |} \
+        {| Active supply current | low |  | 5.30 (ff_hot) | 5.83 | 6.48 (ss_cold) | mA | extracted core with the bias schematic | `wake` |}]]
 
 test datasheet-9.3 {absent model and plot data are named, and the text says so} -body {
     set data [loadRun [buildRun plain]]
@@ -352,20 +414,25 @@ test datasheet-9.3 {absent model and plot data are named, and the text says so} 
     list [lrange [dict get $data absent] 0 1] [llength [dict get $data absent]] \
         [linesWith $text "The `model` bench"] [linesWith $text "| Model gain less"] \
         [linesWith $text "This plot is not in this run"]
-} -result [list {{the model bench} {spec/ac/tt/ac_wide.dat for the gain_s11 plot}} 23 \
+} -result [list {{the model bench} {spec/ac/tt/ac_wide.dat for the gain_s11 plot}} 35 \
     {{The `model` bench is not in this run.}} \
-    {{| Model gain less transistor gain at 600 MHz |  | not in this run |  |  | dB | model | `model` |}} \
+    [list {| Model gain less transistor gain at 600 MHz | high |  | not in this run |  |  | dB | model | `model` |} \
+        {| Model gain less transistor gain at 600 MHz | low |  | not in this run |  |  | dB | model | `model` |}] \
     [list "This plot is not in this run, because the `ac` runs do not hold" \
+        "This plot is not in this run, because the `ac` runs do not hold" \
+        "This plot is not in this run, because the `noise` runs do not hold" \
         "This plot is not in this run, because the `noise` runs do not hold" \
         "This plot is not in this run, because the `wake` runs do not hold" \
-        "This plot is not in this run, because the `startup` runs do not hold"]]
+        "This plot is not in this run, because the `startup` runs do not hold" \
+        "This plot is not in this run, because the `range` runs do not hold"]]
 
 test datasheet-9.4 {model parameters by corner} -body {
     set data [loadRun [buildRun model 1]]
     set text [datasheet::markdown $data]
     list [expr {"the model bench" in [dict get $data absent]}] \
-        [linesWith $text "| ss_hot | 18.52 |"] [linesWith $text "| ff_hot | 18.31 dB |"]
-} -result {0 {{| ss_hot | 18.52 | 121.0 | 2.14 | -6.91 | 0.141 | 3.21 | 41.0 | 11.5 | 6.31 | 0.61 |}} {{| ff_hot | 18.31 dB | 18.43 dB | 0.12 dB |}}}
+        [linesWith $text "| ss_hot | 18.52 |"] [linesWith $text "| ff_hot | 18.31 dB |"] \
+        [linesWith $text "| ss_hot | 6.42 |"]
+} -result {0 {{| ss_hot | 18.52 | 121.0 | 2.14 | -6.91 | 0.141 | 3.21 | 41.0 | 11.5 | 6.31 | 0.61 |}} {{| ff_hot | 18.31 dB | 18.43 dB | 0.12 dB | 5.90 dB | 5.85 dB | 0.05 dB |}} {{| ss_hot | 6.42 | 1.86 | -6.90 | 0.152 | 2.28 | 0.8 | 0.934 | 45.6 |}}}
 
 test datasheet-9.5 {pending rows with their figures, a pipe escaped} -body {
     set text [datasheet::markdown [loadRun [buildRun plain]]]
@@ -423,9 +490,201 @@ test datasheet-9.12 {the linearity record is used when it is there} -body {
     set run [buildRun linear]
     set text [datasheet::markdown [datasheet::load $run [file join [file dirname $run] lna_core] \
         $folder [case pending]]]
-    list [llength [linesWith $text "The plot adds the 5 points of the linearity record"]] \
-        [llength [linesWith $text "The linearity record is not in the project yet"]]
-} -result {1 0}
+    list [says $text "The plot adds the 5 points of the linearity record"] \
+        [says $text "The linearity record is not in the project yet"] \
+        [says [datasheet::markdown [loadRun $run]] "The linearity record is not in the project yet"]
+} -result {1 0 1}
+
+# Both gain ranges
+
+# Appends a measured row to the run's table.md and values.csv, in the order
+# that joinRows pairs them
+proc addRow {run name about limit unit values} {
+    set spec [file join $run spec]
+    lassign [datasheet::spread $values] leastPlace least greatestPlace greatest
+    set channel [open [file join $spec table.md] a]
+    puts $channel "| $about | $limit | $least | $unit | $leastPlace | $least | $greatest | met on the schematic |"
+    close $channel
+    set channel [open [file join $spec values.csv] a]
+    dict for {place value} $values {
+        puts $channel "$name,$place,$value,$unit,schematic"
+    }
+    close $channel
+}
+
+test datasheet-11.1 {the worse of two figures, in both orders} -body {
+    list [datasheet::worse min 1.0 2.0] [datasheet::worse min 2.0 1.0] \
+        [datasheet::worse max 1.0 2.0] [datasheet::worse max 2.0 1.0] \
+        [datasheet::worse max -3.0 -2.0] [refused {datasheet::worse most 1.0 2.0}]
+} -result {1.0 1.0 2.0 2.0 -2.0 {failed: direction must be min or max, got "most"}}
+
+# Data with the stability and disabled-current rows and the figures of each
+# range, as {high low} at each corner
+proc rangeData {stability stab offRow off} {
+    set data [dict create]
+    dict for {place value} $stability {
+        dict set data values stability $place [dict create value $value unit "" netlist schematic]
+    }
+    dict for {corner pair} $stab {
+        lassign $pair high low
+        dict set data benches stab $corner run [dict create mu_high_min $high mu_low_min $low \
+            mu_high_inband_min [expr {$high + 0.1}] mu_low_inband_min [expr {$low + 0.1}] \
+            mu_inband_min [expr {min($high, $low) + 0.1}]]
+    }
+    dict set data values idd_off ff_hot [dict create value $offRow unit uA netlist schematic]
+    lassign $off high low
+    dict set data benches off ff_hot run [dict create idd_high_ua $high idd_low_ua $low]
+    return $data
+}
+
+test datasheet-11.2 {rows of the worse range agree with either range being the worse} -body {
+    list [datasheet::checkRanges [rangeData {tt 1.0 ss_cold 0.9} {tt {1.0 1.1} ss_cold {0.95 0.9}} \
+            0.9 {0.7 0.9}]] \
+        [datasheet::checkRanges [rangeData {tt 1.0 ss_cold 0.9} {tt {1.1 1.0} ss_cold {0.9 0.95}} \
+            0.9 {0.9 0.7}]]
+} -result {{} {}}
+
+test datasheet-11.3 {a row that is not the worse of its ranges fails, in both orders} -body {
+    list [refused {datasheet::checkRanges [rangeData {tt 1.0 ss_cold 0.95} \
+            {tt {1.0 1.1} ss_cold {0.95 0.9}} 0.9 {0.7 0.9}]}] \
+        [refused {datasheet::checkRanges [rangeData {tt 1.1 ss_cold 0.9} \
+            {tt {1.1 1.0} ss_cold {0.9 0.95}} 0.9 {0.9 0.7}]}] \
+        [refused {datasheet::checkRanges [rangeData {tt 1.0} {tt {1.0 1.1}} 0.7 {0.7 0.9}]}] \
+        [refused {datasheet::checkRanges [rangeData {tt 1.0} {tt {1.0 1.1}} 0.7 {0.9 0.7}]}]
+} -result [list \
+    {failed: stability at ss_cold is 0.95, but the worse of mu_high_min and mu_low_min there is 0.9} \
+    {failed: stability at tt is 1.1, but the worse of mu_high_min and mu_low_min there is 1.0} \
+    {failed: idd_off at ff_hot is 0.7, but the worse of idd_high_ua and idd_low_ua there is 0.9} \
+    {failed: idd_off at ff_hot is 0.7, but the worse of idd_high_ua and idd_low_ua there is 0.9}]
+
+test datasheet-11.4 {a run whose ranges disagree with its row, or lack a range, fails} -body {
+    set run [buildRun ranges]
+    set saved $stability
+    dict set stability ss_hot {1.00240 1.0030 1.2010 1.1820}
+    writeFile [file join $run spec stab ss_hot run.log] [stabilityLog ss_hot]
+    set stability $saved
+    set disagree [refused {loadRun $run}]
+    set run [buildRun lacking]
+    set text [regsub -line {^mu_low_min = .*\n} [stabilityLog ff_hot] ""]
+    writeFile [file join $run spec stab ff_hot run.log] $text
+    list $disagree [refused {loadRun $run}]
+} -result [list \
+    {failed: stability at ss_hot is 1.0022, but the worse of mu_high_min and mu_low_min there is 1.0024} \
+    {failed: stab run.log at ff_hot has no mu_low_min}]
+
+test datasheet-11.5 {stability gives the margin in band and the row over the sweep} -body {
+    set text [datasheet::markdown [loadRun [buildRun stability]]]
+    list [linesWith $text "| Least mu"] \
+        [says $text "the least mu of either range is 1.1430 (ss_cold, at 9.12 GHz), 0.1430 above the limit"] \
+        [says $text "whose least mu is 1.0022 (ss_cold, at 100 GHz)"]
+} -result [list [list \
+    {| Least mu, 10 MHz to 10 GHz, 1 nH a rail | both | at least 1 | 1.1430 (ss_cold) | 1.1650 | 1.3000 (ff_hot) |  | extracted core with the bias schematic | `stab` |} \
+    {| Least mu, 10 MHz to 100 GHz, 1 nH a rail | both | at least 1 | 1.0022 (ss_cold) | 1.0028 | 1.0042 (ff_hot) |  | extracted core with the bias schematic | `stab` |}] 1 1]
+
+test datasheet-11.6 {changing range: slowest edge, the spread of the step and each corner} -body {
+    set text [datasheet::markdown [loadRun [buildRun changes]]]
+    list [says $text "within 1 dB of its final gain 8.3 ns after either edge at the slowest corner (tt)."] \
+        [says $text "The project's limit"] \
+        [says $text "At the mixer node it is 0.22 to 0.55 V over the corners (largest at ff_hot)"] \
+        [says $text "(largest at ff_hot), upward into the low range and downward out of it."] \
+        [linesWith $text "| ff_hot | 18.22 dB |"] [linesWith $text "| Range change"]
+} -result [list 1 0 1 1 {{| ff_hot | 18.22 dB | 5.62 dB | 5.0 ns | 3.3 ns | 549 mV | -447 mV |}} [list \
+    {| Range change, tone within 1 dB of final gain, slower edge | both |  | 5.0 (ss_hot) | 8.3 | 8.3 (tt) | ns | extracted core with the bias schematic | `range` |} \
+    {| Range change, DC step at the mixer node, larger edge | both |  | 221 (ss_cold) | 361 | 549 (ff_hot) | mV | extracted core with the bias schematic | `range` |}]]
+
+test datasheet-11.7 {the step and the range limit come from the run when it holds them} -body {
+    set run [buildRun step]
+    addRow $run gain_step "high-range gain less low-range gain at 600 MHz" "at least 11, at most 13" dB \
+        {tt 12.5971 ss_cold 12.5042 ss_hot 12.644 ff_hot_low 11.302 ff_hot 11.5511}
+    addRow $run range_settle "after low_gain toggles, slower edge" "at most 100" ns \
+        {tt 8.33333 ss_cold 6.66667 ss_hot 5 ff_hot_low 5 ff_hot 5}
+    set text [datasheet::markdown [loadRun $run]]
+    list [linesWith $text "| `low_gain`"] [linesWith $text "| Gain step"] \
+        [says $text "so the gain at 600 MHz falls by 11.30 to 12.64 dB over the corners"] \
+        [says $text "(tt). The project's limit is at most 100 ns."]
+} -result [list \
+    {{| `low_gain` | input | CMOS level, high selects the low gain range (11.30 to 12.64 dB less gain at 600 MHz), low the high range. Tied low, the IP is the high-range amplifier |}} \
+    {{| Gain step at 600 MHz, high range less low range | both | at least 11, at most 13 | 11.30 (ff_hot_low) | 12.60 | 12.64 (ss_hot) | dB | extracted core with the bias schematic | `ac` |}} 1 1]
+
+test datasheet-11.8 {without the step the pin and the text say so} -body {
+    set text [datasheet::markdown [loadRun [buildRun nostep]]]
+    list [linesWith $text "| `low_gain`"] [says $text "MHz falls (the step is not in this run)"] \
+        [linesWith $text "| Gain step"]
+} -result [list \
+    {{| `low_gain` | input | CMOS level, high selects the low gain range, low the high range. Tied low, the IP is the high-range amplifier |}} 1 \
+    {{| Gain step at 600 MHz, high range less low range | both |  | not in this run |  |  | dB | extracted core with the bias schematic | `ac` |}}]
+
+test datasheet-11.9 {a range run without one of its figures fails} -body {
+    set run [buildRun rangefigure]
+    writeFile [file join $run spec range ss_hot post.log] \
+        [regsub -line {^dc_step_fall_mv = .*\n} [rangeLog ss_hot] ""]
+    refused {datasheet::markdown [loadRun $run]}
+} -result {failed: range post.log at ss_hot has no dc_step_fall_mv}
+
+test datasheet-11.10 {a step that does not rise into the low range everywhere is not called upward} -body {
+    set run [buildRun mixedsteps]
+    writeFile [file join $run spec range ss_hot post.log] \
+        [string map {"dc_step_rise_mv = 393.794" "dc_step_rise_mv = -393.794"} [rangeLog ss_hot]]
+    set text [datasheet::markdown [loadRun $run]]
+    list [says $text "(largest at ff_hot). It decays"] [says $text "upward"] \
+        [linesWith $text "| ss_hot | 18.22 dB |"]
+} -result {1 0 {{| ss_hot | 18.22 dB | 5.62 dB | 3.3 ns | 5.0 ns | -394 mV | -352 mV |}}}
+
+# Linearity results of make model
+
+test datasheet-12.1 {linearity results of each range} -body {
+    set high [datasheet::readResults [case results_high.csv] high]
+    set low [datasheet::readResults [case results_low.csv] low]
+    list [dict get $high p1db_dbm] [dict get $high netlist] [dict get $low p1db_dbm] \
+        [dict get $low iip3_best_dbm] [dict get $low corner]
+} -result {-11.241 extracted 0.694 -0.288 tt}
+
+set number 1
+foreach {name range message} {
+    results_two.csv     low  {holds 2 points, expected one}
+    results_low.csv     high {is the record of the low range, not of the high range}
+    results_netlist.csv low  {netlist must be extracted or schematic, got "magic"}
+    results_garbled.csv low  {p1db_dbm: "0.69O" is not a finite number}
+    results_header.csv  low  {is not the header corner,netlist,range,gain_db,p1db_dbm,*}
+    absent.csv          low  {does not exist}
+} {
+    incr number
+    test datasheet-12.$number "linearity results: $name as the $range range fails" -body {
+        refused {datasheet::readResults [case $name] $range}
+    } -match glob -result "failed: *$message"
+}
+
+test datasheet-12.8 {compression points of both ranges, typ at tt alone, from make model} -body {
+    set text [datasheet::markdown [loadRun [buildRun results]]]
+    list [linesWith $text "| Input 1 dB"] \
+        [says $text "compression point at 0.69 dBm against -11.24 dBm in the high range, and its IIP3 in the 3:1 region at -7.68 to -0.29 dBm against -7.75 to -6.48 dBm, both at tt."]
+} -result [list [list \
+    {| Input 1 dB compression point, 600 MHz tone | high |  |  | -11.24 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |} \
+    {| Input 1 dB compression point, 600 MHz tone | low |  |  | 0.69 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |}] 1]
+
+test datasheet-12.9 {absent results are named and the rows say so} -body {
+    set folder [file join $scratch noResults]
+    place ratios.csv [file join $folder ratios.csv]
+    place linearity.csv [file join $folder linearity.csv]
+    set run [buildRun noresults]
+    set data [datasheet::load $run [file join [file dirname $run] lna_core] $folder [case pending]]
+    set text [datasheet::markdown $data]
+    list [lrange [dict get $data absent] end-1 end] [linesWith $text "| Input 1 dB"] \
+        [says $text "The linearity results of `make model` are not in the records"]
+} -result [list \
+    {{the linearity results of the high range (doc/records/linearity_results.csv)} {the linearity results of the low range (doc/records/linearity_low_results.csv)}} \
+    [list \
+        {| Input 1 dB compression point, 600 MHz tone | high |  | not in the records |  |  | dBm |  | `sweep`, `make model` |} \
+        {| Input 1 dB compression point, 600 MHz tone | low |  | not in the records |  |  | dBm |  | `sweep`, `make model` |}] 1]
+
+test datasheet-12.10 {a garbled results record fails the load} -body {
+    set folder [file join $scratch garbledResults]
+    place ratios.csv [file join $folder ratios.csv]
+    place results_high.csv [file join $folder linearity_results.csv]
+    place results_garbled.csv [file join $folder linearity_low_results.csv]
+    set run [buildRun garbledresults]
+    refused {datasheet::load $run [file join [file dirname $run] lna_core] $folder [case pending]}
+} -match glob -result {failed: *linearity_low_results.csv line 3, p1db_dbm: "0.69O" is not a finite number}
 
 # Comparison and command line
 

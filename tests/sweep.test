@@ -97,6 +97,12 @@ proc sweepFolder {name levels {tones {1 2}} {corner tt}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
+    sweepRuns $folder $levels $tones $corner
+}
+
+# Adds runs to a folder. With a range, 0 or 1, the names carry low_range
+# as they do under --at low_range=...
+proc sweepRuns {folder levels {tones {1 2}} {corner tt} {range ""}} {
     foreach entry $levels {
         lassign $entry level a1 a3 a5 extra
         if {$a1 eq ""} {
@@ -105,7 +111,12 @@ proc sweepFolder {name levels {tones {1 2}} {corner tt}} {
             set a5 0.0
         }
         foreach count $tones {
-            set run [file join $folder [format "%s_level_dbm_%.1f_tones_%d.0" $corner $level $count]]
+            if {$range eq ""} {
+                set run [file join $folder [format "%s_level_dbm_%.1f_tones_%d.0" $corner $level $count]]
+            } else {
+                set run [file join $folder [format "%s_level_dbm_%.1f_low_range_%d.0_tones_%d.0" \
+                    $corner $level $range $count]]
+            }
             file mkdir $run
             signals::sweepRun [file join $run sweep.dat] $count $level \
                 $::f0 $::f1 $::f2 $::rs $a1 $a3 $a5 $extra
@@ -281,7 +292,7 @@ lassign [run [recordsScript] $cubic $records -40 -20] cubicStatus cubicOutput cu
 
 test records-1.1 {records of the cubic are written} -body {
     list $cubicStatus $cubicErrors [lsort [glob -tails -directory $records *]]
-} -result {0 {} {linearity.csv linearity.md spectrum.csv}}
+} -result {0 {} {linearity.csv linearity.md linearity_results.csv spectrum.csv}}
 
 test records-1.2 {compression point and intercept of the cubic} -body {
     set text [slurp [file join $records linearity.md]]
@@ -471,6 +482,126 @@ test records-4.8 {a spectrum level outside the sweep and a run without its netli
 test records-4.9 {a failed record writes no file} -body {
     glob -nocomplain -directory [file join $scratch none] *
 } -result {}
+
+# Both gain ranges in one sweep folder, named as under --at low_range=0,1.
+# The low range is a cubic with 1/4.5 of the gain and its intercept at
+# -1 dBm, so its IM3 at -60 dBm is below the resolution of the data.
+
+set a1Low [expr {$a1 / 4.5}]
+set a3Low [expr {4.0 * $a1Low / (3.0 * 2.0 * $rs * 1e-3 * 10.0 ** (-0.1))}]
+set lowLevels {-60 -50 -40 -30 -20 -15 -13 -12 -11 -10 -9}
+set both [file join $scratch both]
+file delete -force $both
+file mkdir $both
+sweepRuns $both $cubicLevels {1 2} tt 0
+sweepRuns $both [lmap level $lowLevels {list $level $a1Low $a3Low 0.0}] {1 2} tt 1
+set bothHigh [file join $scratch both_high]
+set bothLow [file join $scratch both_low]
+lassign [run [recordsScript] $both $bothHigh -40 -20] highStatus highOutput highErrors
+lassign [run [recordsScript] --range low $both $bothLow -40 -12] lowStatus lowOutput lowErrors
+
+# The one data line of a results record, as a dict
+proc results {path} {
+    set lines [split [string trim [slurp $path]] \n]
+    set result {}
+    foreach name [split [lindex $lines 1] ,] value [split [lindex $lines 2] ,] {
+        dict set result $name $value
+    }
+    list [llength $lines] $result
+}
+
+test records-5.1 {each range of a shared folder writes its own records} -body {
+    list $highStatus $highErrors [lsort [glob -tails -directory $bothHigh *]] \
+        $lowStatus $lowErrors [lsort [glob -tails -directory $bothLow *]]
+} -result {0 {} {linearity.csv linearity.md linearity_results.csv spectrum.csv} 0 {} {linearity_low.csv linearity_low.md linearity_low_results.csv spectrum_low.csv}}
+
+test records-5.2 {the low range reads its own cubic, the high range the other} -body {
+    lassign [results [file join $bothLow linearity_low_results.csv]] lineCount low
+    lassign [results [file join $bothHigh linearity_results.csv]] - high
+    list $lineCount [dict get $low corner] [dict get $low netlist] [dict get $low range] \
+        [near [dict get $low p1db_dbm] [signals::compressionPoint $a1Low $a3Low $rs] 0.05] \
+        [near [dict get $low iip3_dbm] -1.0 0.01] [near [dict get $low iip3_best_dbm] -1.0 0.01] \
+        [near [dict get $low gain_db] [expr {20.0 * log10($a1Low)}] 0.01] \
+        [dict get $low iip3_from_dbm] [dict get $high range] \
+        [near [dict get $high p1db_dbm] -16.64 0.05] [near [dict get $high iip3_dbm] -7.0 0.01] \
+        [llength [csvRows [file join $bothLow linearity_low.csv]]] \
+        [llength [csvRows [file join $bothHigh linearity.csv]]]
+} -result [list 3 tt extracted low 1 1 1 1 -50.00 high 1 1 [llength $lowLevels] [llength $cubicLevels]]
+
+test records-5.3 {the records name the range, the command and their own files} -body {
+    set text [slurp [file join $bothLow linearity_low.md]]
+    set header [lindex [split [slurp [file join $bothLow linearity_low.csv]] \n] 0]
+    set highText [slurp [file join $bothHigh linearity.md]]
+    list [string match "# Linearity on transistors, low gain range*" $text] \
+        [string match "*at tt (1.8 V, 27 C) in the low gain range (low_gain high)*" $text] \
+        [string match "*`linearity_low.csv` holds transistor rows alone*" $text] \
+        [string match "*`spectrum_low.csv` gives the output amplitude*" $text] \
+        [string match "*--at level_dbm=[join $lowLevels ,] --at tones=1,2 --at low_range=0,1. Do not edit." $header] \
+        [string match "# Generated by tclsh model/records.tcl --range low $both $bothLow -40 -12 *" $header] \
+        [string match "*in the high gain range (low_gain low)*" $highText] \
+        [string match "*record of its own, `linearity_low.md`*" $highText]
+} -result {1 1 1 1 1 1 1 1}
+
+test records-5.4 {a sweep folder of another run names its --out} -body {
+    set folder [file join $scratch lowrun spec sweep]
+    file mkdir [file dirname $folder]
+    file delete -force $folder
+    file mkdir $folder
+    sweepRuns $folder [lmap level $lowLevels {list $level $a1Low $a3Low 0.0}] {1 2} tt 1
+    set out [file join $scratch lowrun_records]
+    lassign [run [recordsScript] --range low $folder $out -40] status output errors
+    set header [lindex [split [slurp [file join $out linearity_low.csv]] \n] 0]
+    list $status [string match "*-j 6 --out [file join $scratch lowrun] --at level_dbm=*--at low_range=1. Do not edit." $header]
+} -result {0 1}
+
+test records-5.5 {the folder reader keeps the plain form as the high range, and no negative zero} -body {
+    set interp [interp create]
+    $interp eval [list source [recordsScript]]
+    lassign [$interp eval [list records::folders $both]] corner high ranges
+    lassign [$interp eval [list records::folders $both low]] - low lowRanges
+    lassign [$interp eval [list records::folders $cubic]] plainCorner plain plainRanges
+    set zero [$interp eval {list [records::dbm -0.0009] [records::number -0.0004] [records::db -0.5]}]
+    interp delete $interp
+    list $corner [lsort -real [dict keys $high]] $ranges [lsort -real [dict keys $low]] \
+        $plainCorner [llength [dict keys $plain]] $plainRanges \
+        [file tail [dict get $low -40 2]] $zero
+} -result [list tt [lsort -real $cubicLevels] {0 1} [lsort -real $lowLevels] tt [llength $cubicLevels] {} \
+    tt_level_dbm_-40.0_low_range_1.0_tones_2.0 {{0.00 dBm} 0.000 {-0.50 dB}}]
+
+test records-5.6 {a range that the folder lacks, or an unknown range, fails} -body {
+    list [refused [recordsScript] --range low $cubic [file join $scratch none] -40] \
+        [refused [recordsScript] --range middle $both [file join $scratch none] -40] \
+        [refused [recordsScript] --range low $both]
+} -match glob -result {{failed: records: sweep folder * holds no runs of the low range} {failed: records: range must be high or low, got "middle"} {failed: records: usage*}}
+
+test records-5.7 {folders that cannot be parsed fail} -body {
+    set folder [sweepFolder ranges {-40 -30}]
+    file rename [file join $folder tt_level_dbm_-30.0_tones_1.0] \
+        [file join $folder tt_level_dbm_-30.0_low_range_2.0_tones_1.0]
+    set badRange [refused [recordsScript] $folder [file join $scratch none] -40]
+    file rename [file join $folder tt_level_dbm_-30.0_low_range_2.0_tones_1.0] \
+        [file join $folder tt_level_dbm_-30.0_lrail_1n_tones_1.0]
+    set other [refused [recordsScript] $folder [file join $scratch none] -40]
+    file rename [file join $folder tt_level_dbm_-30.0_lrail_1n_tones_1.0] \
+        [file join $folder tt_level_dbm_-30.0_low_range_x_tones_1.0]
+    set garbled [refused [recordsScript] $folder [file join $scratch none] -40]
+    list $badRange $other $garbled
+} -match glob -result {{failed: records: run folder tt_level_dbm_-30.0_low_range_2.0_tones_1.0 has low_range 2.0, not 0 or 1} {failed: records: run folder tt_level_dbm_-30.0_lrail_1n_tones_1.0 is not named*} {failed: records: low_range of tt_level_dbm_-30.0_low_range_x_tones_1.0 must be a number, got "x"}}
+
+test records-5.8 {the plain form and low_range 0 at one level are two high-range runs and fail} -body {
+    set folder [sweepFolder twice {-40 -30}]
+    sweepRuns $folder {-30} {1 2} tt 0
+    refused [recordsScript] $folder [file join $scratch none] -40
+} -result {failed: records: two run folders hold -30 dBm with 1 tones in the high range}
+
+test records-5.9 {a low-range folder that compresses nowhere fails and writes nothing} -body {
+    set folder [file join $scratch faintlow]
+    file delete -force $folder
+    file mkdir $folder
+    sweepRuns $folder [lmap level {-60 -50 -40 -30} {list $level $a1Low $a3Low 0.0}] {1 2} tt 1
+    set out [file join $scratch faintlow_records]
+    list [refused [recordsScript] --range low $folder $out -40] [file exists $out]
+} -result {{failed: records: gain never falls 1 dB below its value at -60.00 dBm, up to -30.00 dBm} 0}
 
 file delete -force $scratch
 cleanupTests
