@@ -207,7 +207,8 @@ otherwise.
    * - Low gain range, noise: the first budget left out the two
        cascodes. In the low range M5's channel noise reaches RL through
        M5b's 1/gm and M5b's through M5's, about 2.4 times RL's own noise,
-       so the low-range NF is 8 to 9.4 dB, not 5.5 dB.
+       so the low-range NF is 8.3 to 9.7 dB over the corners and crossings
+       on the extracted core, not 5.5 dB.
      - serious
      - The row ``nf_low`` is at most 10 dB. ``noise`` prints
        ``nf_low_db`` (and the band edges) from the same ``.noise`` run in

@@ -487,6 +487,16 @@ extracted step is inside 11 to 13 dB with 0.17 dB to spare below and 0.19
 dB above. A wider switch buys step margin only at the cost of the IM3 slope
 at the fast corners.
 
+Before drawing we estimated that the interdigitated cascode row and the
+switch would add 0.1 to 0.2 pF to nc, about 0.005 dB of NF at 0.03 dB per
+pF, and move the step by under 0.1 dB. Extracted, nc has 486 fF in all, of
+which 147 fF is to dump (tied to nc through M5b in the high range). The
+step moved from 11.29 to 11.17 dB at ff_hot_low, and the high-range NF at
+ss_hot from 4.05 dB on the schematic to 4.22 dB extracted, against 3.97 and
+4.10 dB for the core before the low range was added (``signoff sim
+signoff/lna.toml noise --corner ss_hot``, schematic and extracted). The
+drawn range circuit therefore cost about 0.04 dB more than estimated.
+
 Wake-up with the larger gate filter
 -----------------------------------
 

@@ -9,6 +9,14 @@ M1 has opposite signs at the input node and at the CG drain, while the
 signal has the same sign at both. The cancelling ratio is set by
 gm4/gm3 = R1/(Rs || R_B).
 
+A second gain range, selected by the CMOS input `low_gain`, keeps a strong
+signal from compressing the mixer. It steers current after the two
+transconductors have summed, so neither the input match nor the cancelling
+ratio moves. A second cascode M5b, 3.7 times M5's width and on the same
+gate, takes about 79% of the summed current to vdd through a PMOS switch,
+and the gain falls by 11.2 to 12.8 dB. Tied low, `low_gain` leaves the
+high-range amplifier that the specification's rows judge.
+
 ```
  50 ohm source, DC block, 1 nH bond wire, 150 fF pad      (bench fixture)
         |
@@ -18,11 +26,13 @@ gm4/gm3 = R1/(Rs || R_B).
         |      |                                      |
        vss    n1 -- R1 -- vdd                        M4 (CS, cancelling)
                |                                      |
-          C_c3, R_g3 from vbn3 -- M3 (CS) ------------+-- nc -- M5 -- rfout -- RL -- vdd
-                                                                        |
-                                                   mixer input, 400 fF || 2 kohm (bench)
+          C_c3, R_g3 from vbn3 -- M3 (CS) ------------+-- nc -+- M5 -- rfout -- RL -- vdd
+                                                              |          |
+                                                              |   mixer input, 400 fF || 2 kohm (bench)
+                                                              +- M5b -- dump -- switch (low_gain) -- vdd
 
- lna_bias    beta multiplier and start-up -> vbn3, vbn4, vcg, vcasc
+ lna_bias    beta multiplier and start-up -> vbn3, vbn4, vcg, vcasc, and
+             replica fingers that lower vcasc in the low range
  lna_enable  en -> buffers, precharge pulse with its reset, gate copies,
              power-down pulls and holds
  lna_decap   300 pF supply decap with a 1 ohm damping resistor
@@ -35,84 +45,124 @@ extraction are described in `doc/layout.rst`.
 ## Results
 
 The datasheet, `doc/datasheet.md` (`make datasheet`), gives every figure
-with its minimum, typical and maximum over the corners, the plots, the
-model's parameters by corner and the integration notes. Every figure below
-is from `signoff run signoff/lna.toml` (`make check`), with `lna_core`
-extracted from its layout (wiring capacitance, junction areas as drawn) and
-`lna_bias` simulated from its schematic, unless a row says otherwise. The
-model row compares the real-number model, with each corner's parameters
-from its own block runs, against the transistors. The worst value over the five locked corners is given,
-except where a row names fewer corners. The margin is the distance to the
-limit of the specification.
+with its minimum, typical and maximum over the corners in both ranges, the
+plots, the model's parameters by corner and the integration notes. Every
+figure below is from `signoff run signoff/lna.toml` (`make check`) on the
+tree of this README, with `lna_core` extracted from its layout (wiring
+capacitance, junction areas as drawn) and `lna_bias` simulated from its
+schematic, unless a row says otherwise. The model row compares the
+real-number model, with each corner's parameters from its own block runs,
+against the transistors. The worst value over the five locked corners is
+given, except where a row names fewer corners. The margin is the distance
+to the limit.
+
+Where a row of the specification states no range, its bench runs both
+ranges and the row takes the worse one: S11, IIP3, wake-up, disabled
+current, stability and the model's gain. Gain, noise figure, power and the
+function rows are the high range's. The last four rows are the project's
+own, for the low range.
 
 | Row | Limit | Result | Worst corner | Margin | Netlist |
 |---|---|---|---|---|---|
-| Gain, pad node to mixer load, 0.3 to 1.0 GHz | at least 12 dB | 15.70 dB | ss_cold | 3.70 dB | extracted core |
-| S11 at the source, 0.3 to 1.0 GHz | at most -8 dB | -8.73 dB | ss_hot | 0.73 dB | extracted core |
-| Spot NF at 600 MHz | at most 4.5 dB | 4.10 dB | ss_hot | 0.40 dB | extracted core |
-| Spot NF, 30 mismatch samples at tt | at most 4.5 dB | 3.78 dB | tt, sample 26 | 0.72 dB | extracted core |
-| IIP3, tones at 500 and 510 MHz, -45 and -40 dBm | at least -12 dBm | -6.92 dBm | tt | 5.08 dB | extracted core |
-| Wake-up to within 1 dB of final gain, four enables, 47 and 100 pF | at most 200 ns | 161.7 ns | ss_cold | 38.3 ns | extracted core |
-| Disabled supply current | at most 2 uA | 0.68 uA | ff_hot | 1.32 uA | extracted core |
-| Active power | at most 12 mW | 11.48 mW | tt | 0.52 mW | extracted core |
-| Function, whole LNA in transient at tt | at least 12 dB | 18.43 dB | tt | 6.43 dB | extracted core |
-| Function at every corner | at least 12 dB | 16.87 dB | ss_cold | 4.87 dB | extracted core |
-| Stability, least mu 10 MHz to 100 GHz, 1 nH a rail | at least 1 | 1.0022 | ss_cold (100 GHz) | 0.0022 | extracted core |
+| Gain, pad node to mixer load, 0.3 to 1.0 GHz | at least 12 dB | 14.81 dB | ss_cold | 2.81 dB | extracted core |
+| S11 at the source, 0.3 to 1.0 GHz, worse range | at most -8 dB | -8.93 dB (low range) | ss_hot | 0.93 dB | extracted core |
+| Spot NF at 600 MHz | at most 4.5 dB | 4.22 dB | ss_hot | 0.28 dB | extracted core |
+| Spot NF, 30 mismatch samples at tt | at most 4.5 dB | 3.89 dB | tt, sample 29 | 0.61 dB | extracted core |
+| IIP3, tones at 500 and 510 MHz, -45 and -40 dBm, worse range | at least -12 dBm | -7.24 dBm (high range) | ss_cold | 4.76 dB | extracted core |
+| Wake-up to within 1 dB of final gain, four enables, 47 and 100 pF, worse range | at most 200 ns | 171.7 ns (high range) | ss_cold | 28.3 ns | extracted core |
+| Disabled supply current, worse range | at most 2 uA | 0.93 uA (low_gain high) | ff_hot | 1.07 uA | extracted core |
+| Active power | at most 12 mW | 11.47 mW | tt | 0.53 mW | extracted core |
+| Function, whole LNA in transient at tt | at least 12 dB | 18.24 dB | tt | 6.24 dB | extracted core |
+| Function at every corner | at least 12 dB | 16.51 dB | ss_cold | 4.51 dB | extracted core |
+| Stability, least mu 10 MHz to 10 GHz, 1 nH a rail, worse range | at least 1 | 1.128 (low range, 10 GHz) | ss_hot | 0.128 | extracted core |
+| Stability, least mu 10 MHz to 100 GHz (the row's figure) | at least 1 | 1.0019 (low range, 100 GHz) | ss_hot | 0.0019 | extracted core |
 | Bias start-up, slow and fast supply ramp | 95 to 105% | 100% | all | 5% | bias schematic |
-| Model gain against transistors, 600 MHz tone at -30 dBm | at most 0.5 dB | 0.039 dB | ss_cold | 0.461 dB | model against extracted core |
-| NF stretch at tt | 3.5 dB | 3.54 dB (missed) | tt | -0.04 dB | extracted core |
-| IIP3 stretch at tt | -6 dBm | -6.92 dBm (missed) | tt | -0.92 dB | extracted core |
+| Model gain against transistors, 600 MHz tone at -30 dBm, worse range | at most 0.5 dB | 0.021 dB (high range) | ss_cold | 0.479 dB | model against extracted core |
+| NF stretch at tt | 3.5 dB | 3.62 dB (missed) | tt | -0.12 dB | extracted core |
+| IIP3 stretch at tt | -6 dBm | -6.82 dBm (missed) | tt | -0.82 dB | extracted core |
+| Gain step, high less low range at 600 MHz | 11 to 13 dB | 11.17 to 12.81 dB | ff_hot_low, ss_hot | 0.17 dB | extracted core |
+| Spot NF at 600 MHz, low range | at most 10 dB | 9.45 dB | ss_hot | 0.55 dB | extracted core |
+| Range change, tone within 1 dB of its final gain, slower edge | at most 100 ns | 8.3 ns | tt | 91.7 ns | extracted core |
+| Low-range gain flatness, 0.3 to 1.0 GHz | at most 3 dB | 1.91 dB | ss_hot | 1.09 dB | extracted core |
 
-The least mu sits at the end of the sweep, where it tends to 1 because the
-devices have no power gain left (Mason's U is below 1 from about 13 GHz).
+The stability row's wording says 10 MHz to 10 GHz, and `stab` sweeps to
+100 GHz and reports the least mu of the whole sweep as the row's figure. That
+least value sits at 100 GHz, where mu tends to 1 because the devices have no
+power gain left, so the margin is the in-band figure, `mu_inband_min`, which
+`stab` prints beside it (at 10 GHz, the top of that range, in every corner).
 The specification states IIP3 on the schematic. Here it is taken on the
 extracted core, which is the harder case.
 
 Both runs end SIGNOFF PASS: `signoff run signoff/lna.toml` (every row and
-its two planted circuit faults) and `signoff run signoff/lna_core.toml` (the
-drawn core alone, DRC, LVS, its own gain row and the planted layout fault).
-`signoff/pending`, which `make check` prints at the end, is empty. The two
-stretch rows are printed and gate nothing.
+its three planted circuit faults) and `signoff run signoff/lna_core.toml`
+(the drawn core alone, DRC, LVS, its own gain row and the planted layout
+fault). `signoff/pending`, which `make check` prints at the end, is empty.
+The two stretch rows are printed and gate nothing. The range circuit cost
+the high range 0.12 dB of NF at ss_hot and 0.9 dB of gain at 1 GHz and
+ss_cold, against the core before the low range was added (4.10 and 15.70
+dB); `doc/failures.rst` gives the attempts.
 
-The model's gain agrees with the transistors within 0.04 dB at every
-corner. Over an input sweep at tt (`make model`) it keeps the gain and IIP3
-of the transistors to about -25 dBm per tone, and being a cubic it
-compresses 1 dB near -16 dBm where the transistors reach -11.2 dBm
-(`doc/records/model_linearity.md`, `doc/model.rst`).
+The model's gain agrees with the transistors within 0.03 dB at every corner
+in both ranges. Over an input sweep at tt (`make model`) it keeps the gain
+and IIP3 of the transistors to about -25 dBm per tone, and being a cubic it
+compresses 1 dB earlier than the transistors (`doc/records/model_linearity.md`,
+`doc/model.rst`).
+
+### Low gain range
+
+| Corner | Gain at 600 MHz, high | Gain at 600 MHz, low | Step | Low-range NF at 0.6 GHz | IIP3 high, low | DC step at the mixer node, up, down |
+|---|---|---|---|---|---|---|
+| tt | 18.27 dB | 5.53 dB | 12.74 dB | 8.57 dB | -6.82, -5.97 dBm | 362, -305 mV |
+| ss_cold | 16.62 dB | 3.91 dB | 12.71 dB | 8.33 dB | -7.24, -6.42 dBm | 222, -195 mV |
+| ss_hot | 18.22 dB | 5.41 dB | 12.81 dB | 9.45 dB | -6.64, -5.67 dBm | 396, -352 mV |
+| ff_hot_low | 16.76 dB | 5.59 dB | 11.17 dB | 9.02 dB | -6.18, -4.55 dBm | 456, -380 mV |
+| ff_hot | 18.26 dB | 6.73 dB | 11.53 dB | 8.76 dB | -6.51, -5.42 dBm | 549, -446 mV |
+
+The step is set by the width ratio of M5b to M5, but the high range loses
+part of M4's current into gds4 and gds5 where it is squeezed (fast and hot),
+so the step is smallest at ff_hot_low. The low-range NF at 1.0 GHz reaches
+10.17 dB at ss_hot, where only the spot figure at 600 MHz is bound.
+A range change moves `rfout` by 0.2 to 0.55 V. That step passes the
+mixer's coupling capacitor and decays in about 105 ns at the mixer node, so
+the range should change in a receive gap (see Integration).
 
 ### Noise figure across the band
 
-The row is the spot figure at 600 MHz. The `noise` bench also prints the
-band edges, and M4's gate resistance, which neither the kit model nor a
-capacitance-only extraction sees, adds 0.05 to 0.09 dB. The gate
-resistance is an estimate from the drawn fingers and contacts (1.2 ohm), and
-the figures with it come from a hand run of the extracted `noise` decks of
-`make crossings` with that resistance in series with the M4 gates
-(`doc/layout.rst`).
+The row is the spot figure at 600 MHz, high range. The `noise` bench also
+prints the band edges.
 
-| Corner | NF at 0.3 GHz | NF at 0.6 GHz | NF at 1.0 GHz | NF at 0.6 GHz with gate resistance |
-|---|---|---|---|---|
-| tt | 3.63 dB | 3.54 dB | 3.77 dB | 3.61 dB |
-| ss_cold | 3.26 dB | 3.25 dB | 3.56 dB | 3.30 dB |
-| ss_hot | 4.05 dB | 4.10 dB | 4.50 dB | 4.16 dB |
-| ff_hot_low | 4.24 dB | 4.07 dB | 4.25 dB | 4.15 dB |
-| ff_hot | 4.10 dB | 3.85 dB | 3.99 dB | 3.94 dB |
+| Corner | NF at 0.3 GHz | NF at 0.6 GHz | NF at 1.0 GHz |
+|---|---|---|---|
+| tt | 3.66 dB | 3.62 dB | 3.98 dB |
+| ss_cold | 3.30 dB | 3.39 dB | 3.93 dB |
+| ss_hot | 4.08 dB | 4.22 dB | 4.83 dB |
+| ff_hot_low | 4.25 dB | 4.13 dB | 4.41 dB |
+| ff_hot | 4.11 dB | 3.90 dB | 4.12 dB |
 
-At 1.0 GHz and ss_hot the noise figure reaches 4.50 dB, where the
-specification binds only the spot figure at 600 MHz.
+At 1.0 GHz and ss_hot the noise figure reaches 4.83 dB, where the
+specification binds only the spot figure at 600 MHz. M4's gate resistance,
+which neither the kit model nor a capacitance-only extraction sees, added
+0.05 to 0.09 dB in a hand run on the core before the low range was added
+(`doc/layout.rst`). That run was not repeated on this core, so the spot
+figure with it is about 4.31 dB at ss_hot.
 
 ### Supply current and power
 
 Taken by `wake` once the last enable has settled, with the input tone
-applied.
+applied, in each range.
 
-| Corner | Supply | Current | Power |
-|---|---|---|---|
-| tt | 1.80 V | 6.38 mA | 11.48 mW |
-| ss_cold | 1.62 V | 3.58 mA | 5.80 mW |
-| ss_hot | 1.62 V | 5.80 mA | 9.40 mW |
-| ff_hot_low | 1.62 V | 9.16 mA | 14.83 mW |
-| ff_hot | 1.98 V | 10.89 mA | 21.56 mW |
+| Corner | Supply | Current, high | Power, high | Current, low | Power, low |
+|---|---|---|---|---|---|
+| tt | 1.80 V | 6.37 mA | 11.47 mW | 6.55 mA | 11.79 mW |
+| ss_cold | 1.62 V | 3.58 mA | 5.79 mW | 3.69 mA | 5.98 mW |
+| ss_hot | 1.62 V | 5.80 mA | 9.39 mW | 5.94 mA | 9.62 mW |
+| ff_hot_low | 1.62 V | 9.15 mA | 14.83 mW | 10.09 mA | 16.35 mW |
+| ff_hot | 1.98 V | 10.88 mA | 21.54 mW | 11.71 mA | 23.19 mW |
+
+The low range draws 2 to 10% more, because nc still rises by 25 to 80 mV
+when the cascodes share the current at a lower density (schematic
+operating points), and M4's current
+grows with its Vds. The power row is the high range's.
 
 The constant-gm bias holds gm R constant, so the current spreads by three
 to one over the corners. Every poly resistor stays at or under 100 uA per
@@ -147,12 +197,13 @@ ff_hot_low --samples 30`, not a row) gave 3.98 to 4.22 dB.
 - `rfin` sits at 0.32 to 0.61 V over the corners and must be AC coupled off
   chip with at most 100 pF. Wake-up is specified with 47 and 100 pF.
 - `lna_core` holds its own 300 pF damped supply decap. With it and 0.5 to
-  2 nH of bond wire on each rail, the extracted core keeps gain at 15.74 dB
-  or more, S11 at -8.71 dB or less and NF at 4.12 dB or less over the
-  corners (`signoff sim signoff/lna.toml rails --at lrail=0.5n,1n,2n`), and
-  mu stays at least 1.0022 up to 3 nH a rail (`stab --at
+  2 nH of bond wire on each rail, the extracted core keeps gain at 14.86 dB
+  or more, S11 at -9.12 dB or less and NF at 4.24 dB or less over the
+  corners in the high range (`signoff sim signoff/lna.toml rails --at
+  lrail=0.5n,1n,2n`), and in both ranges mu stays at least 1.128 up to 10
+  GHz and 1.0019 over the whole sweep from 0.5 to 3 nH a rail (`stab --at
   lrail=0.5n,2n,3n`). A copy of the core without the decap fell to mu 0.97
-  at 1 nH on the schematic.
+  at 1 nH on the schematic, before the low range was added.
 - `rfout` must drive a load on the same die and ground, as the mixer is. The
   `stab` bench puts port 2 and the mixer load on chip vss. With port 2 on the
   board ground instead, the output return runs through the vss bond wire,
@@ -161,6 +212,15 @@ ff_hot_low --samples 30`, not a row) gave 3.98 to 4.22 dB.
 - `en` is a CMOS input. The `wake` row covers off times of 20, 100 and 500
   ns, and a hand run on the schematic with 2, 5 and 10 ns off settled
   within 177 ns. Shorter off times were not run.
+- `low_gain` is a CMOS input, high for the low range, and must not float.
+  The tone settles within 8.3 ns of a change either way (`range`), but the
+  DC level of `rfout` moves by 0.2 to 0.55 V, which reaches the mixer node
+  through its coupling capacitor and decays with about 105 ns in the bench's
+  50 pF and 2 kohm. Change range in a receive gap, or give the mixer a
+  coupling time constant that suits the receiver. With `en` low the range
+  input draws no current and the disabled current is 0.93 uA at ff_hot with
+  `low_gain` high (0.75 uA with it low). The LNA wakes in the range that
+  `low_gain` selects.
 
 ## Getting started
 
@@ -189,14 +249,14 @@ what the last run gives or when an input of it is absent.
 
 | Target | What it does |
 |---|---|
-| `typ` | whole LNA at typical, gain, S11 and NF over `BAND` (start:stop, for example `0.3:1.0G`), schematic |
+| `typ` | whole LNA at typical, gain, S11 and NF over `BAND` (start:stop, for example `0.3:1.0G`) in both ranges, schematic |
 | `corners` | every bench that carries a row at every locked corner (`signoff sim`) |
 | `crossings` | the same benches at the locked corners and four crossings that they leave out |
 | `test` | tcltest suites (`tests/all.tcl`) |
 | `layout` | draws `lna_core` into `build/layout/`, redraws `doc/lna_core.png` and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, its row) |
 | `post` | `ac` and `noise` on the extracted core at every corner |
 | `check` | `test`, the GDS, then `signoff run` on each configuration, then the pending list |
-| `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweep on transistors at tt and the model over the same sweep (`doc/records/`), about 22 min on 8 cores |
+| `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweeps on transistors at tt in each range and the model over the high range's sweep (`doc/records/`), MAKE_MODEL_TIME on 8 cores |
 | `datasheet` | runs `ratios` on the schematic into `doc/records/ratios.csv`, then writes `doc/datasheet.md` and its plots from the last `signoff run signoff/lna.toml` (needs gnuplot, `apt-get install -y gnuplot-nox`) |
 
 ## Project layout
@@ -223,21 +283,23 @@ nets only, so that they run on the extracted core.
 
 | Bench | What it measures |
 |---|---|
-| `ac` | gain from the pad node into the mixer node and S11 at the source, 0.3 to 1.0 GHz in 10 MHz steps, then 0.1 to 3 GHz for the datasheet plot |
-| `noise` | spot NF at 600 MHz, and NF at 0.3 and 1.0 GHz |
+| `ac` | gain from the pad node into the mixer node and S11 at the source, 0.3 to 1.0 GHz in 10 MHz steps, then 0.1 to 3 GHz for the datasheet plot, in each range, with the step at 600 MHz and the low range's flatness |
+| `noise` | spot NF at 600 MHz, and NF at 0.3 and 1.0 GHz, in each range |
 | `ratios` | design ratio, the ratio that the circuit sets, the null from a test current across M1, and the noise shares (schematic only, no row) |
-| `iip3` | two tones at -45 and then -40 dBm each, after five R_g4 C_c4 constants, IIP3 by `benches/post/iip3.tcl`, which fails when IM3 does not rise 3 +/- 0.2 dB per dB |
-| `function` | enable rises, a 600 MHz tone reaches the mixer load, and the DC points of `rfin`, `n1` and M1's Vds |
-| `wake` | enable rises from off and again after 20, 100 and 500 ns off, with 47 and 100 pF DC blocks, the slowest edge by `benches/post/settle.tcl`, and active power |
-| `off` | supply current with enable low, from a 2 us transient |
+| `iip3` | two tones at -45 and then -40 dBm each, after five R_g4 C_c4 constants, in each range, IIP3 by `benches/post/iip3.tcl`, which fails when IM3 does not rise 3 +/- 0.2 dB per dB |
+| `function` | enable rises, a 600 MHz tone reaches the mixer load, and the DC points of `rfin`, `n1` and M1's Vds, then the low range's gain from the same run |
+| `wake` | enable rises from off and again after 20, 100 and 500 ns off, with 47 and 100 pF DC blocks, in each range, the slowest edge by `benches/post/settle.tcl`, and active power |
+| `off` | supply current with enable low, from a 2 us transient, with `low_gain` low and high |
 | `startup` | bias reference current after a 100 us and a 1 ns supply ramp |
-| `stab` | Edwards-Sinsky mu from the pad node to the loaded output, 10 MHz to 100 GHz, with a bond wire on each rail |
+| `stab` | Edwards-Sinsky mu from the pad node to the loaded output, 10 MHz to 100 GHz, with a bond wire on each rail, in each range, with the least mu up to 10 GHz as a figure of its own |
+| `range` | `low_gain` toggles both ways with `en` high and a 600 MHz tone applied, the tone's settling at the mixer node and the DC step there, by `benches/post/range.tcl` |
 | `rails` | gain, S11 and NF with bond wires on the rails (no row, `--at lrail=...`) |
 | `model` | command bench `tclsh model/model.tcl`: block runs set the model's parameters, then the model in Icarus against the transistors' tone gain (`doc/model.rst`) |
-| `sweep` | one or two tones at one level for the linearity records of `make model` (no row, `--at level_dbm=... --at tones=1,2`) |
+| `sweep` | one or two tones at one level for the linearity records of `make model` (no row, `--at level_dbm=... --at tones=1,2 --at low_range=1`) |
 | `density` | current per um of width in every poly resistor, fails above 100 uA per um (schematic only, no row) |
 | `devices` | thermal noise of a lone poly resistor and gamma of a lone M4, for the noise budget |
 | `core` | gain of the extracted core with the bias schematic (`signoff/lna_core.toml`) |
 
 The enable input is CMOS. With `en` low every bias net and every inner net
-of the core is held at a rail, and the supply current is leakage only.
+of the core is held at a rail, and the supply current is leakage only. Every
+deck drives `low_gain` from `.param low_range` through 100 ohm.
