@@ -265,3 +265,12 @@ otherwise.
        schematic and the drawing, so LVS still matches and the extracted
        core carries the slip.
      - ``[[fault]]`` on spec:gain_step in ``signoff/lna.toml``
+   * - At the crossing ff, 85 C, 1.62 V with high resistors the high
+       range's IM3 rose 3.21 dB per dB from -45 to -40 dBm, so the ``iip3``
+       post read no intercept there. Its four readings lay at -6.34 to
+       -6.92 dBm.
+     - minor
+     - None yet. A smaller dump switch straightens the slope but takes
+       the little margin the gain step has left at ff_hot_low. Listed in
+       ``signoff/pending``.
+     - ``make crossings`` (``iip3``)

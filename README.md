@@ -184,13 +184,30 @@ and M1's share stays under 0.9%.
 
 `make crossings` (a hand run outside CI, on the extracted core) adds ss at
 -40 C and 85 C against low resistors, ff at 85 C and 1.62 V against high
-resistors, and ff at -40 C and 1.98 V. Every row is met there too. The
-smallest margins over all nine corners are S11 at -8.73 dB (ss_hot) and
--8.75 dB (ff, 85 C, 1.62 V, high resistors), NF at 4.17 dB and M1's Vds at
-0.42 V (ss, 85 C, low resistors), gain at 15.42 dB (ff, 85 C, 1.62 V, high
-resistors) and wake-up at 161.7 ns (ss_cold). A design-time run of 30
-mismatch samples at ff_hot_low (`signoff sim signoff/lna.toml noise --corner
-ff_hot_low --samples 30`, not a row) gave 3.98 to 4.22 dB.
+resistors, and ff at -40 C and 1.98 V. It was run once with both ranges,
+and it stopped at `iip3`, so `function`, `wake`, `off`, `startup`, `stab`,
+`range` and `devices` were not run at the crossings this time. Over the
+nine corners of `ac`, `noise` and `iip3` the smallest margins are:
+
+| Row | Worst over nine corners | Where | Margin |
+|---|---|---|---|
+| Gain | 14.54 dB | ff, 85 C, 1.62 V, high resistors | 2.54 dB |
+| S11, worse range | -8.90 dB | ff, 85 C, 1.62 V, high resistors | 0.90 dB |
+| Spot NF | 4.24 dB | ff, 85 C, 1.62 V, high resistors | 0.26 dB |
+| Spot NF, 30 mismatch samples at tt | 3.89 dB | tt, sample 29 | 0.61 dB |
+| IIP3, worse range | -7.24 dBm | ss_cold | 4.76 dB, on eight corners |
+| Gain step | 11.17 and 12.81 dB | ff_hot_low and ss_hot | 0.17 dB |
+| Low-range NF | 9.67 dB | ff, 85 C, 1.62 V, high resistors | 0.33 dB |
+| Low-range flatness | 1.91 dB | ss_hot | 1.09 dB |
+
+At ff, 85 C, 1.62 V with high resistors the high range's IM3 rose 3.21 dB
+per dB between -45 and -40 dBm, just outside the 3 +/- 0.2 that the `iip3`
+post accepts, so no intercept was read there. Its four readings lay at
+-6.34 to -6.92 dBm. The case is listed in `signoff/pending`. The cause is
+the dump switch's gate overlap, which hangs on nc through M5b in the high
+range (`doc/failures.rst`, attempt 9). Every resistor stays at or under 100
+uA per um at every corner and crossing (`density`, schematic, R1 at 97.7 uA
+per um at ff_hot).
 
 ## Integration
 

@@ -6,39 +6,39 @@ The model ran with the tt parameters of the model bench and its noise off, so th
 
 | Parameter | Value |
 |---|---|
-| `GAIN_DB` | 19.1738 |
-| `F_LOW_HZ` | 3.76924e+06 |
-| `F_HIGH_HZ` | 1.43543e+09 |
-| `IIP3_V` | 0.150085 |
+| `GAIN_DB` | 19.2655 |
+| `F_LOW_HZ` | 3.82781e+06 |
+| `F_HIGH_HZ` | 1.18328e+09 |
+| `IIP3_V` | 0.151551 |
 | `NOISE_V_RTHZ` | 0 |
-| `DELAY_S` | 9.33736e-09 |
-| `TAU_S` | 3.79266e-08 |
-| `IDD_ON_A` | 0.00640879 |
-| `IDD_OFF_A` | 1.49427e-08 |
+| `DELAY_S` | 1.06844e-08 |
+| `TAU_S` | 4.09608e-08 |
+| `IDD_ON_A` | 0.00640774 |
+| `IDD_OFF_A` | 1.77316e-08 |
 
 | Figure | Transistors | Model |
 |---|---|---|
-| Small-signal gain at 600 MHz, pad node to mixer node | 18.47 dB | 18.47 dB |
-| Input 1 dB compression point | -11.24 dBm | -16.11 dBm |
-| IIP3 in the 3:1 region, worst to best | -7.75 to -6.48 dBm | -7.23 to -6.93 dBm |
+| Small-signal gain at 600 MHz, pad node to mixer node | 18.28 dB | 18.27 dB |
+| Input 1 dB compression point | -11.10 dBm | -15.98 dBm |
+| IIP3 in the 3:1 region, worst to best | -7.55 to -6.40 dBm | -7.13 to -6.82 dBm |
 
 | Input per tone | Gain, transistors | Gain, model | IM3, transistors | IM3, model |
 |---|---|---|---|---|
-| -60.00 dBm | 18.47 dB | 18.47 dB | -161.45 dBm | -163.07 dBm |
-| -55.00 dBm | 18.47 dB | 18.47 dB | -147.16 dBm | -148.07 dBm |
-| -50.00 dBm | 18.47 dB | 18.47 dB | -132.56 dBm | -133.07 dBm |
-| -45.00 dBm | 18.47 dB | 18.47 dB | -117.84 dBm | -118.07 dBm |
-| -40.00 dBm | 18.47 dB | 18.47 dB | -103.19 dBm | -103.06 dBm |
-| -35.00 dBm | 18.46 dB | 18.46 dB | -88.97 dBm | -88.05 dBm |
-| -30.00 dBm | 18.43 dB | 18.43 dB | -76.22 dBm | -73.00 dBm |
-| -25.00 dBm | 18.34 dB | 18.34 dB | -67.12 dBm | -57.86 dBm |
-| -20.00 dBm | 18.16 dB | 18.04 dB | -60.82 dBm | -42.45 dBm |
-| -17.00 dBm | 17.98 dB | 17.57 dB | -47.66 dBm | -33.90 dBm |
-| -15.00 dBm | 17.81 dB | 16.96 dB | -38.69 dBm | -30.43 dBm |
-| -14.00 dBm | 17.70 dB | 16.50 dB | -35.44 dBm | -29.21 dBm |
-| -13.00 dBm | 17.52 dB | 15.85 dB | -32.84 dBm | -28.25 dBm |
-| -12.00 dBm | 17.25 dB | 15.04 dB | -30.73 dBm | -27.49 dBm |
-| -11.00 dBm | 16.88 dB | 14.13 dB | -29.00 dBm | -26.90 dBm |
-| -10.00 dBm | 16.38 dB | 13.14 dB | -27.58 dBm | -26.43 dBm |
+| -60.00 dBm | 18.28 dB | 18.27 dB | -162.00 dBm | -163.44 dBm |
+| -55.00 dBm | 18.28 dB | 18.27 dB | -147.43 dBm | -148.43 dBm |
+| -50.00 dBm | 18.28 dB | 18.27 dB | -132.82 dBm | -133.43 dBm |
+| -45.00 dBm | 18.27 dB | 18.27 dB | -118.13 dBm | -118.43 dBm |
+| -40.00 dBm | 18.27 dB | 18.27 dB | -103.49 dBm | -103.42 dBm |
+| -35.00 dBm | 18.26 dB | 18.26 dB | -89.29 dBm | -88.41 dBm |
+| -30.00 dBm | 18.23 dB | 18.23 dB | -76.55 dBm | -73.36 dBm |
+| -25.00 dBm | 18.15 dB | 18.14 dB | -67.50 dBm | -58.22 dBm |
+| -20.00 dBm | 17.96 dB | 17.85 dB | -61.62 dBm | -42.81 dBm |
+| -17.00 dBm | 17.79 dB | 17.39 dB | -48.26 dBm | -34.16 dBm |
+| -15.00 dBm | 17.62 dB | 16.80 dB | -38.97 dBm | -30.60 dBm |
+| -14.00 dBm | 17.50 dB | 16.35 dB | -35.61 dBm | -29.36 dBm |
+| -13.00 dBm | 17.34 dB | 15.73 dB | -32.93 dBm | -28.37 dBm |
+| -12.00 dBm | 17.09 dB | 14.93 dB | -30.79 dBm | -27.59 dBm |
+| -11.00 dBm | 16.73 dB | 14.03 dB | -29.05 dBm | -26.98 dBm |
+| -10.00 dBm | 16.24 dB | 13.05 dB | -27.64 dBm | -26.50 dBm |
 
 A cubic compresses 1 dB about 9.6 dB under its intercept. The transistors hold their gain to a higher level, because their IM3 falls to a null near -20 dBm before it grows again, so the model is pessimistic above about -25 dBm per tone.
