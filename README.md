@@ -122,7 +122,10 @@ The step is set by the width ratio of M5b to M5, but the high range loses
 part of M4's current into gds4 and gds5 where it is squeezed (fast and hot),
 so the step is smallest at ff_hot_low. The low-range NF at 1.0 GHz reaches
 10.17 dB at ss_hot, where only the spot figure at 600 MHz is bound.
-A range change moves `rfout` by 0.2 to 0.55 V. That step passes the
+Over an input sweep at tt (`make model`, `doc/records/linearity_low.md`),
+the low range compresses 1 dB at +1.9 dBm available power against -11.1 dBm
+in the high range, and its IIP3 in the 3:1 region reads -7.1 dBm at worst
+against -7.5 dBm. A range change moves `rfout` by 0.2 to 0.55 V. That step passes the
 mixer's coupling capacitor and decays in about 105 ns at the mixer node, so
 the range should change in a receive gap (see Integration).
 
@@ -273,7 +276,7 @@ what the last run gives or when an input of it is absent.
 | `layout` | draws `lna_core` into `build/layout/`, redraws `doc/lna_core.png` and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, its row) |
 | `post` | `ac` and `noise` on the extracted core at every corner |
 | `check` | `test`, the GDS, then `signoff run` on each configuration, then the pending list |
-| `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweeps on transistors at tt in each range and the model over the high range's sweep (`doc/records/`), MAKE_MODEL_TIME on 8 cores |
+| `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweeps on transistors at tt in each range and the model over the high range's sweep (`doc/records/`), 93 min on 8 cores that other runs were sharing |
 | `datasheet` | runs `ratios` on the schematic into `doc/records/ratios.csv`, then writes `doc/datasheet.md` and its plots from the last `signoff run signoff/lna.toml` (needs gnuplot, `apt-get install -y gnuplot-nox`) |
 
 ## Project layout
