@@ -256,9 +256,15 @@ apt-get install -y make tcl8.6 tcllib && make typ BAND=0.3:1.0G
 
 `.ci/run` installs the packages that it uses and runs the test command,
 `make check`: the tcltest suites, the GDS of the core, `signoff run` on each
-configuration in `signoff/`, the datasheet check, and then the pending list. On a clean clone
-`make check` inside `.ci/run` took 595 s of wall time on 8 cores, against a
-target of 30 minutes. It was not timed on a machine with fewer cores.
+configuration in `signoff/`, the datasheet check, and then the pending list.
+With both gain ranges, `signoff run signoff/lna.toml` alone took 37 min of
+wall time on 8 cores (commit bcf0cdb), over the target of 30 minutes,
+because `wake` and `model` each run about 15 to 20 min a corner on the
+extracted core. A clean-clone run of `.ci/run` on commit 55e52cb, made while
+other runs loaded the machine, passed the 347 tcltest cases and every row
+but `wake` and `power`, whose ngspice runs reached the 30-minute time-out.
+The time-out of those two benches is now 60 minutes. It was not timed on a
+machine with fewer cores.
 
 `make datasheet` also needs gnuplot (`apt-get install -y gnuplot-nox`) for
 its plots. Its check, `tclsh doc/datasheet.tcl --check build/signoff/lna`,
