@@ -45,10 +45,14 @@ extraction are described in `doc/layout.rst`.
 ## Results
 
 The datasheet, `doc/datasheet.md` (`make datasheet`), gives every figure
-with its minimum, typical and maximum over the corners in both ranges, the
-plots, the model's parameters by corner and the integration notes. Every
-figure below is from `signoff run signoff/lna.toml` (`make check`) on the
-tree of this README, with `lna_core` extracted from its layout (wiring
+with its minimum, typical and maximum over the corners, the plots, the
+model's parameters by corner and the integration notes. Its generator covers
+both ranges, but the committed datasheet is still the one generated before
+the low range was added, because no whole run of the present tree had
+finished in time to generate it from, so `make check` fails its datasheet
+check until `make datasheet` is run and committed. Every figure below is
+from `signoff run signoff/lna.toml` on commit bcf0cdb, whose circuits,
+layout and benches are those of this tree, with `lna_core` extracted from its layout (wiring
 capacitance, junction areas as drawn) and `lna_bias` simulated from its
 schematic, unless a row says otherwise. The model row compares the
 real-number model, with each corner's parameters from its own block runs,
