@@ -97,10 +97,12 @@ power gain left, so the margin is the in-band figure, `mu_inband_min`, which
 The specification states IIP3 on the schematic. Here it is taken on the
 extracted core, which is the harder case.
 
-Both runs end SIGNOFF PASS: `signoff run signoff/lna.toml` (every row and
-its three planted circuit faults) and `signoff run signoff/lna_core.toml`
-(the drawn core alone, DRC, LVS, its own gain row and the planted layout
-fault). `signoff/pending`, which `make check` prints at the end, is empty.
+Both runs ended SIGNOFF PASS: `signoff run signoff/lna.toml` on commit
+bcf0cdb (every row and its three planted circuit faults) and `signoff run
+signoff/lna_core.toml` from `make layout` on the drawn core of this tree
+(DRC, LVS, its own gain row and the planted layout fault).
+`signoff/pending`, which `make check` prints at the end, holds one row of
+the project's own, the IIP3 reading at one crossing (see Crossings).
 The two stretch rows are printed and gate nothing. The range circuit cost
 the high range 0.12 dB of NF at ss_hot and 0.9 dB of gain at 1 GHz and
 ss_cold, against the core before the low range was added (4.10 and 15.70
