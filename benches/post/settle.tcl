@@ -16,12 +16,12 @@ namespace eval settle {
 proc settle::crossings {times values level} {
     set rising {}
     set falling {}
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
-            x0 [lrange $values 0 end-1] x1 [lrange $values 1 end] {
-        if {$x0 < $level && $x1 >= $level} {
-            lappend rising [expr {$t0 + ($level - $x0) * ($t1 - $t0) / ($x1 - $x0)}]
-        } elseif {$x0 >= $level && $x1 < $level} {
-            lappend falling [expr {$t0 + ($level - $x0) * ($t1 - $t0) / ($x1 - $x0)}]
+    foreach edge [wave::edges $times $values $level] {
+        lassign $edge time direction
+        if {$direction eq "rise"} {
+            lappend rising $time
+        } else {
+            lappend falling $time
         }
     }
     list $rising $falling
