@@ -13,6 +13,11 @@ of M1 has opposite signs at the input node and at the CG drain while the
 signal has the same sign at both, so the noise cancels in the load and the
 signal adds. The cancelling ratio is gm4/gm3 = R1/(Rs || R_B).
 
+A second, lower gain range is selected with `low_gain`. In the low range a
+second cascode (M5b) beside M5 and a PMOS switch to vdd steer about 78% of
+the summed signal current away from the load, so the gain at 600 MHz falls
+by 11.17 to 12.81 dB over the corners while the input stages run as before.
+
 ```
  50 ohm source, DC block, 1 nH bond wire, 150 fF pad      (bench fixture)
         |
@@ -23,10 +28,13 @@ signal adds. The cancelling ratio is gm4/gm3 = R1/(Rs || R_B).
        vss    n1 -- R1 -- vdd                        M4 (CS, cancelling)
                |                                      |
           C_c3, R_g3 from vbn3 -- M3 (CS) ------------+-- nc -- M5 -- rfout -- RL -- vdd
-                                                                        |
-                                                   mixer input, 400 fF || 2 kohm (bench)
+                                                          |             |
+                                                          |   mixer input, 400 fF || 2 kohm (bench)
+                                                          |
+                                                          +-- M5b -- dump -- PMOS switch to vdd, on when low_gain is high
 
- lna_bias    beta multiplier and start-up -> vbn3, vbn4, vcg, vcasc
+ lna_bias    beta multiplier and start-up -> vbn3, vbn4, vcg, vcasc,
+             replica fingers switched into the vcasc diode by low_gain
  lna_enable  en -> buffers, precharge pulse with its reset, gate copies,
              power-down pulls and holds
  lna_decap   300 pF supply decap with a 1 ohm damping resistor
@@ -44,6 +52,7 @@ otherwise.
 | `vdd` | supply | supply, 1.62 to 1.98 V |
 | `vss` | ground | ground and substrate |
 | `en` | input | CMOS level, high enables the LNA, low powers every block down |
+| `low_gain` | input | CMOS level, high selects the low gain range (11.17 to 12.81 dB less gain at 600 MHz), low the high range. Tied low, the IP is the high-range amplifier |
 | `rfin` | input | RF input at the pad node, at 0.32 to 0.61 V DC over the corners, AC coupled off chip |
 | `rfout` | output | RF output to the mixer input on the same die, at 0.95 to 1.31 V DC |
 
@@ -80,75 +89,134 @@ referred to a source at 290 K.
 Min and max are taken over the five corners and typ is tt, unless a row
 names fewer places. For the mismatch row, min and max are over the 30
 samples and typ is their mean. Every figure comes from the bench named in
-its row in the run above, and a limit is the specification's.
+its row in the run above, except the compression points, which come from the
+linearity records of `make model` at tt (`doc/records/linearity.md` and
+`doc/records/linearity_low.md`). A limit is the specification's or the
+project's own.
 
-| Characteristic | Limit | Min | Typ | Max | Unit | Netlist | Bench |
-|---|---|---|---|---|---|---|---|
-| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | at least 12 | 15.70 (ss_cold) | 17.52 | 17.75 (ff_hot) | dB | extracted core with the bias schematic | `ac` |
-| Gain at 600 MHz |  | 16.95 (ff_hot_low) | 18.47 | 18.54 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
-| S11 at the source, greatest over 0.3 to 1.0 GHz | at most -8 | -9.40 (tt) | -9.40 | -8.73 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
-| Spot noise figure at 600 MHz | at most 4.5 | 3.25 (ss_cold) | 3.54 | 4.10 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
-| Noise figure at 0.3 GHz |  | 3.26 (ss_cold) | 3.63 | 4.24 (ff_hot_low) | dB | extracted core with the bias schematic | `noise` |
-| Noise figure at 1.0 GHz |  | 3.56 (ss_cold) | 3.77 | 4.50 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
-| Spot noise figure, 30 mismatch samples at tt | at most 4.5 | 3.38 (tt sample 22) | 3.53 | 3.78 (tt sample 26) | dB | extracted core with the bias schematic | `noise` |
-| IIP3, tones at 500 and 510 MHz | at least -12 | -6.92 (tt) | -6.92 | -6.30 (ff_hot_low) | dBm | extracted core with the bias schematic | `iip3` |
-| Gain in transient, enable rising, 600 MHz tone | at least 12 | 16.87 (ss_cold) | 18.43 | 18.47 (ss_hot) | dB | extracted core with the bias schematic | `function` |
-| M1 drain-source voltage |  | 0.42 (ff_hot_low) | 0.78 | 0.89 (ss_cold) | V | extracted core with the bias schematic | `function` |
-| DC level of rfin |  | 0.32 (ss_cold) | 0.45 | 0.61 (ff_hot) | V | extracted core with the bias schematic | `function` |
-| DC level of rfout |  | 0.95 (ff_hot_low) | 1.28 | 1.31 (ss_cold) | V | extracted core with the bias schematic | `function` |
-| Wake-up to within 1 dB of final gain, 47 and 100 pF | at most 200 | 45.0 (ff_hot_low) | 101.7 | 161.7 (ss_cold) | ns | extracted core with the bias schematic | `wake` |
-| Active power, settled, input tone applied | at most 12 at tt | 5.80 (ss_cold) | 11.48 | 21.56 (ff_hot) | mW | extracted core with the bias schematic | `wake` |
-| Active supply current |  | 3.58 (ss_cold) | 6.38 | 10.89 (ff_hot) | mA | extracted core with the bias schematic | `wake` |
-| Disabled supply current, en low | at most 2 at ff_hot |  |  | 0.68 (ff_hot) | uA | extracted core with the bias schematic | `off` |
-| Least mu, 10 MHz to 100 GHz, 1 nH a rail | at least 1 | 1.0022 (ss_cold) | 1.0028 | 1.0042 (ff_hot) |  | extracted core with the bias schematic | `stab` |
-| Bias reference after a 100 us supply ramp | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core with the bias schematic | `startup` |
-| Bias reference after a 1 ns supply ramp | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core with the bias schematic | `startup` |
-| Model gain less transistor gain at 600 MHz | at most 0.5 | 0.00 (tt) | 0.00 | 0.04 (ss_cold) | dB | model | `model` |
+The range column names the gain range of a row. A row of both ranges gives
+the worse of the two, or the difference for the step. Where one row of the
+specification judges the worse range (S11, IIP3, wake-up, disabled current
+and the model), the rows of each range carry its limit. The limits on gain,
+noise figure, power and the transient function are stated for the high
+range.
+
+| Characteristic | Range | Limit | Min | Typ | Max | Unit | Netlist | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | high | at least 12 | 14.81 (ss_cold) | 16.96 | 17.28 (ff_hot) | dB | extracted core with the bias schematic | `ac` |
+| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | low |  | 2.66 (ss_cold) | 4.63 | 6.14 (ff_hot) | dB | extracted core with the bias schematic | `ac` |
+| Gain at 600 MHz | high |  | 16.62 (ss_cold) | 18.27 | 18.27 (tt) | dB | extracted core with the bias schematic | `ac` |
+| Gain at 600 MHz | low |  | 3.91 (ss_cold) | 5.53 | 6.73 (ff_hot) | dB | extracted core with the bias schematic | `ac` |
+| Gain step at 600 MHz, high range less low range | both | at least 11, at most 13 | 11.17 (ff_hot_low) | 12.74 | 12.81 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
+| Gain flatness, greatest less least over 0.3 to 1.0 GHz | low | at most 3 | 0.86 (ff_hot) | 1.32 | 1.91 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
+| S11 at the source, greatest over 0.3 to 1.0 GHz | high | at most -8 | -9.78 (tt) | -9.78 | -9.14 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
+| S11 at the source, greatest over 0.3 to 1.0 GHz | low | at most -8 | -10.39 (ff_hot) | -9.93 | -8.93 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
+| Spot noise figure at 600 MHz | high | at most 4.5 | 3.39 (ss_cold) | 3.62 | 4.22 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
+| Spot noise figure at 600 MHz | low | at most 10 | 8.33 (ss_cold) | 8.57 | 9.45 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
+| Noise figure at 0.3 GHz | high |  | 3.30 (ss_cold) | 3.66 | 4.25 (ff_hot_low) | dB | extracted core with the bias schematic | `noise` |
+| Noise figure at 0.3 GHz | low |  | 8.22 (ss_cold) | 8.64 | 9.27 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
+| Noise figure at 1.0 GHz | high |  | 3.93 (ss_cold) | 3.98 | 4.83 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
+| Noise figure at 1.0 GHz | low |  | 8.99 (ss_cold) | 9.02 | 10.17 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
+| Spot noise figure, 30 mismatch samples at tt | high | at most 4.5 | 3.41 (tt sample 26) | 3.63 | 3.89 (tt sample 29) | dB | extracted core with the bias schematic | `noise` |
+| IIP3, tones at 500 and 510 MHz | high | at least -12 | -7.24 (ss_cold) | -6.82 | -6.18 (ff_hot_low) | dBm | extracted core with the bias schematic | `iip3` |
+| IIP3, tones at 500 and 510 MHz | low | at least -12 | -6.42 (ss_cold) | -5.97 | -4.55 (ff_hot_low) | dBm | extracted core with the bias schematic | `iip3` |
+| Input 1 dB compression point, 600 MHz tone | high |  |  | -11.10 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |
+| Input 1 dB compression point, 600 MHz tone | low |  |  | 1.93 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |
+| Gain in transient, enable rising, 600 MHz tone | high | at least 12 | 16.51 (ss_cold) | 18.24 | 18.24 (ff_hot) | dB | extracted core with the bias schematic | `function` |
+| Gain in transient, enable rising, 600 MHz tone | low |  | 3.81 (ss_cold) | 5.49 | 6.71 (ff_hot) | dB | extracted core with the bias schematic | `function` |
+| M1 drain-source voltage | high |  | 0.42 (ff_hot_low) | 0.78 | 0.89 (ss_cold) | V | extracted core with the bias schematic | `function` |
+| DC level of rfin | high |  | 0.32 (ss_cold) | 0.45 | 0.61 (ff_hot) | V | extracted core with the bias schematic | `function` |
+| DC level of rfout | high |  | 0.95 (ff_hot_low) | 1.28 | 1.31 (ss_cold) | V | extracted core with the bias schematic | `function` |
+| DC level of rfout | low |  | 1.47 (ff_hot_low) | 1.69 | 1.80 (ff_hot) | V | extracted core with the bias schematic | `function` |
+| Wake-up to within 1 dB of final gain, 47 and 100 pF | high | at most 200 | 28.3 (ff_hot) | 105.0 | 171.7 (ss_cold) | ns | extracted core with the bias schematic | `wake` |
+| Wake-up to within 1 dB of final gain, 47 and 100 pF | low | at most 200 | 55.0 (ff_hot) | 103.3 | 166.7 (ss_cold) | ns | extracted core with the bias schematic | `wake` |
+| Active power, settled, input tone applied | high | at most 12 at tt | 5.79 (ss_cold) | 11.47 | 21.54 (ff_hot) | mW | extracted core with the bias schematic | `wake` |
+| Active power, settled, input tone applied | low |  | 5.98 (ss_cold) | 11.79 | 23.19 (ff_hot) | mW | extracted core with the bias schematic | `wake` |
+| Active supply current | high |  | 3.58 (ss_cold) | 6.37 | 10.88 (ff_hot) | mA | extracted core with the bias schematic | `wake` |
+| Active supply current | low |  | 3.69 (ss_cold) | 6.55 | 11.71 (ff_hot) | mA | extracted core with the bias schematic | `wake` |
+| Disabled supply current, en low | high | at most 2 at ff_hot |  |  | 0.75 (ff_hot) | uA | extracted core with the bias schematic | `off` |
+| Disabled supply current, en low | low | at most 2 at ff_hot |  |  | 0.93 (ff_hot) | uA | extracted core with the bias schematic | `off` |
+| Range change, tone within 1 dB of final gain, slower edge | both | at most 100 | 3.3 (ff_hot_low) | 8.3 | 8.3 (tt) | ns | extracted core with the bias schematic | `range` |
+| Range change, DC step at the mixer node, larger edge | both |  | 222 (ss_cold) | 362 | 549 (ff_hot) | mV | extracted core with the bias schematic | `range` |
+| Least mu, 10 MHz to 10 GHz, 1 nH a rail | both | at least 1 | 1.1282 (ss_hot) | 1.1647 | 1.2116 (ff_hot) |  | extracted core with the bias schematic | `stab` |
+| Least mu, 10 MHz to 100 GHz, 1 nH a rail | both | at least 1 | 1.0019 (ss_hot) | 1.0022 | 1.0028 (ff_hot_low) |  | extracted core with the bias schematic | `stab` |
+| Bias reference after a 100 us supply ramp | high | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core with the bias schematic | `startup` |
+| Bias reference after a 1 ns supply ramp | high | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core with the bias schematic | `startup` |
+| Model gain less transistor gain at 600 MHz | high | at most 0.5 | 0.00 (ff_hot) | 0.00 | 0.02 (ss_cold) | dB | model | `model` |
+| Model gain less transistor gain at 600 MHz | low | at most 0.5 | 0.00 (ss_hot) | 0.01 | 0.01 (ff_hot) | dB | model | `model` |
+
+The stability margin is read from 10 MHz to 10 GHz, where the least mu of
+either range is 1.1282 (ss_hot, at 10 GHz), 0.1282 above the limit. The
+stability row judges the whole sweep to 100 GHz, whose least mu is 1.0019
+(ss_hot, at 100 GHz). Near the end of the sweep mu tends to 1 because the
+devices have no power gain left, so that figure says little about the
+margin.
 
 The stretch goals gate nothing and are given for reference.
 
 | Goal | Limit | Value | Unit | Corner | Result |
 |---|---|---|---|---|---|
-| nf_stretch | at most 3.5 | 3.54 | dB | tt | missed |
-| iip3_stretch | at least -6 | -6.92 | dBm | tt | missed |
+| nf_stretch | at most 3.5 | 3.62 | dB | tt | missed |
+| iip3_stretch | at least -6 | -6.82 | dBm | tt | missed |
 
 ### Gain and match
 
 ![Gain and S11 against frequency](gain_s11.png)
 
-Gain into the mixer node and S11 at the source from 0.1 to 3 GHz at every
-corner, with tt and the worst corner of each row marked and the band shaded.
-Plotted by `make datasheet` with gnuplot from `ac_wide.dat` of each `ac`
-run.
+Gain into the mixer node and S11 at the source from 0.1 to 3 GHz in the high
+range at every corner, with tt and the worst corner of each marked and the
+band shaded. Plotted by `make datasheet` with gnuplot from `ac_wide.dat` of
+each `ac` run.
+
+![Gain and S11 against frequency, low range](gain_s11_low.png)
+
+The same in the low range, with the corners of the least gain and of the
+greatest S11 in the band marked. Plotted by `make datasheet` with gnuplot
+from `ac_wide_low.dat` of each `ac` run.
 
 ### Noise figure
 
 ![Noise figure against frequency](noise_figure.png)
 
-Noise figure over the band at every corner, with tt and the worst corner at
-600 MHz marked. Plotted by `make datasheet` with gnuplot from `noise_nf.dat`
-of each `noise` run.
+Noise figure over the band in the high range at every corner, with tt and
+the worst corner at 600 MHz marked. Plotted by `make datasheet` with gnuplot
+from `noise_nf.dat` of each `noise` run.
+
+![Noise figure against frequency, low range](noise_figure_low.png)
+
+The same in the low range, against the project's limit of 10 dB. The load's
+noise counts for more behind the lower gain, and the channel noise of each
+cascode reaches the load through the 1/gm of the other, about 2.4 times the
+noise of RL itself (`doc/design_review.rst`). Plotted by `make datasheet`
+with gnuplot from `noise_nf_low.dat` of each `noise` run.
 
 ### Linearity
 
 ![Fundamental and IM3 against input power](linearity.png)
 
-Fundamental and third-order products at tt against the available power of
-one tone, from the two levels of the `iip3` bench (-45 and -40 dBm), with
-the 1:1 and 3:1 lines through them. Output levels are the input level plus
-the gain from the matched input, so the lines meet at the input intercept.
-The plot adds the 32 points of the linearity record (model and transistors,
--60.0 to -10.0 dBm). Plotted by `make datasheet` with gnuplot from
-`post.log` of the `iip3` run at tt.
+Fundamental and third-order products in the high range at tt against the
+available power of one tone, from the two levels of the `iip3` bench (-45
+and -40 dBm), with the 1:1 and 3:1 lines through them. Output levels are the
+input level plus the gain from the matched input, so the lines meet at the
+input intercept. The plot adds the 32 points of the linearity record (model
+and transistors, -60.0 to -10.0 dBm). Plotted by `make datasheet` with
+gnuplot from `post.log` of the `iip3` run at tt.
+
+The low range keeps the input stages of the high range, and its own record
+(`doc/records/linearity_low.md`, transistors alone) gives its compression
+point at 1.93 dBm against -11.10 dBm in the high range, and its IIP3 in the
+3:1 region at -7.14 to -5.93 dBm against -7.55 to -6.40 dBm, both at tt. The
+model is compared over the sweep in the high range only.
 
 ### Wake-up
 
 ![Wake-up waveform](wake.png)
 
-`rfout` after its slowest enable edge with the 47 pF DC block, at tt and
-ss_cold. The grey bands are the 1 dB window around the final amplitude, and
-the red line is where the settling time is read. Plotted by `make datasheet`
-with gnuplot from `wake47.dat` and `post.log` of the `wake` runs.
+`rfout` after its slowest enable edge with the 47 pF DC block in the high
+range, at tt and ss_cold. The grey bands are the 1 dB window around the
+final amplitude, and the red line is where the settling time is read.
+Plotted by `make datasheet` with gnuplot from `wake47.dat` and `post.log` of
+the `wake` runs.
 
 ### Bias start-up
 
@@ -161,20 +229,52 @@ for scale. Plotted by `make datasheet` with gnuplot from `startup_slow.dat`,
 
 ## Supply current and power
 
-Taken by `wake` once the last enable has settled, with the input tone
-applied, on the extracted core with the bias schematic. The current is the
-power over the corner supply.
+Taken by `wake` in each range once the last enable has settled, with the
+input tone applied, on the extracted core with the bias schematic. The
+current is the power over the corner supply, and the power row of the
+specification is the high range's.
 
-| Corner | Supply | Current | Power |
-|---|---|---|---|
-| tt | 1.80 V | 6.38 mA | 11.48 mW |
-| ss_cold | 1.62 V | 3.58 mA | 5.80 mW |
-| ss_hot | 1.62 V | 5.80 mA | 9.40 mW |
-| ff_hot_low | 1.62 V | 9.16 mA | 14.83 mW |
-| ff_hot | 1.98 V | 10.89 mA | 21.56 mW |
+| Corner | Supply | Current, high range | Power, high range | Current, low range | Power, low range |
+|---|---|---|---|---|---|
+| tt | 1.80 V | 6.37 mA | 11.47 mW | 6.55 mA | 11.79 mW |
+| ss_cold | 1.62 V | 3.58 mA | 5.79 mW | 3.69 mA | 5.98 mW |
+| ss_hot | 1.62 V | 5.80 mA | 9.39 mW | 5.94 mA | 9.62 mW |
+| ff_hot_low | 1.62 V | 9.15 mA | 14.83 mW | 10.09 mA | 16.35 mW |
+| ff_hot | 1.98 V | 10.88 mA | 21.54 mW | 11.71 mA | 23.19 mW |
 
 The constant-gm bias holds gm R constant, so the current follows the
 resistor corners and the temperature more than the process.
+
+## Changing range
+
+`low_gain` may change while `en` is high. The `range` bench toggles it to
+the low range and back at every corner with a -30 dBm tone at 600 MHz
+applied, and reads the gain of the tone into the mixer node over windows of
+two periods. The tone is within 1 dB of its final gain 8.3 ns after either
+edge at the slowest corner (tt). The project's limit is at most 100 ns.
+
+The DC level of `rfout` moves with the range, because the current in RL
+changes, and the step passes the mixer's 50 pF coupling capacitor. At the
+mixer node it is 0.22 to 0.55 V over the corners (largest at ff_hot), upward
+into the low range and downward out of it. It decays with a time constant of
+about 105 ns (50 pF into the 2 kohm of the mixer input and RL), so it is
+down to 1% after about 0.5 us. Change range in a receive gap, or give the
+mixer a coupling time constant that suits this step, to avoid a mixer input
+that is pushed off its bias while it receives.
+
+| Corner | Gain, high range | Gain, low range | Settling into low | Settling into high | DC step into low | DC step into high |
+|---|---|---|---|---|---|---|
+| tt | 18.23 dB | 5.48 dB | 3.3 ns | 8.3 ns | 362 mV | -305 mV |
+| ss_cold | 16.58 dB | 3.86 dB | 3.3 ns | 6.7 ns | 222 mV | -195 mV |
+| ss_hot | 18.18 dB | 5.37 dB | 3.3 ns | 5.0 ns | 396 mV | -352 mV |
+| ff_hot_low | 16.72 dB | 5.55 dB | 3.3 ns | 3.3 ns | 456 mV | -380 mV |
+| ff_hot | 18.22 dB | 6.69 dB | 5.0 ns | 5.0 ns | 549 mV | -446 mV |
+
+![Mixer node as the range changes](range.png)
+
+The mixer node at tt as `low_gain` rises to select the low range and falls
+again, with `low_gain` above it. Plotted by `make datasheet` with gnuplot
+from `range.dat` of the `range` run at tt.
 
 ## Cancelling ratio
 
@@ -183,7 +283,7 @@ The set ratio is what the circuit makes of gm4/gm3, gm4 |v(g4)/v(rfin)| over
 gm3 |v(g3)/v(n1)|, and the null is v(n1)/v(rfin) for a test current across
 M1, the ratio at which the noise of M1 cancels. At tt the design ratio is
 11.85, the set ratio 12.50 and the null 11.78, and M1 makes 0.12% of the
-output noise at 600 MHz. Over the corners its share stays at or under 0.85%
+output noise at 600 MHz. Over the corners its share stays at or under 0.84%
 (ff_hot).
 
 These figures come from `signoff sim signoff/lna.toml ratios --schematic
@@ -193,35 +293,49 @@ core renumbers, so it runs on the schematic.
 
 | Corner | Design ratio | Set ratio | Null | Null phase | M1 share | M4 share | Netlist |
 |---|---|---|---|---|---|---|---|
-| tt | 11.85 | 12.50 | 11.78 | -0.07 deg | 0.12% | 35.4% | schematic |
-| ss_cold | 12.96 | 11.33 | 12.61 | -2.84 deg | 0.18% | 37.0% | schematic |
-| ss_hot | 13.68 | 12.73 | 13.15 | -4.43 deg | 0.10% | 37.5% | schematic |
-| ff_hot_low | 10.61 | 11.92 | 10.69 | 2.08 deg | 0.34% | 34.0% | schematic |
-| ff_hot | 10.61 | 12.86 | 10.74 | 2.76 deg | 0.85% | 32.5% | schematic |
+| tt | 11.85 | 12.50 | 11.78 | -0.09 deg | 0.12% | 34.9% | schematic |
+| ss_cold | 12.96 | 11.33 | 12.61 | -2.80 deg | 0.18% | 36.1% | schematic |
+| ss_hot | 13.68 | 12.73 | 13.16 | -4.41 deg | 0.09% | 36.8% | schematic |
+| ff_hot_low | 10.61 | 11.93 | 10.70 | 2.03 deg | 0.34% | 33.6% | schematic |
+| ff_hot | 10.61 | 12.86 | 10.75 | 2.69 deg | 0.84% | 32.2% | schematic |
 
 ## Behavioural model
 
 The real-number model takes its parameters from block simulations at each
 corner, in the `model` bench of the run. Its gain at 600 MHz is compared
-with the transistors' at the same corner.
+with the transistors' at the same corner, in each range. The parameters
+below are the high range's and those that both ranges share.
 
 | Corner | Gain (dB) | Low corner (MHz) | High corner (GHz) | IIP3 (dBm) | IIP3 (V) | Noise (nV/rtHz) | Delay (ns) | Tau (ns) | On (mA) | Off (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 19.17 | 3.8 | 1.44 | -6.91 | 0.150 | 4.38 | 9.3 | 37.9 | 6.41 | 0.01 |
-| ss_cold | 17.93 | 3.4 | 1.21 | -6.16 | 0.173 | 3.66 | 18.6 | 60.7 | 3.66 | 0.01 |
-| ss_hot | 19.55 | 3.2 | 1.17 | -6.63 | 0.166 | 5.27 | 14.8 | 49.3 | 5.87 | 0.02 |
-| ff_hot_low | 17.47 | 4.4 | 1.67 | -6.31 | 0.158 | 4.00 | 10.6 | 9.9 | 9.19 | 0.35 |
-| ff_hot | 18.88 | 4.3 | 1.75 | -6.64 | 0.147 | 4.38 | 7.3 | 9.9 | 10.91 | 0.70 |
+| tt | 19.27 | 3.8 | 1.18 | -6.80 | 0.152 | 4.34 | 10.7 | 41.0 | 6.41 | 0.02 |
+| ss_cold | 18.00 | 3.4 | 0.98 | -6.24 | 0.171 | 3.61 | 23.0 | 66.0 | 3.66 | 0.01 |
+| ss_hot | 19.62 | 3.3 | 0.97 | -6.57 | 0.166 | 5.18 | 17.7 | 53.1 | 5.87 | 0.02 |
+| ff_hot_low | 17.59 | 4.5 | 1.31 | -6.10 | 0.161 | 3.95 | 11.6 | 31.9 | 9.19 | 0.40 |
+| ff_hot | 19.00 | 4.4 | 1.39 | -6.36 | 0.151 | 4.33 | 9.0 | 9.9 | 10.91 | 0.76 |
 
-The error must be at most 0.5 dB at every corner.
+In the low range the model has a gain, an upper corner, a cubic term and a
+noise of its own, and keeps the lower corner of the high range. A range
+change moves its gain after a delay, a share of the way (the jump) at once
+and the rest with a time constant.
 
-| Corner | Model gain | Transistor gain | Error |
-|---|---|---|---|
-| tt | 18.43 dB | 18.43 dB | 0.00 dB |
-| ss_cold | 16.90 dB | 16.86 dB | 0.04 dB |
-| ss_hot | 18.49 dB | 18.47 dB | 0.02 dB |
-| ff_hot_low | 16.91 dB | 16.92 dB | 0.01 dB |
-| ff_hot | 18.36 dB | 18.37 dB | 0.01 dB |
+| Corner | Gain (dB) | High corner (GHz) | IIP3 (dBm) | IIP3 (V) | Noise (nV/rtHz) | Range delay (ns) | Range jump | Range tau (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.18 | 1.50 | -5.93 | 0.170 | 2.23 | 0.8 | 0.925 | 46.4 |
+| ss_cold | 4.83 | 1.24 | -5.03 | 0.199 | 1.88 | 0.8 | 0.937 | 43.9 |
+| ss_hot | 6.36 | 1.21 | -5.44 | 0.193 | 2.64 | 0.8 | 0.947 | 47.3 |
+| ff_hot_low | 6.03 | 1.83 | -4.59 | 0.196 | 2.35 | 0.8 | 0.912 | 33.5 |
+| ff_hot | 7.14 | 1.90 | -5.43 | 0.171 | 2.50 | 0.8 | 0.909 | 38.4 |
+
+The error must be at most 0.5 dB at every corner, in each range.
+
+| Corner | Model gain, high | Transistor gain, high | Error, high | Model gain, low | Transistor gain, low | Error, low |
+|---|---|---|---|---|---|---|
+| tt | 18.23 dB | 18.22 dB | 0.00 dB | 5.50 dB | 5.50 dB | 0.01 dB |
+| ss_cold | 16.51 dB | 16.49 dB | 0.02 dB | 3.88 dB | 3.88 dB | 0.00 dB |
+| ss_hot | 18.17 dB | 18.15 dB | 0.02 dB | 5.38 dB | 5.38 dB | 0.00 dB |
+| ff_hot_low | 16.72 dB | 16.72 dB | 0.00 dB | 5.57 dB | 5.56 dB | 0.01 dB |
+| ff_hot | 18.22 dB | 18.22 dB | 0.00 dB | 6.71 dB | 6.70 dB | 0.01 dB |
 
 ## Integration
 
@@ -247,9 +361,13 @@ nH a rail on the schematic.
 ns, and a hand run on the schematic with 2, 5 and 10 ns off settled within
 177 ns. Shorter off times were not run.
 
+`low_gain` is a CMOS input as well. Tied low, the IP is the high-range
+amplifier. Changing it while the LNA receives is covered under Changing
+range above.
+
 ## Layout
 
-`lna_core` is 275,100 um2 (`lna_core.area_um2` of `signoff run
+`lna_core` is 297,200 um2 (`lna_core.area_um2` of `signoff run
 signoff/lna_core.toml`, which ended SIGNOFF PASS). The picture is drawn by
 `make layout` from the GDS of the core, and the bias block is not drawn.
 
@@ -257,4 +375,8 @@ signoff/lna_core.toml`, which ended SIGNOFF PASS). The picture is drawn by
 
 ## Open items
 
-Nothing is pending.
+Every row of `signoff/pending`, with its figure in this run.
+
+| Item | What is open | Figure |
+|---|---|---|
+| `crossings:iip3:ff_hot_low_rhigh` | the IM3 slope of the high range is 3.21 dB per dB between -45 and -40 dBm at this crossing (ff, 85 C, 1.62 V, high resistors), just outside 3 +/- 0.2, so the iip3 post reads no intercept there; the four readings lie at -6.34 to -6.92 dBm (make crossings) | no figure |
