@@ -196,117 +196,19 @@ proc derive::noise {onoise inoise tcircuit rs} {
 #
 # After an enable edge or a range toggle the mixer node carries a DC step
 # that decays with the mixer coupling (50 pF into 2 kohm). A window mean
-# leaves the slope of that drift in the tone, so an offset, a slope and the
-# tone are fitted together by least squares, weighted by the trapezoid rule.
-# Returns the amplitude.
+# leaves the slope of that drift in the tone, so the tone is fitted together
+# with an offset and a slope (wave::fit). Returns the amplitude.
 proc derive::tone {times values frequency start stop} {
     lindex [fit $times $values $frequency $start $stop] 0
 }
 
-# The same fit, returning {amplitude residual} with the residual RMS as a
-# share of the tone's RMS
+# The same fit over whole periods, returning {amplitude residual}
 proc derive::fit {times values frequency start stop} {
     set periods [expr {($stop - $start) * $frequency}]
     if {$periods < 0.5 || abs($periods - round($periods)) > 1e-6 * max(1.0, $periods)} {
         wave::fail "window $start to $stop does not hold whole periods of $frequency Hz"
     }
-    lassign [wave::slice $times $values $start $stop] sliceTimes sliceValues
-    set omega [expr {2.0 * acos(-1) * $frequency}]
-    set middle [expr {0.5 * ($start + $stop)}]
-    set span [expr {$stop - $start}]
-
-    # Normal equations of the basis 1, u, cos and sin, with u the time from
-    # the middle in window lengths
-    foreach name {w wu wc ws wuu wuc wus wcc wcs wss wy wuy wcy wsy wyy} {
-        set $name 0.0
-    }
-    set count [llength $sliceTimes]
-    if {[catch {
-        for {set index 0} {$index < $count} {incr index} {
-            set time [lindex $sliceTimes $index]
-            set y [lindex $sliceValues $index]
-            set before [lindex $sliceTimes [expr {max(0, $index - 1)}]]
-            set after [lindex $sliceTimes [expr {min($count - 1, $index + 1)}]]
-            set weight [expr {0.5 * ($after - $before)}]
-            set u [expr {($time - $middle) / $span}]
-            set phase [expr {$omega * ($time - $start)}]
-            set c [expr {cos($phase)}]
-            set s [expr {sin($phase)}]
-            set w [expr {$w + $weight}]
-            set wu [expr {$wu + $weight * $u}]
-            set wc [expr {$wc + $weight * $c}]
-            set ws [expr {$ws + $weight * $s}]
-            set wuu [expr {$wuu + $weight * $u * $u}]
-            set wuc [expr {$wuc + $weight * $u * $c}]
-            set wus [expr {$wus + $weight * $u * $s}]
-            set wcc [expr {$wcc + $weight * $c * $c}]
-            set wcs [expr {$wcs + $weight * $c * $s}]
-            set wss [expr {$wss + $weight * $s * $s}]
-            set wy [expr {$wy + $weight * $y}]
-            set wuy [expr {$wuy + $weight * $u * $y}]
-            set wcy [expr {$wcy + $weight * $c * $y}]
-            set wsy [expr {$wsy + $weight * $s * $y}]
-            set wyy [expr {$wyy + $weight * $y * $y}]
-        }
-    }]} {
-        wave::fail "the window from $start s to $stop s holds a value that is not a number"
-    }
-    set rows [list \
-        [list $w $wu $wc $ws $wy] \
-        [list $wu $wuu $wuc $wus $wuy] \
-        [list $wc $wuc $wcc $wcs $wcy] \
-        [list $ws $wus $wcs $wss $wsy]]
-    for {set row 0} {$row < 4} {incr row} {
-        for {set column 0} {$column <= 4} {incr column} {
-            set matrix($row,$column) [lindex $rows $row $column]
-        }
-    }
-    lassign [solve matrix 4] offset slope cosine sine
-
-    # What the fit leaves, as a share of the tone's own RMS
-    set left [expr {max(0.0, ($wyy - $offset * $wy - $slope * $wuy - $cosine * $wcy
-        - $sine * $wsy) / $w)}]
-    set amplitude [expr {hypot($cosine, $sine)}]
-    list $amplitude [expr {$amplitude > 0 ? sqrt(2.0 * $left) / $amplitude : Inf}]
-}
-
-# Gaussian elimination with partial pivoting on an n by n+1 array, by name
-proc derive::solve {name size} {
-    upvar 1 $name matrix
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs($matrix($row,$column)) > abs($matrix($pivot,$column))} {
-                set pivot $row
-            }
-        }
-        if {!(abs($matrix($pivot,$column)) > 0)} {
-            wave::fail "the fit has no unique solution"
-        }
-        for {set index 0} {$index <= $size} {incr index} {
-            set swap $matrix($column,$index)
-            set matrix($column,$index) $matrix($pivot,$index)
-            set matrix($pivot,$index) $swap
-        }
-        for {set row 0} {$row < $size} {incr row} {
-            if {$row == $column} {
-                continue
-            }
-            set factor [expr {$matrix($row,$column) / $matrix($column,$column)}]
-            for {set index $column} {$index <= $size} {incr index} {
-                set matrix($row,$index) [expr {$matrix($row,$index) - $factor * $matrix($column,$index)}]
-            }
-        }
-    }
-    set result {}
-    for {set row 0} {$row < $size} {incr row} {
-        set value [expr {$matrix($row,$size) / $matrix($row,$row)}]
-        if {![wave::finite $value]} {
-            wave::fail "the fit gives $value"
-        }
-        lappend result $value
-    }
-    return $result
+    wave::fit $times $values $frequency $start $stop
 }
 
 # Enable envelope

@@ -319,92 +319,118 @@ proc wave::dbm {watts} {
 
 # Tone on a drifting baseline
 #
-# Least-squares fit of an offset, a slope, a cosine and a sine over the
-# window, each point weighted by the trapezoid rule. Use it where the
-# baseline moves within the window, as behind a coupling capacitor that
-# recovers from a step, because wave::tone takes out only the mean and a
-# slope of b leaks into its sine term as about 2 b / omega. Returns the
-# amplitude.
+# Use it where the baseline moves within the window, as behind a coupling
+# capacitor that recovers from a step, because wave::tone takes out only the
+# mean and a slope of b leaks into its sine term as about 2 b / omega.
+# Returns the amplitude.
 proc wave::drifting {times values frequency start stop} {
-    set periods [expr {($stop - $start) * $frequency}]
-    if {$periods < 1.0 - 1e-6} {
+    if {($stop - $start) * $frequency < 1.0 - 1e-6} {
         fail "window $start to $stop holds less than one period of $frequency Hz"
     }
+    lindex [fit $times $values $frequency $start $stop] 0
+}
+
+# Least-squares fit of an offset, a slope, a cosine and a sine over the
+# window, each point weighted by the trapezoid rule. Returns {amplitude
+# residual}, the residual RMS as a share of the tone's RMS.
+proc wave::fit {times values frequency start stop} {
     lassign [slice $times $values $start $stop] sliceTimes sliceValues
-
-    # Trapezoid weights
-    set count [llength $sliceTimes]
-    set weights {}
-    for {set index 0} {$index < $count} {incr index} {
-        set before [lindex $sliceTimes [expr {max(0, $index - 1)}]]
-        set after [lindex $sliceTimes [expr {min($count - 1, $index + 1)}]]
-        lappend weights [expr {0.5 * ($after - $before)}]
-    }
-
-    # Normal equations, time scaled to -1 .. 1 to keep them well conditioned
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set middle [expr {0.5 * ($start + $stop)}]
-    set half [expr {0.5 * ($stop - $start)}]
-    set size 4
-    for {set row 0} {$row < $size} {incr row} {
-        for {set column 0} {$column <= $size} {incr column} {
-            set matrix($row,$column) 0.0
-        }
-    }
-    foreach time $sliceTimes value $sliceValues weight $weights {
-        set phase [expr {$omega * ($time - $start)}]
-        set basis [list 1.0 [expr {($time - $middle) / $half}] \
-            [expr {cos($phase)}] [expr {sin($phase)}]]
-        for {set row 0} {$row < $size} {incr row} {
-            set scaled [expr {$weight * [lindex $basis $row]}]
-            for {set column $row} {$column < $size} {incr column} {
-                set matrix($row,$column) [expr {$matrix($row,$column)
-                    + $scaled * [lindex $basis $column]}]
-            }
-            set matrix($row,$size) [expr {$matrix($row,$size) + $scaled * $value}]
-        }
-    }
-    for {set row 1} {$row < $size} {incr row} {
-        for {set column 0} {$column < $row} {incr column} {
-            set matrix($row,$column) $matrix($column,$row)
-        }
-    }
+    set span [expr {$stop - $start}]
 
-    # Gaussian elimination with partial pivoting
-    set scale [expr {$matrix(0,0)}]
-    for {set pivot 0} {$pivot < $size} {incr pivot} {
-        set best $pivot
-        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
-            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} {
-                set best $row
+    # Normal equations of the basis 1, u, cos and sin, with u the time from
+    # the middle in window lengths
+    foreach name {w wu wc ws wuu wuc wus wcc wcs wss wy wuy wcy wsy wyy} {
+        set $name 0.0
+    }
+    set count [llength $sliceTimes]
+    if {[catch {
+        for {set index 0} {$index < $count} {incr index} {
+            set time [lindex $sliceTimes $index]
+            set y [lindex $sliceValues $index]
+            set before [lindex $sliceTimes [expr {max(0, $index - 1)}]]
+            set after [lindex $sliceTimes [expr {min($count - 1, $index + 1)}]]
+            set weight [expr {0.5 * ($after - $before)}]
+            set u [expr {($time - $middle) / $span}]
+            set phase [expr {$omega * ($time - $start)}]
+            set c [expr {cos($phase)}]
+            set s [expr {sin($phase)}]
+            set w [expr {$w + $weight}]
+            set wu [expr {$wu + $weight * $u}]
+            set wc [expr {$wc + $weight * $c}]
+            set ws [expr {$ws + $weight * $s}]
+            set wuu [expr {$wuu + $weight * $u * $u}]
+            set wuc [expr {$wuc + $weight * $u * $c}]
+            set wus [expr {$wus + $weight * $u * $s}]
+            set wcc [expr {$wcc + $weight * $c * $c}]
+            set wcs [expr {$wcs + $weight * $c * $s}]
+            set wss [expr {$wss + $weight * $s * $s}]
+            set wy [expr {$wy + $weight * $y}]
+            set wuy [expr {$wuy + $weight * $u * $y}]
+            set wcy [expr {$wcy + $weight * $c * $y}]
+            set wsy [expr {$wsy + $weight * $s * $y}]
+            set wyy [expr {$wyy + $weight * $y * $y}]
+        }
+    }]} {
+        fail "the window from $start s to $stop s holds a value that is not a number"
+    }
+    set rows [list \
+        [list $w $wu $wc $ws $wy] \
+        [list $wu $wuu $wuc $wus $wuy] \
+        [list $wc $wuc $wcc $wcs $wcy] \
+        [list $ws $wus $wcs $wss $wsy]]
+    for {set row 0} {$row < 4} {incr row} {
+        for {set column 0} {$column <= 4} {incr column} {
+            set matrix($row,$column) [lindex $rows $row $column]
+        }
+    }
+    lassign [solve matrix 4] offset slope cosine sine
+
+    # What the fit leaves, as a share of the tone's own RMS
+    set left [expr {max(0.0, ($wyy - $offset * $wy - $slope * $wuy - $cosine * $wcy
+        - $sine * $wsy) / $w)}]
+    set amplitude [expr {hypot($cosine, $sine)}]
+    list $amplitude [expr {$amplitude > 0 ? sqrt(2.0 * $left) / $amplitude : Inf}]
+}
+
+# Gaussian elimination with partial pivoting on an n by n+1 array, by name
+proc wave::solve {name size} {
+    upvar 1 $name matrix
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs($matrix($row,$column)) > abs($matrix($pivot,$column))} {
+                set pivot $row
             }
         }
-        if {!(abs($matrix($best,$pivot)) > 1e-9 * $scale)} {
-            fail "window $start to $stop has too few points to fit a tone"
+        if {!(abs($matrix($pivot,$column)) > 0)} {
+            fail "the fit has no unique solution"
         }
-        if {$best != $pivot} {
-            for {set column 0} {$column <= $size} {incr column} {
-                set swap $matrix($pivot,$column)
-                set matrix($pivot,$column) $matrix($best,$column)
-                set matrix($best,$column) $swap
+        for {set index 0} {$index <= $size} {incr index} {
+            set swap $matrix($column,$index)
+            set matrix($column,$index) $matrix($pivot,$index)
+            set matrix($pivot,$index) $swap
+        }
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} {
+                continue
             }
-        }
-        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
-            set factor [expr {$matrix($row,$pivot) / $matrix($pivot,$pivot)}]
-            for {set column $pivot} {$column <= $size} {incr column} {
-                set matrix($row,$column) [expr {$matrix($row,$column)
-                    - $factor * $matrix($pivot,$column)}]
+            set factor [expr {$matrix($row,$column) / $matrix($column,$column)}]
+            for {set index $column} {$index <= $size} {incr index} {
+                set matrix($row,$index) [expr {$matrix($row,$index) - $factor * $matrix($column,$index)}]
             }
         }
     }
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum $matrix($row,$size)
-        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
-            set sum [expr {$sum - $matrix($row,$column) * $solution($column)}]
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        set value [expr {$matrix($row,$size) / $matrix($row,$row)}]
+        if {![finite $value]} {
+            fail "the fit gives $value"
         }
-        set solution($row) [expr {$sum / $matrix($row,$row)}]
+        lappend result $value
     }
-    expr {hypot($solution(2), $solution(3))}
+    return $result
 }
 
 # Edges of a logic waveform
