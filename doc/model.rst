@@ -46,6 +46,11 @@ Parameter            Meaning
 ``SEED``             seed of the noise generator
 ==================== =========================================================
 
+The list lives in ``model/lna_parameters.svh``, which the model, its
+testbench and the drive top include, so a compile needs ``-I model``. The
+header also defines ``LNA_MODEL_PASS``, which passes every parameter on to
+an instance with the two noise densities given.
+
 Every step the model high-passes the input (bilinear), applies
 a1 x + a3 x^3 with a3 = -4 a1 / (3 IIP3_V^2), clamped at ``|x| = IIP3_V/2``
 where the cubic's slope reaches zero, low-passes the result with an exact

@@ -11,24 +11,7 @@
 // exactly zero, the filters are cleared and the share follows low_gain at
 // once, and a low_gain of X or Z counts as the high range.
 module lna_model #(
-    parameter real    GAIN_DB          = 17.6,
-    parameter real    F_LOW_HZ         = 4e6,
-    parameter real    F_HIGH_HZ        = 3e9,
-    parameter real    IIP3_V           = 0.2,
-    parameter real    NOISE_V_RTHZ     = 12e-9,
-    parameter real    GAIN_LOW_DB      = 6.6,
-    parameter real    F_HIGH_LOW_HZ    = 4e9,
-    parameter real    IIP3_LOW_V       = 0.22,
-    parameter real    NOISE_LOW_V_RTHZ = 6e-9,
-    parameter real    DELAY_S          = 30e-9,
-    parameter real    TAU_S            = 15e-9,
-    parameter real    RANGE_DELAY_S    = 1e-9,
-    parameter real    RANGE_JUMP       = 0.93,
-    parameter real    RANGE_TAU_S      = 45e-9,
-    parameter real    IDD_ON_A         = 6.4e-3,
-    parameter real    IDD_OFF_A        = 0.7e-6,
-    parameter real    TIME_STEP_S      = 5e-12,
-    parameter integer SEED             = 1
+`include "lna_parameters.svh"
 ) (
     input  real  rfin,
     input  logic en,

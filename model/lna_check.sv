@@ -2,24 +2,7 @@
 
 // Self-checking testbench of lna_model at the parameters given with -P
 module lna_check #(
-    parameter real    GAIN_DB          = 17.6,
-    parameter real    F_LOW_HZ         = 4e6,
-    parameter real    F_HIGH_HZ        = 3e9,
-    parameter real    IIP3_V           = 0.2,
-    parameter real    NOISE_V_RTHZ     = 12e-9,
-    parameter real    GAIN_LOW_DB      = 6.6,
-    parameter real    F_HIGH_LOW_HZ    = 4e9,
-    parameter real    IIP3_LOW_V       = 0.22,
-    parameter real    NOISE_LOW_V_RTHZ = 6e-9,
-    parameter real    DELAY_S          = 30e-9,
-    parameter real    TAU_S            = 15e-9,
-    parameter real    RANGE_DELAY_S    = 1e-9,
-    parameter real    RANGE_JUMP       = 0.93,
-    parameter real    RANGE_TAU_S      = 45e-9,
-    parameter real    IDD_ON_A         = 6.4e-3,
-    parameter real    IDD_OFF_A        = 0.7e-6,
-    parameter real    TIME_STEP_S      = 5e-12,
-    parameter integer SEED             = 1
+`include "lna_parameters.svh"
 );
 
     localparam real PI = 3.14159265358979323846;
@@ -79,58 +62,28 @@ module lna_check #(
         logic low_gain;
         assign low_gain = (r == 1) ? 1'b1 : unknown_low_gain;
 
-        lna_model #(
-            .GAIN_DB(GAIN_DB), .F_LOW_HZ(F_LOW_HZ), .F_HIGH_HZ(F_HIGH_HZ), .IIP3_V(IIP3_V),
-            .NOISE_V_RTHZ(NOISE_V_RTHZ), .GAIN_LOW_DB(GAIN_LOW_DB),
-            .F_HIGH_LOW_HZ(F_HIGH_LOW_HZ), .IIP3_LOW_V(IIP3_LOW_V),
-            .NOISE_LOW_V_RTHZ(NOISE_LOW_V_RTHZ), .DELAY_S(DELAY_S), .TAU_S(TAU_S),
-            .RANGE_DELAY_S(RANGE_DELAY_S), .RANGE_JUMP(RANGE_JUMP), .RANGE_TAU_S(RANGE_TAU_S),
-            .IDD_ON_A(IDD_ON_A), .IDD_OFF_A(IDD_OFF_A), .TIME_STEP_S(TIME_STEP_S), .SEED(SEED)
-        ) noisy (.rfin(zero_in), .en(en), .low_gain(low_gain), .rfout(noisy_rfout),
-                 .idd(noisy_idd));
+        lna_model #(`LNA_MODEL_PASS(NOISE_V_RTHZ, NOISE_LOW_V_RTHZ)) noisy
+            (.rfin(zero_in), .en(en), .low_gain(low_gain), .rfout(noisy_rfout),
+             .idd(noisy_idd));
 
-        lna_model #(
-            .GAIN_DB(GAIN_DB), .F_LOW_HZ(F_LOW_HZ), .F_HIGH_HZ(F_HIGH_HZ), .IIP3_V(IIP3_V),
-            .NOISE_V_RTHZ(0.0), .GAIN_LOW_DB(GAIN_LOW_DB),
-            .F_HIGH_LOW_HZ(F_HIGH_LOW_HZ), .IIP3_LOW_V(IIP3_LOW_V),
-            .NOISE_LOW_V_RTHZ(0.0), .DELAY_S(DELAY_S), .TAU_S(TAU_S),
-            .RANGE_DELAY_S(RANGE_DELAY_S), .RANGE_JUMP(RANGE_JUMP), .RANGE_TAU_S(RANGE_TAU_S),
-            .IDD_ON_A(IDD_ON_A), .IDD_OFF_A(IDD_OFF_A), .TIME_STEP_S(TIME_STEP_S), .SEED(SEED)
-        ) tone (.rfin(tone_in[r]), .en(en), .low_gain(low_gain), .rfout(tone_rfout),
-                .idd(tone_idd));
+        lna_model #(`LNA_MODEL_PASS(0.0, 0.0)) tone
+            (.rfin(tone_in[r]), .en(en), .low_gain(low_gain), .rfout(tone_rfout),
+             .idd(tone_idd));
 
-        lna_model #(
-            .GAIN_DB(GAIN_DB), .F_LOW_HZ(F_LOW_HZ), .F_HIGH_HZ(F_HIGH_HZ), .IIP3_V(IIP3_V),
-            .NOISE_V_RTHZ(0.0), .GAIN_LOW_DB(GAIN_LOW_DB),
-            .F_HIGH_LOW_HZ(F_HIGH_LOW_HZ), .IIP3_LOW_V(IIP3_LOW_V),
-            .NOISE_LOW_V_RTHZ(0.0), .DELAY_S(DELAY_S), .TAU_S(TAU_S),
-            .RANGE_DELAY_S(RANGE_DELAY_S), .RANGE_JUMP(RANGE_JUMP), .RANGE_TAU_S(RANGE_TAU_S),
-            .IDD_ON_A(IDD_ON_A), .IDD_OFF_A(IDD_OFF_A), .TIME_STEP_S(TIME_STEP_S), .SEED(SEED)
-        ) pair (.rfin(pair_in[r]), .en(en), .low_gain(low_gain), .rfout(pair_rfout),
-                .idd(pair_idd));
+        lna_model #(`LNA_MODEL_PASS(0.0, 0.0)) pair
+            (.rfin(pair_in[r]), .en(en), .low_gain(low_gain), .rfout(pair_rfout),
+             .idd(pair_idd));
 
-        lna_model #(
-            .GAIN_DB(GAIN_DB), .F_LOW_HZ(F_LOW_HZ), .F_HIGH_HZ(F_HIGH_HZ), .IIP3_V(IIP3_V),
-            .NOISE_V_RTHZ(0.0), .GAIN_LOW_DB(GAIN_LOW_DB),
-            .F_HIGH_LOW_HZ(F_HIGH_LOW_HZ), .IIP3_LOW_V(IIP3_LOW_V),
-            .NOISE_LOW_V_RTHZ(0.0), .DELAY_S(DELAY_S), .TAU_S(TAU_S),
-            .RANGE_DELAY_S(RANGE_DELAY_S), .RANGE_JUMP(RANGE_JUMP), .RANGE_TAU_S(RANGE_TAU_S),
-            .IDD_ON_A(IDD_ON_A), .IDD_OFF_A(IDD_OFF_A), .TIME_STEP_S(TIME_STEP_S), .SEED(SEED)
-        ) overdrive (.rfin(overdrive_in[r]), .en(en), .low_gain(low_gain), .rfout(overdrive_rfout),
-                     .idd(overdrive_idd));
+        lna_model #(`LNA_MODEL_PASS(0.0, 0.0)) overdrive
+            (.rfin(overdrive_in[r]), .en(en), .low_gain(low_gain), .rfout(overdrive_rfout),
+             .idd(overdrive_idd));
     end
 
     // The toggled model
     real toggle_out, toggle_idd;
-    lna_model #(
-        .GAIN_DB(GAIN_DB), .F_LOW_HZ(F_LOW_HZ), .F_HIGH_HZ(F_HIGH_HZ), .IIP3_V(IIP3_V),
-        .NOISE_V_RTHZ(0.0), .GAIN_LOW_DB(GAIN_LOW_DB),
-        .F_HIGH_LOW_HZ(F_HIGH_LOW_HZ), .IIP3_LOW_V(IIP3_LOW_V),
-        .NOISE_LOW_V_RTHZ(0.0), .DELAY_S(DELAY_S), .TAU_S(TAU_S),
-        .RANGE_DELAY_S(RANGE_DELAY_S), .RANGE_JUMP(RANGE_JUMP), .RANGE_TAU_S(RANGE_TAU_S),
-        .IDD_ON_A(IDD_ON_A), .IDD_OFF_A(IDD_OFF_A), .TIME_STEP_S(TIME_STEP_S), .SEED(SEED)
-    ) toggled (.rfin(toggle_in), .en(toggle_en), .low_gain(toggle_low), .rfout(toggle_out),
-               .idd(toggle_idd));
+    lna_model #(`LNA_MODEL_PASS(0.0, 0.0)) toggled
+        (.rfin(toggle_in), .en(toggle_en), .low_gain(toggle_low), .rfout(toggle_out),
+         .idd(toggle_idd));
 
     integer failures = 0;
 

@@ -73,7 +73,7 @@ proc model::compile {top parameters binary} {
     dict for {name value} $parameters {
         lappend overrides -P$top.$name=$value
     }
-    if {[catch {exec iverilog -g2012 -o $binary {*}$overrides \
+    if {[catch {exec iverilog -g2012 -I $here -o $binary {*}$overrides \
             [file join $here lna.sv] [file join $here $top.sv] 2>@1} message]} {
         wave::fail "iverilog failed: $message"
     }

@@ -61,7 +61,7 @@ proc simulate {name top modelSource parameters args} {
     foreach {key value} $parameters {
         lappend overrides -P$top.$key=$value
     }
-    exec {*}[tool iverilog] -g2012 -o $image {*}$overrides \
+    exec {*}[tool iverilog] -g2012 -I $::model -o $image {*}$overrides \
         $modelSource [file join $::model $top.sv] 2>@1
     set status 0
     if {[catch {exec {*}[tool vvp] -n $image {*}$args 2>@1} output options]} {
@@ -281,7 +281,7 @@ test model-3.$number {drive refuses a missing output file name} -body {
 # Verilator names the module after the file, which the project fixes as
 # lna.sv for lna_model, so that one warning is turned off.
 test model-4.1 {Verilator lint of the model, testbench and drive top} -body {
-    set lint [list {*}[tool verilator] --lint-only -Wall -Wno-DECLFILENAME]
+    set lint [list {*}[tool verilator] --lint-only -Wall -Wno-DECLFILENAME -I$model]
     exec {*}$lint [file join $model lna.sv] 2>@1
     foreach top {lna_check lna_drive} {
         exec {*}$lint --timing --top-module $top [file join $model lna.sv] \

@@ -298,7 +298,7 @@ what the last run gives or when an input of it is absent.
 | `circuits/` | one SPICE subcircuit a block: `lna_cg`, `lna_cancel`, `lna_combiner`, `lna_enable`, `lna_decap`, `lna_bias`, and the levels `lna_core` and `lna` |
 | `layout/` | `lna_core.tcl`, the Magic script that draws the core, and `picture.py` for its PNG |
 | `benches/` | the bench fixture, one ngspice deck a bench, `post/` with the Tcl measurement scripts, and the crossings configuration |
-| `model/` | the real-number model `lna.sv`, its testbench `lna_check.sv` and drive top `lna_drive.sv`, the model bench (`model.tcl`, `blocks.sp`, `derive.tcl`) and the record scripts of `make model` |
+| `model/` | the real-number model `lna.sv` with its parameter list `lna_parameters.svh`, its testbench `lna_check.sv` and drive top `lna_drive.sv`, the model bench (`model.tcl`, `blocks.sp`, `derive.tcl`) and the record scripts of `make model` |
 | `signoff/` | the locked limits, `lna.toml` (every row, on the whole LNA), `lna_core.toml` (the drawn core, kind analog) and `pending` |
 | `tests/` | tcltest suites, with the inputs that the project writes in `cases/` and the planted faults in `faults/` |
 | `doc/` | the datasheet with its generator `datasheet.tcl`, its plots and `records/`, the design review table, the design failure notes, the drawn-core notes and the layout picture |
