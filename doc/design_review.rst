@@ -125,8 +125,12 @@ otherwise.
        a few um and stacks C_c4 with g4 on its middle plate. Extracted,
        NF is at most 4.10 dB over the corners and 4.17 dB over the
        crossings, 4.16 and 4.26 dB with M4's gate resistance added.
+       With the low range built, extracted NF is at most 4.22 dB over
+       the corners and 4.24 dB over the crossings, and 4.30 and 4.32 dB
+       with the gate resistance of M4, M5 and M5b.
      - ``noise`` on the extracted core at every corner, ``make
-       crossings``, and the attempts in ``doc/failures.rst``
+       crossings``, the gate-resistance hand run in ``doc/layout.rst``
+       and the attempts in ``doc/failures.rst``
    * - Resistor current density: RL carried 169 uA per um of width at
        ff_hot and the precharge copy resistors up to 280 uA per um, against
        the 100 uA per um that the kit's documentation prefers.

@@ -149,11 +149,12 @@ prints the band edges.
 | ff_hot | 4.11 dB | 3.90 dB | 4.12 dB |
 
 At 1.0 GHz and ss_hot the noise figure reaches 4.83 dB, where the
-specification binds only the spot figure at 600 MHz. M4's gate resistance,
-which neither the kit model nor a capacitance-only extraction sees, added
-0.05 to 0.09 dB in a hand run on the core before the low range was added
-(`doc/layout.rst`). That run was not repeated on this core, so the spot
-figure with it is about 4.31 dB at ss_hot.
+specification binds only the spot figure at 600 MHz. The gate resistance of
+M4, M5 and M5b, which neither the kit model nor a capacitance-only
+extraction sees, adds 0.06 to 0.10 dB to the spot figure in a hand run on
+the extracted decks (`doc/layout.rst`, Gate resistance). With it the worst
+spot figure is 4.30 dB at ss_hot and 4.32 dB over the crossings, and the
+low range's is 9.81 dB.
 
 ### Supply current and power
 
