@@ -149,11 +149,12 @@ prints the band edges.
 | ff_hot | 4.11 dB | 3.90 dB | 4.12 dB |
 
 At 1.0 GHz and ss_hot the noise figure reaches 4.83 dB, where the
-specification binds only the spot figure at 600 MHz. M4's gate resistance,
-which neither the kit model nor a capacitance-only extraction sees, added
-0.05 to 0.09 dB in a hand run on the core before the low range was added
-(`doc/layout.rst`). That run was not repeated on this core, so the spot
-figure with it is about 4.31 dB at ss_hot.
+specification binds only the spot figure at 600 MHz. The gate resistance of
+M4, M5 and M5b, which neither the kit model nor a capacitance-only
+extraction sees, adds 0.06 to 0.10 dB to the spot figure in a hand run on
+the extracted decks (`doc/layout.rst`, Gate resistance). With it the worst
+spot figure is 4.30 dB at ss_hot and 4.32 dB over the crossings, and the
+low range's is 9.81 dB.
 
 ### Supply current and power
 
@@ -298,7 +299,7 @@ what the last run gives or when an input of it is absent.
 | `circuits/` | one SPICE subcircuit a block: `lna_cg`, `lna_cancel`, `lna_combiner`, `lna_enable`, `lna_decap`, `lna_bias`, and the levels `lna_core` and `lna` |
 | `layout/` | `lna_core.tcl`, the Magic script that draws the core, and `picture.py` for its PNG |
 | `benches/` | the bench fixture, one ngspice deck a bench, `post/` with the Tcl measurement scripts, and the crossings configuration |
-| `model/` | the real-number model `lna.sv`, its testbench `lna_check.sv` and drive top `lna_drive.sv`, the model bench (`model.tcl`, `blocks.sp`, `derive.tcl`) and the record scripts of `make model` |
+| `model/` | the real-number model `lna.sv` with its parameter list `lna_parameters.svh`, its testbench `lna_check.sv` and drive top `lna_drive.sv`, the model bench (`model.tcl`, `blocks.sp`, `derive.tcl`) and the record scripts of `make model` |
 | `signoff/` | the locked limits, `lna.toml` (every row, on the whole LNA), `lna_core.toml` (the drawn core, kind analog) and `pending` |
 | `tests/` | tcltest suites, with the inputs that the project writes in `cases/` and the planted faults in `faults/` |
 | `doc/` | the datasheet with its generator `datasheet.tcl`, its plots and `records/`, the design review table, the design failure notes, the drawn-core notes and the layout picture |
