@@ -45,20 +45,16 @@ extraction are described in `doc/layout.rst`.
 ## Results
 
 The datasheet, `doc/datasheet.md` (`make datasheet`), gives every figure
-with its minimum, typical and maximum over the corners, the plots, the
-model's parameters by corner and the integration notes. Its generator covers
-both ranges, but the committed datasheet is still the one generated before
-the low range was added, because no whole run of the present tree had
-finished in time to generate it from, so `make check` fails its datasheet
-check until `make datasheet` is run and committed. Every figure below is
-from `signoff run signoff/lna.toml` on commit bcf0cdb, whose circuits,
-layout and benches are those of this tree, with `lna_core` extracted from its layout (wiring
-capacitance, junction areas as drawn) and `lna_bias` simulated from its
-schematic, unless a row says otherwise. The model row compares the
-real-number model, with each corner's parameters from its own block runs,
-against the transistors. The worst value over the five locked corners is
-given, except where a row names fewer corners. The margin is the distance
-to the limit.
+with its minimum, typical and maximum over the corners in both ranges, the
+plots, the model's parameters by corner and the integration notes. It was
+generated from `signoff run signoff/lna.toml` on commit a66debb, which ended
+SIGNOFF PASS, and every figure below is from that run, with `lna_core`
+extracted from its layout (wiring capacitance, junction areas as drawn) and
+`lna_bias` simulated from its schematic, unless a row says otherwise. The
+model row compares the real-number model, with each corner's parameters from
+its own block runs, against the transistors. The worst value over the five
+locked corners is given, except where a row names fewer corners. The margin
+is the distance to the limit.
 
 Where a row of the specification states no range, its bench runs both
 ranges and the row takes the worse one: S11, IIP3, wake-up, disabled
@@ -98,7 +94,7 @@ The specification states IIP3 on the schematic. Here it is taken on the
 extracted core, which is the harder case.
 
 Both runs ended SIGNOFF PASS: `signoff run signoff/lna.toml` on commit
-bcf0cdb (every row and its three planted circuit faults) and `signoff run
+a66debb (every row and its three planted circuit faults) and `signoff run
 signoff/lna_core.toml` from `make layout` on the drawn core of this tree
 (DRC, LVS, its own gain row and the planted layout fault).
 `signoff/pending`, which `make check` prints at the end, holds one row of
@@ -183,7 +179,7 @@ ff_hot, `signoff sim benches/crossings.toml density --schematic`).
 
 At tt the design ratio R1/(Rs || R_B) is 11.85. The ratio that the circuit
 sets, gm4 |v(g4)/v(rfin)| over gm3 |v(g3)/v(n1)|, is 12.50, and the null
-that M1's noise needs, from a test current across M1, is 11.78 at -0.07
+that M1's noise needs, from a test current across M1, is 11.78 at -0.09
 degrees. M1 makes 0.12% of the output noise. These come from `signoff sim
 signoff/lna.toml ratios --schematic`, because they read device probes, which
 the extracted core renumbers. Over the corners the null moves with the poly
