@@ -33,11 +33,11 @@ typ:
 	@grep -E '^[a-z0-9_]+ += ' build/typ/typ.log
 
 # Every bench at every corner, schematic
-corners:
+corners: build/layout/lna_core.gds
 	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/lna.toml $$bench || exit 1; done
 
 # The same benches at the crossings outside the locked corners, outside CI
-crossings:
+crossings: build/layout/lna_core.gds
 	@for bench in $(BENCHES); do $(SIGNOFF) sim benches/crossings.toml $$bench || exit 1; done
 
 test:
@@ -66,7 +66,7 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	@! grep '^DRC ' build/layout/magic.log
 
 # The extracted core at every corner, gain, S11 and noise figure
-post:
+post: build/layout/lna_core.gds
 	$(SIGNOFF) sim signoff/lna.toml ac --samples 0 -j 2
 	$(SIGNOFF) sim signoff/lna.toml noise --samples 0 -j 2
 
@@ -84,7 +84,7 @@ SWEEP_RUNS = build/signoff/lna.sim.sweep/spec/sweep
 SWEEP_LOW_OUT = build/signoff/lna.sim.sweep_low
 SWEEP_LOW_RUNS = $(SWEEP_LOW_OUT)/spec/sweep
 
-model:
+model: build/layout/lna_core.gds
 	$(SIGNOFF) sim signoff/lna.toml model --samples 0 -j 5
 	$(TCLSH) model/check.tcl $(MODEL_RUNS) build/model/check doc/records/model_check.md
 	{ echo "Printed by signoff sim signoff/lna.toml sweep --corner tt --samples 0 -j 6\
