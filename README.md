@@ -190,10 +190,14 @@ and M1's share stays under 0.9%.
 
 `make crossings` (a hand run outside CI, on the extracted core) adds ss at
 -40 C and 85 C against low resistors, ff at 85 C and 1.62 V against high
-resistors, and ff at -40 C and 1.98 V. It was run once with both ranges,
-and it stopped at `iip3`, so `function`, `wake`, `off`, `startup`, `stab`,
-`range` and `devices` were not run at the crossings this time. Over the
-nine corners of `ac`, `noise` and `iip3` the smallest margins are:
+resistors, and ff at -40 C and 1.98 V. With both ranges it ran `ac`,
+`noise` and `iip3` at all nine corners on commit d1bdb71 and stopped at
+`iip3`. The other benches (`function`, `wake`, `off`, `startup`, `stab`,
+`range` and `devices`) then ran at the four crossings alone, each with
+`signoff sim benches/crossings.toml BENCH --corner C --samples 0 -j 1`,
+while the tree moved from a66debb to 4919de5. The circuits, layout and
+decks are the same in all three commits. Over the nine corners the smallest
+margins are:
 
 | Row | Worst over nine corners | Where | Margin |
 |---|---|---|---|
@@ -202,9 +206,27 @@ nine corners of `ac`, `noise` and `iip3` the smallest margins are:
 | Spot NF | 4.24 dB | ff, 85 C, 1.62 V, high resistors | 0.26 dB |
 | Spot NF, 30 mismatch samples at tt | 3.89 dB | tt, sample 29 | 0.61 dB |
 | IIP3, worse range | -7.24 dBm | ss_cold | 4.76 dB, on eight corners |
+| Wake-up, worse range | 171.7 ns | ss_cold | 28.3 ns |
+| Function | 16.27 dB | ff, 85 C, 1.62 V, high resistors | 4.27 dB |
+| Disabled current, worse range | 0.93 uA | ff_hot | 1.07 uA |
+| Stability, least mu 10 MHz to 10 GHz | 1.128 | ss_hot | 0.128 |
+| Stability, least mu to 100 GHz | 1.0018 | ff at 85 C and 1.62 V, and at -40 C and 1.98 V, high resistors | 0.0018 |
+| Bias start-up, both ramps | 99.9997% | ss, 85 C, low resistors | 5% |
 | Gain step | 11.17 and 12.81 dB | ff_hot_low and ss_hot | 0.17 dB |
 | Low-range NF | 9.67 dB | ff, 85 C, 1.62 V, high resistors | 0.33 dB |
+| Range change | 36.7 ns | ff, -40 C, 1.98 V, high resistors | 63.3 ns |
 | Low-range flatness | 1.91 dB | ss_hot | 1.09 dB |
+
+The disabled current and power rows are stated at one corner each (ff_hot
+and tt), and the crossings are given for reference. With `en` low the
+crossings draw 0.48 uA at ff, 85 C, 1.62 V, 18 nA at ss, 85 C and 0.96 and
+1.87 nA at the two cold crossings. `signoff sim` first refused those two as
+figures that seem to lack their unit's prefix, so the `off` bench now lists
+`idd_ua` as printed, and a second run of `off` at the two cold crossings
+judged them. The active power at the crossings is 8.9 to 15.6 mW
+in the high range (15.6 mW at ss, 85 C with low resistors, where the
+constant-gm bias gives the most current). A range change moves the mixer
+node by at most 504 mV at the crossings, against 549 mV at ff_hot.
 
 At ff, 85 C, 1.62 V with high resistors the high range's IM3 rose 3.21 dB
 per dB between -45 and -40 dBm, just outside the 3 +/- 0.2 that the `iip3`
