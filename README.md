@@ -282,19 +282,23 @@ apt-get install -y make tcl8.6 tcllib && make typ BAND=0.3:1.0G
 `.ci/run` installs the packages that it uses and runs the test command,
 `make check`: the tcltest suites, the GDS of the core, `signoff run` on each
 configuration in `signoff/`, the datasheet check, and then the pending list.
-With both gain ranges, `signoff run signoff/lna.toml` alone took 37 min of
-wall time on 8 cores (commit bcf0cdb), over the target of 30 minutes,
+With both gain ranges, `signoff run signoff/lna.toml` alone took 38 min of
+wall time on 8 cores (commit a66debb), over the target of 30 minutes,
 because `wake` and `model` each run about 15 to 20 min a corner on the
-extracted core. A clean-clone run of `.ci/run` on commit 55e52cb, made while
-other runs loaded the machine, passed the 347 tcltest cases and every row
-but `wake` and `power`, whose ngspice runs reached the 30-minute time-out.
-The time-out of those two benches is now 60 minutes. It was not timed on a
-machine with fewer cores.
+extracted core. Their time-out is 60 minutes. A clean-clone run of
+`.ci/run` on commit 3ece0bb, with an empty HOME and `../shared` beside it,
+passed the 347 tcltest cases, ended SIGNOFF PASS on both configurations
+(18 of 18 rows and 3 of 3 faults for `lna`, DRC, LVS, extraction, its row
+and the layout fault for `lna_core`) and matched the datasheet. `make check`
+took 4581 s there, while `make model` ran in a second clone on the same 8
+cores. It was not timed on a machine with fewer cores.
 
 `make datasheet` also needs gnuplot (`apt-get install -y gnuplot-nox`) for
-its plots. Its check, `tclsh doc/datasheet.tcl --check build/signoff/lna`,
-runs no simulation and draws nothing, and fails when `doc/datasheet.md` is not
-what the last run gives or when an input of it is absent.
+its plots. Run on the same clean clone after its `.ci/run`, it left the
+committed datasheet, plots and ratios record unchanged. Its check, `tclsh
+doc/datasheet.tcl --check build/signoff/lna`, runs no simulation and draws
+nothing, and fails when `doc/datasheet.md` is not what the last run gives or
+when an input of it is absent.
 
 ## Make targets
 
@@ -307,7 +311,7 @@ what the last run gives or when an input of it is absent.
 | `layout` | draws `lna_core` into `build/layout/`, redraws `doc/lna_core.png` and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, its row) |
 | `post` | `ac` and `noise` on the extracted core at every corner |
 | `check` | `test`, the GDS, then `signoff run` on each configuration, then the pending list |
-| `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweeps on transistors at tt in each range and the model over the high range's sweep (`doc/records/`), 93 min on 8 cores that other runs were sharing |
+| `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweeps on transistors at tt in each range and the model over the high range's sweep (`doc/records/`), 112 min on 8 cores that other runs were sharing (clean clone of 4919de5, whose records matched the committed ones) |
 | `datasheet` | runs `ratios` on the schematic into `doc/records/ratios.csv`, then writes `doc/datasheet.md` and its plots from the last `signoff run signoff/lna.toml` (needs gnuplot, `apt-get install -y gnuplot-nox`) |
 
 ## Project layout
