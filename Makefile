@@ -32,7 +32,7 @@ typ:
 	@! grep -iE 'error|failed' build/typ/typ.log
 	@grep -E '^[a-z0-9_]+ += ' build/typ/typ.log
 
-# Every bench at every corner, schematic
+# Every bench at every corner, extracted core with the bias schematic
 corners: build/layout/lna_core.gds
 	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/lna.toml $$bench || exit 1; done
 
