@@ -36,15 +36,21 @@ typ:
 corners: build/layout/lna_core.gds
 	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/lna.toml $$bench || exit 1; done
 
-# The same benches at the crossings outside the locked corners, outside CI
+# The same benches at the four crossings that the locked corners leave out,
+# outside CI. The locked corners are the sign-off run's.
+CROSSINGS = ss_cold_rlow,ff_hot_low_rhigh,ss_hot_rlow,ff_cold_high
+
 crossings: build/layout/lna_core.gds
-	@for bench in $(BENCHES); do $(SIGNOFF) sim benches/crossings.toml $$bench || exit 1; done
+	@for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    --out build/signoff/crossings.$$bench || exit 1; done
 
 test:
 	$(TCLSH) tests/all.tcl
 
 check: test build/layout/lna_core.gds
-	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; \
+	  $(TCLSH) benches/runtimes.tcl build/signoff/$$(basename $$config .toml) || exit 1; done
 	$(TCLSH) doc/datasheet.tcl --check build/signoff/lna
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending

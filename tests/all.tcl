@@ -12,11 +12,16 @@ set failed 0
 set skipped 0
 set broken {}
 
+# Every file starts at once, and the outputs are read back in name order.
 # Each file ends with cleanupTests, which prints one total line. A file
 # that dies before it is counted as broken.
+set channels {}
 foreach file [lsort [tcltest::getMatchingFiles]] {
+    lappend channels $file [open |[list [info nameofexecutable] $file {*}$argv 2>@1] r]
+}
+
+foreach {file channel} $channels {
     set name [file tail $file]
-    set channel [open |[list [info nameofexecutable] $file {*}$argv 2>@1] r]
     set counted 0
     while {[gets $channel line] >= 0} {
         if {[regexp {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)} \
