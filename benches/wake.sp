@@ -3,6 +3,10 @@
 .include circuits/lna_core.spice
 .include circuits/lna.spice
 
+* KLU solver, set in the deck and not for every bench, because it
+* breaks .noise
+.options klu
+
 .param cblock=47p
 vdd vdd 0 {vdd}
 
@@ -26,10 +30,11 @@ xlna vdd 0 en low_gain rfin rfout lna
 xload rfout 0 fixture_load
 
 .control
-* 40 ps is 42 points a period of the tone, and the extracted core is slow
-* enough that a finer step would dominate the run time
+* 80 ps is 21 points a period of the tone. At ss_cold no edge moves by more
+* than one period against a 20 ps run, while 90 and 100 ps shift the
+* settling after the first two edges by up to 0.11 dB.
 save v(en) v(rfout) v(vdd) i(vdd)
-tran 40p 1840n 0 40p
+tran 80p 1840n 0 80p
 meas tran idd_avg avg i(vdd) from=1790n to=1840n
 let p_mw = -1000*idd_avg*v(vdd)[0]
 echo "p_mw = $&p_mw"
@@ -39,7 +44,7 @@ wrdata wake47.dat v(en) v(rfout)
 * the largest DC block that the datasheet allows
 alterparam cblock=100p
 reset
-tran 40p 1840n 0 40p
+tran 80p 1840n 0 80p
 linearize v(en) v(rfout)
 wrdata wake100.dat v(en) v(rfout)
 
@@ -47,7 +52,7 @@ wrdata wake100.dat v(en) v(rfout)
 alterparam low_range=1
 alterparam cblock=47p
 reset
-tran 40p 1840n 0 40p
+tran 80p 1840n 0 80p
 meas tran idd_low_avg avg i(vdd) from=1790n to=1840n
 let p_low_mw = -1000*idd_low_avg*v(vdd)[0]
 echo "p_low_mw = $&p_low_mw"
@@ -56,7 +61,7 @@ wrdata wake47_low.dat v(en) v(rfout)
 
 alterparam cblock=100p
 reset
-tran 40p 1840n 0 40p
+tran 80p 1840n 0 80p
 linearize v(en) v(rfout)
 wrdata wake100_low.dat v(en) v(rfout)
 .endc
