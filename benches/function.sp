@@ -3,6 +3,10 @@
 .include circuits/lna_core.spice
 .include circuits/lna.spice
 
+* KLU solver, set in the deck and not for every bench, because it
+* breaks .noise
+.options klu
+
 vdd vdd 0 {vdd}
 ven enx 0 pulse(0 {vdd} 20n 1n 1n 1 2)
 Ren enx en 100
@@ -20,7 +24,7 @@ xload rfout 0 fixture_load
 
 .control
 save v(rfin) v(xload.mix) v(rfout) v(xlna.xcore.n1) i(vdd)
-tran 20p 400n 0 20p
+tran 40p 400n 0 40p
 * tone amplitudes by correlation over 30 whole periods, so that the slow
 * settling of the mixer coupling capacitor does not count as signal
 let wt = 2*pi*600e6*time
@@ -47,7 +51,7 @@ echo "idd_ma = $&idd_ma"
 alterparam low_range=1
 reset
 save v(rfin) v(xload.mix) v(rfout) i(vdd)
-tran 20p 400n 0 20p
+tran 40p 400n 0 40p
 let wt = 2*pi*600e6*time
 let in_cos = v(rfin)*cos(wt)
 let in_sin = v(rfin)*sin(wt)
