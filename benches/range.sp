@@ -3,6 +3,10 @@
 .include circuits/lna_core.spice
 .include circuits/lna.spice
 
+* KLU solver, set in the deck and not for every bench, because it
+* breaks .noise
+.options klu
+
 vdd vdd 0 {vdd}
 ven enx 0 pwl(0 0 20n 0 21n {vdd})
 Ren enx en 100
@@ -20,10 +24,10 @@ xinput emf rfin 0 fixture_input
 xlna vdd 0 en low_gain rfin rfout lna
 xload rfout 0 fixture_load
 
-* the same 40 ps step as wake, 42 points a period of the tone
+* the same 80 ps step as wake, 21 points a period of the tone
 .control
 save v(low_gain) v(rfin) v(xload.mix)
-tran 40p 1000n 0 40p
+tran 80p 1000n 0 80p
 linearize v(low_gain) v(rfin) v(xload.mix)
 wrdata range.dat v(low_gain) v(rfin) v(xload.mix)
 .endc
