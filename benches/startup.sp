@@ -4,6 +4,12 @@ watcg bias start-up under slow and fast supply ramps
 .include circuits/lna.spice
 .param tramp=1n
 
+* Both ramps take their steps from the truncation error, with trtol cut from
+* 7 to 0.25, so that the kick and the overshoot get short steps and the flat
+* hold after them long ones. KLU is set here and not for every bench,
+* because it breaks .noise.
+.options klu trtol=0.25
+
 * supply and enable, en follows vdd
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 ven en vdd 0
@@ -39,17 +45,17 @@ set vref_op = $&vref_op
 * slow ramp, 0 to vdd in 100 us
 alterparam tramp = 100u
 reset
-tran 20n 120u
+tran 20n 120u 0 200n
 meas tran vref_slow avg v(xlna.xbias.nref) from=115u to=120u
 let slow_pct = 100*vref_slow/$vref_op
 echo "slow_pct = $&slow_pct"
 linearize v(vdd) v(xlna.xbias.nref)
 wrdata startup_slow.dat v(vdd) v(xlna.xbias.nref)
 
-* fast ramp, 0 to vdd in 1 ns, a 100 ps step is ten points on the ramp
+* fast ramp, 0 to vdd in 1 ns, written out every 100 ps
 alterparam tramp = 1n
 reset
-tran 100p 2u
+tran 100p 2u 0 1n
 meas tran vref_fast avg v(xlna.xbias.nref) from=1.9u to=2u
 let fast_pct = 100*vref_fast/$vref_op
 echo "fast_pct = $&fast_pct"
