@@ -56,11 +56,16 @@ echo "ac_gain = $&gain"
 echo "ac_emf_gain = $&emf_gain"
 
 * two tones at 500 and 510 MHz, -45 and -40 dBm each, after five R_g4 C_c4
+* KLU solves every transient, and reset brings back Sparse, which .noise
+* needs. The steps of 25 ps here, 40 ps in the enable run and 50 ps in the
+* range run read the gains within 0.01 dB and the intercept within 0.1 dB of
+* 10 and 20 ps.
 alterparam tones=2
 alterparam level_dbm=-45
 reset
 save v(emf) v(rfin) v(xload.mix)
-tran 10p 320n 210n 10p
+option klu
+tran 25p 320n 210n 25p
 linearize v(emf) v(rfin) v(xload.mix)
 let mix_ac = v(xload.mix) - mean(v(xload.mix))
 let rfin_ac = v(rfin) - mean(v(rfin))
@@ -69,7 +74,8 @@ wrdata model_m45.dat v(emf) rfin_ac mix_ac
 alterparam level_dbm=-40
 reset
 save v(emf) v(rfin) v(xload.mix)
-tran 10p 320n 210n 10p
+option klu
+tran 25p 320n 210n 25p
 linearize v(emf) v(rfin) v(xload.mix)
 let mix_ac = v(xload.mix) - mean(v(xload.mix))
 let rfin_ac = v(rfin) - mean(v(rfin))
@@ -80,7 +86,8 @@ alterparam tones=1
 alterparam enable_at=1
 reset
 save v(en) v(rfin) v(xload.mix) i(vdd)
-tran 20p 420n 0 20p
+option klu
+tran 40p 420n 0 40p
 linearize v(en) v(rfin) v(xload.mix) i(vdd)
 let idd = -i(vdd)
 wrdata model_enable.dat v(en) v(rfin) v(xload.mix) idd
@@ -108,7 +115,8 @@ alterparam tones=2
 alterparam level_dbm=-45
 reset
 save v(emf) v(rfin) v(xload.mix)
-tran 10p 320n 210n 10p
+option klu
+tran 25p 320n 210n 25p
 linearize v(emf) v(rfin) v(xload.mix)
 let mix_ac = v(xload.mix) - mean(v(xload.mix))
 let rfin_ac = v(rfin) - mean(v(rfin))
@@ -117,7 +125,8 @@ wrdata model_m45_low.dat v(emf) rfin_ac mix_ac
 alterparam level_dbm=-40
 reset
 save v(emf) v(rfin) v(xload.mix)
-tran 10p 320n 210n 10p
+option klu
+tran 25p 320n 210n 25p
 linearize v(emf) v(rfin) v(xload.mix)
 let mix_ac = v(xload.mix) - mean(v(xload.mix))
 let rfin_ac = v(rfin) - mean(v(rfin))
@@ -129,7 +138,8 @@ alterparam tones=1
 alterparam toggled=1
 reset
 save v(low_gain) v(rfin) v(xload.mix)
-tran 20p 420n 0 20p
+option klu
+tran 50p 420n 0 50p
 linearize v(low_gain) v(rfin) v(xload.mix)
 wrdata model_range.dat v(low_gain) v(rfin) v(xload.mix)
 .endc
