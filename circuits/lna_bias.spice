@@ -9,29 +9,37 @@ xinvp2 enp enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0
 xinvn2 enp enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
 
 * beta multiplier
-* Iref is about 12.6 uA per branch at tt. gm of xnref1 follows 1/R of the high_po
-* stripes below. Long devices keep the mismatch spread of every bias current near 5%.
+* Iref is about 12.5 uA per branch at tt. gm of xnref1 follows 1/R of the high_po
+* stripes below. Every bias current follows Iref, and at ss_hot the noise figure
+* moves by about 0.03 dB per 1% of it, so the threshold mismatch of these
+* devices sets most of the noise figure's spread. K = 16 instead of 4 raises the
+* drop across R from 98 to 160 mV at tt, so each mV of mismatch moves Iref
+* less. Four times larger devices at L = 4 um were tried first. Their gate
+* capacitance on pref kept the bias off in the function bench, and with a
+* stronger start-up pull it still settled about 100 ns later at ss_cold.
 xpref1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9 $ 32 um2 for matching
 xpref2 nbias pref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9 $ 1:1 with xpref1
 xnref1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ unit, W/L of 2, 8 um2 for matching
-xnref2 pref nbias nref vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9 $ K=4, gm1 = 1/R
-xrref1 nref rref1 vss sky130_fd_pr__res_high_po_5p73 l=33 $ 4 x 1.93 k sets Iref
-xrref2 rref1 rref2 vss sky130_fd_pr__res_high_po_5p73 l=33
-xrref3 rref2 rref3 vss sky130_fd_pr__res_high_po_5p73 l=33
-xrref4 rref3 vss vss sky130_fd_pr__res_high_po_5p73 l=33
+xnref2 pref nbias nref vss sky130_fd_pr__nfet_01v8 L=2 W=64 nf=32 ad=9.28 as=9.86 pd=73.3 ps=77.9 $ K=16
+xrref1 nref rref1 vss sky130_fd_pr__res_high_po_5p73 l=55.5 $ 4 x 3.2 k sets Iref
+xrref2 rref1 rref2 vss sky130_fd_pr__res_high_po_5p73 l=55.5
+xrref3 rref2 rref3 vss sky130_fd_pr__res_high_po_5p73 l=55.5
+xrref4 rref3 vss vss sky130_fd_pr__res_high_po_5p73 l=55.5
 
 * mirror gate driver
-* The output mirror gates hang on their own diode at 2 x Iref, so the reference
+* The output mirror gates hang on their own diode at 4 x Iref, so the reference
 * sees no big gate load and pbias recovers in a few ns after the start-up kick.
-xndrv pbias nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7 $ 2 x xnref1
-xpdrv pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ 4 fingers, Iref/2 per finger
+* Eight fingers at 4 x Iref rather than four at 2 x Iref lower the spread that
+* its own mismatch adds.
+xndrv pbias nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9 $ 4 x xnref1
+xpdrv pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ 8 fingers, Iref/2 per finger
 Cwpbias pbias vss 30f $ wire load estimate, pbias line along the mirror row
 
-* output mirrors, Iref/2 (6.3 uA at tt) per finger
+* output mirrors, Iref/2 (6.2 uA at tt) per finger
 * Retune the output currents here by the finger count (nf, with W = 4*nf).
 xpcg vcg pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=88 nf=22 ad=12.8 as=13.9 pd=94.4 ps=103 $ 140 uA, the M1 replica
-xpbn3 vbn3 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1 $ 80 uA into the vbn3 diode
-xpbn4 vbn4 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=64 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2 $ 108 uA into the vbn4 diode
+xpbn3 vbn3 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.4 $ 122 uA into the vbn3 diode
+xpbn4 vbn4 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.4 $ 122 uA into the vbn4 diode
 xpcasc vcasc pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1 $ 80 uA into the vcasc stack
 
 * vcg replica of M1
@@ -43,11 +51,14 @@ xrcg2 rcg1 rcg2 vss sky130_fd_pr__res_high_po_5p73 l=18.7
 xrcg3 rcg2 vss vss sky130_fd_pr__res_high_po_5p73 l=18.7
 
 * vbn3, vbn4 diodes
-* Widths are trimmed to give 0.53 mA in M3 and 4.35 mA in M4 at tt, because the
-* diodes sit at Vds = Vgs and M3/M4 at 0.45 V. M4 takes what the power limit
-* leaves, since its term is two thirds of F - 1.
-xnbn3 vbn3 vbn3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=3 ad=0.6767 as=0.6767 pd=5.827 ps=5.827 $ 80 uA
-xnbn4 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=15.4 nf=4 ad=2.233 as=3.349 pd=16.56 ps=24.84 $ 108 uA
+* Each diode is made of its partner's fingers, 4 um for M3 and 5 um for M4 at
+* L = 0.15 um, so that it follows M3 and M4 over the corners. The mirrors give
+* 0.76 mA in M3 and 4.1 mA in M4 at tt, where the diodes sit at Vds = Vgs and
+* M3/M4 at 0.45 V. M3 runs past the null of M1's noise, because the signal it
+* adds is worth more than the little of M1's noise left uncancelled. M4 takes
+* what the power limit leaves.
+xnbn3 vbn3 vbn3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one M3 finger, 122 uA
+xnbn4 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ four M4 fingers, 122 uA
 
 * vcasc replica of M5
 * The resistor sits under the diode, so vcasc carries M5's body effect at nc = 0.45 V.

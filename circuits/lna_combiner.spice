@@ -9,8 +9,8 @@ XCc3 g3 n1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * R_g3 20 kohm, 20 ns with C_c3 so a 100 pF DC block still settles
 XRg3 vbn3 g3 vss sky130_fd_pr__res_high_po_0p35 l=20.5
 
-* M3 at gm/Id near 10, gm3 = gm4 (Rs || R_B) / R1 for the noise null
-XM3 nc g3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3
+* M3 32 um at 0.76 mA, past the null gm3 = gm4 (Rs || R_B) / R1, for more signal
+XM3 nc g3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
 
 * shared cascode, keeps M4 Miller capacitance off rfin
 XM5 rfout gate5 nc vss sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=29 as=30.4 pd=212 ps=222

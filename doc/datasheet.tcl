@@ -75,6 +75,7 @@ namespace eval datasheet {
         nf1000     "Noise figure at 1.0 GHz" high noise {figure nf_1g_db} dB 2
         nf1000Low  "Noise figure at 1.0 GHz" low noise {figure nf_low_1g_db} dB 2
         mismatch   "Spot noise figure, 30 mismatch samples at tt" high noise {samples nf_mismatch} dB 2
+        mismatchHot "Spot noise figure, 30 mismatch samples at ss_hot and ff_hot_low" high noise {samples nf_mismatch_hot} dB 2
         iip3       "IIP3, tones at 500 and 510 MHz" high iip3 {post iip3_high_dbm iip3} dBm 2
         iip3Low    "IIP3, tones at 500 and 510 MHz" low iip3 {post iip3_low_dbm iip3} dBm 2
         p1db       "Input 1 dB compression point, 600 MHz tone" high sweep {record high p1db_dbm} dBm 2
@@ -1045,8 +1046,8 @@ proc datasheet::markdown {data} {
     emit "## Characteristics"
     emit
     paragraph "Min and max are taken over the five corners and typ is tt, unless a\
-        row names fewer places. For the mismatch row, min and max are over the 30\
-        samples and typ is their mean. Every figure comes from the bench named in\
+        row names fewer places. For the mismatch rows, min and max are over their\
+        samples and typ is the mean of them all. Every figure comes from the bench named in\
         its row in the run above, except the compression points, which come from\
         the linearity records of `make model` at tt (`doc/records/linearity.md`\
         and `doc/records/linearity_low.md`). A limit is the specification's or\

@@ -3,7 +3,7 @@
 # Device sizes
 set m4 {w 5 l 0.15 nf 44 sections 4}
 set m1 {w 5 l 0.25 nf 40}
-set m3 {w 4 l 0.15 nf 6}
+set m3 {w 4 l 0.15 nf 8}
 set cascode {w 5 l 0.15 nf 188 rfout 20}
 set switch {w 5 l 0.15 nf 48}
 set decap {w 25 l 10 nf 26 count 6}

@@ -395,9 +395,27 @@ test datasheet-9.1 {supply current is the power over the corner supply} -body {
         [linesWith $text "| ff_hot | 1.98 V |"]
 } -result {{{| tt | 1.80 V | 5.56 mA | 10.00 mW | 5.83 mA | 10.50 mW |}} {{| ss_cold | 1.62 V | 6.17 mA | 10.00 mW | 6.48 mA | 10.50 mW |}} {{| ff_hot | 1.98 V | 5.05 mA | 10.00 mW | 5.30 mA | 10.50 mW |}}}
 
+test datasheet-9.3 {the hot mismatch row spans both corners' samples, absent or present} -body {
+    set absent [linesWith [datasheet::markdown [loadRun [buildRun plain]]] \
+        "| Spot noise figure, 30 mismatch samples at ss_hot"]
+    set run [buildRun hot]
+    set table [open [file join $run spec table.md] a]
+    puts $table "| spot noise figure at 600 MHz over 30 fixed-seed mismatch samples at each hot corner | at most 4.42 | 4.31 | dB | ss_hot sample 2 | 3.9 | 4.31 | met on the schematic |"
+    close $table
+    set values [open [file join $run spec values.csv] a]
+    puts $values "nf_mismatch_hot,ss_hot sample 1,4.1,dB,schematic"
+    puts $values "nf_mismatch_hot,ss_hot sample 2,4.31,dB,schematic"
+    puts $values "nf_mismatch_hot,ff_hot_low sample 1,3.9,dB,schematic"
+    close $values
+    list $absent [linesWith [datasheet::markdown [loadRun $run]] \
+        "| Spot noise figure, 30 mismatch samples at ss_hot"]
+} -result [list \
+    {{| Spot noise figure, 30 mismatch samples at ss_hot and ff_hot_low | high |  | not in this run |  |  | dB | extracted core with the bias schematic | `noise` |}} \
+    {{| Spot noise figure, 30 mismatch samples at ss_hot and ff_hot_low | high | at most 4.42 | 3.90 (ff_hot_low sample 1) | 4.10 | 4.31 (ss_hot sample 2) | dB | extracted core with the bias schematic | `noise` |}}]
+
 test datasheet-9.2 {characteristics take least, tt and greatest with their places} -body {
     set text [datasheet::markdown [loadRun [buildRun plain]]]
-    list [linesWith $text "| Gain, pad node"] [linesWith $text "| Spot noise figure, 30"] \
+    list [linesWith $text "| Gain, pad node"] [linesWith $text "| Spot noise figure, 30 mismatch samples at tt"] \
         [linesWith $text "| Disabled supply"] [linesWith $text "| Active supply current"]
 } -result [list \
     [list {| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | high | at least 12 | 15.70 (ss_cold) | 17.52 | 17.75 (ff_hot) | dB | extracted core with the bias schematic | `ac` |} \
