@@ -24,13 +24,17 @@ xload rfout 0 fixture_load
 * Both levels lie where IM3 still rises 3 dB per dB, and the post script
 * checks the slope between them.
 
-* R_g4 C_c4 (42 ns) is the slowest coupling constant ahead of rfout, so the
-* last beat period (220 to 320 ns) starts after five of them. The mixer
-* coupling behind rfout is not in the path.
+* R_g4 C_c4 (42 ns at tt, about 80 ns at ss_cold) is the slowest coupling
+* constant ahead of rfout. The DC shift that the tones set off settles through
+* it and drags the gain, so the last beat period (220 to 320 ns) still reads
+* the intercept about 0.05 dB low at ss_cold. The mixer coupling behind rfout
+* is not in the path.
 * The output is written less its mean, so that the resolution check of the
 * post script weighs the IM3 products against the swing and not the bias.
 * KLU gives the same waveforms as Sparse in about three quarters of the time.
 * reset brings back Sparse, so it is set again ahead of every run.
+* The intercept reads about 0.01 dB lower for every ps of step at ss_cold
+* (-7.19 dBm at 5 ps, -7.34 dBm at 20 ps). The 20 ps step halves the run.
 .control
 save v(emf) v(rfout)
 option klu
