@@ -181,13 +181,14 @@ otherwise.
        the model's noise are all in the compared figure.
      - model_gain at every corner, ``tests/derive.test``
    * - A circuit slip must move a figure of the model and be caught. The
-       vbn4 output mirror drawn with 4 fingers instead of 16 gives the
-       vbn4 diode a quarter of its current, M4's bias falls with it, and the gain at 600 MHz falls from 18.47 to
-       14.21 dB at tt.
+       vbn4 output mirror drawn with 5 fingers instead of 20 gives the
+       vbn4 diode a quarter of its current, M4's bias falls with it, and
+       the gain at 600 MHz falls from 19.02 to 15.26 dB at tt (2.3 to 4.4
+       dB over the corners, ``ac`` on a patched copy).
      - moderate
      - Planted as ``tests/faults/vbn4_mirror_fingers.patch``. The model
        bench reads the lower gain as a lower ``GAIN_DB``, and the gain row
-       fails at ss_cold (10.4 dB) and ss_hot (11.8 dB).
+       fails at ss_cold (10.50 dB).
      - ``[[fault]]`` on spec:gain in ``signoff/lna.toml``
    * - A cubic compresses 1 dB about 9.6 dB under its intercept, earlier
        than the transistors, whose IM3 has a null near -20 dBm per tone.
@@ -269,12 +270,44 @@ otherwise.
        schematic and the drawing, so LVS still matches and the extracted
        core carries the slip.
      - ``[[fault]]`` on spec:gain_step in ``signoff/lna.toml``
-   * - At the crossing ff, 85 C, 1.62 V with high resistors the high
-       range's IM3 rose 3.21 dB per dB from -45 to -40 dBm, so the ``iip3``
-       post read no intercept there. Its four readings lay at -6.34 to
-       -6.92 dBm.
+   * - Continuous integration over its budget: ``make check`` took 2078 s
+       on an idle 8-core machine, with 219 CPU-minutes of ngspice (``wake``
+       37%, ``model`` 24%, ``iip3`` 20%), about 115 minutes on a machine
+       of 2 cores against a limit of 120, and the drawn bias block will add
+       about 14% to every extracted netlist.
+     - moderate
+     - Every transient deck sets KLU itself (not for ``.noise``, which KLU
+       breaks), and each step or span was coarsened only as far as no
+       row's figure moved against the old setting and a run at half the
+       old step (``doc/failures.rst``, Run time of continuous
+       integration). The tcltest files run side by side.
+     - the CI log: the time of ``make check``, the CPU time of every
+       process under it, and the run time of each bench of every
+       configuration from ``benches/runtimes.tcl``
+   * - Noise figure across mismatch at the hot corners: 100 samples at
+       ss_hot on the extracted core gave up to 4.52 dB, and nine lay within
+       the 0.08 dB of gate resistance that the extraction does not see.
+       Split by device group over the same seeds, the beta multiplier's
+       reference devices made 69% of the spread at ss_hot, because every
+       bias current follows Iref, then the vbn3 and vbn4 diodes.
+     - serious
+     - The beta multiplier runs at K = 16 (160 mV across its resistor at
+       tt instead of 98 mV), the mirror driver at 8 fingers, and each
+       replica diode is made of its partner's fingers. M3 went to 32 um,
+       past the null of M1's noise, and M4 gave up 0.26 mA to pay for it.
+       30 samples now reach 4.14 dB at ss_hot and 4.11 dB at ff_hot_low.
+     - ``nf_mismatch_hot`` (30 samples at ss_hot and ff_hot_low, at most
+       4.42 dB) and ``nf_mismatch`` (30 samples at tt)
+   * - At ff, 85 C, 1.62 V with high resistors the high range's IM3 rises
+       about 3.2 dB per dB from -45 to -40 dBm, and no lower pair of levels
+       lies on the 3:1 line. M5b is on in the high range with its drain
+       held only by the off dump switch, at a Vds of about 17 uV, and its
+       drain and source trade places near each null of the two-tone
+       envelope, which puts a comb of spurs beside the products.
      - minor
-     - None yet. A smaller dump switch straightens the slope but takes
-       the little margin the gain step has left at ff_hot_low. Listed in
-       ``signoff/pending``.
+     - None in this tree. With M5b's gate at vss in the high range the
+       schematic reads 2.96 to 2.99 dB per dB and -7.4 dBm, so the fix is
+       a gate of its own for M5b, switched with the range, which needs the
+       shared cascode row redrawn. Three attempts are recorded in
+       ``doc/failures.rst`` and the crossing stays in ``signoff/pending``.
      - ``make crossings`` (``iip3``)

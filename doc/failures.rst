@@ -509,3 +509,297 @@ range and 180.0 ns in the low range (``signoff sim signoff/lna.toml wake
 --corner ss_cold --schematic``). In a hand run at tt with ideal capacitors
 on gate5, 5 pF gave 18.58 dB of high-range gain at 600 MHz against 18.75 dB
 with 100 pF, so the smaller filter costs about 0.2 dB.
+
+Run time of continuous integration
+----------------------------------
+
+A clean-clone run of continuous integration on 4441cbe took 2078 s for
+``make check`` on an idle 8-core machine, over the 30 minutes it must stay
+within, and its ngspice runs added up to 219 CPU-minutes: ``wake`` 4908 s,
+``model`` 3142 s, ``iip3`` 2575 s, ``function`` 1027 s, ``range`` 648 s and
+``startup`` 480 s over the five corners. On a machine of 2 cores that is
+about 115 minutes against a limit of 120. Every transient ran on SPARSE
+1.3, the default solver of ngspice-45, and most of its time went into
+device evaluation at a fixed maximum step.
+
+Each transient deck now sets ``.options klu`` itself. The option stays out
+of the ``[spice]`` options of ``signoff/lna.toml``, because those reach the
+``.noise`` benches and KLU breaks ``.noise``. KLU alone cut a 100 ns piece
+of ``function`` from 25.9 to 19.6 s at ss_cold, with the same points and
+iterations. The rest came from coarser steps, each kept only where no row's
+figure moved. Every cut below was run at the worst corner of its row with
+the old deck, the new deck and the old deck at half its step, so the old
+setting is itself shown converged. The runs were ``signoff sim
+signoff/lna.toml BENCH --corner C --samples 0 -j 1`` on the extracted core,
+on 4441cbe for the old decks and on the commit of each cut. CPU is the user
+time of the whole ``signoff sim``, about 12 s of it extraction, on a shared
+machine, good to about 15%.
+
+``wake``, ss_cold, step 40 ps to 80 ps (21 points a period of the tone).
+Spans, on and off times and the post are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Figure
+     - 40 ps, old
+     - 80 ps, new
+     - 20 ps
+   * - ``settle_ns``
+     - 171.667
+     - 171.667
+     - 173.333
+   * - ``settle_low_ns``
+     - 166.667
+     - 165.000
+     - 166.667
+   * - ``p_mw``
+     - 5.79277
+     - 5.79338
+     - 5.79509
+   * - ``p_low_mw``
+     - 5.98227
+     - 5.98283
+     - 5.98202
+   * - CPU
+     - 843 s
+     - 432 s
+     - 1387 s
+
+Every one of the 16 edges is within one period of the tone (1.67 ns) of
+both the old and the 20 ps run. Over the windows 100 to 217 ns after each
+edge, where the 1 dB crossing lies, the amplitude differs from the 20 ps
+run by at most 0.005 dB at 40 ps and 0.023 dB at 80 ps. A 90 ps step moved
+one edge's window by 0.115 dB, and 100 ps moved the first edge of three
+files by two periods, so 80 ps is the largest step kept.
+
+``function``, ss_cold, step 20 ps to 40 ps: ``gain_db`` 16.5142, 16.5051
+and 16.5141 dB (old, new, 10 ps), ``gain_low_db`` 3.8054, 3.8026 and 3.8064
+dB, ``m1_vds`` 0.89031, 0.89034 and 0.89031 V. CPU 203, 95 and 316 s.
+
+``range``, tt (its worst corner), step 40 ps to 80 ps, as ``wake``:
+``range_settle_ns`` 8.333 ns in all three runs, ``gain_high_db`` 18.2273,
+18.2174 and 18.2329 dB, ``dc_step_rise_mv`` 362.42, 362.37 and 362.59 mV.
+CPU 127, 73 and 240 s.
+
+``startup``, tt and ss_cold. The slow ramp went from a fixed 20 ns step to
+at most 200 ns, and the fast ramp from a fixed 100 ps step to at most 1 ns,
+both set by the truncation error with ``trtol`` cut from 7 to 0.25. With
+the default ``trtol`` and a 1 ns limit the fast ramp cost a seventh as
+much, but the overshoot after the kick came out 47 mV wrong at tt, of a
+98 mV reference. Both figures stayed at 100% and the settled reference at
+98.0232 mV (tt) and 71.6643 mV (ss_cold) in all three runs. Against the
+half-step runs the written reference differs by at most 1.9 mV at the
+overshoot (3.1 mV with the old deck). CPU 98, 29 and 178 s at tt.
+
+The two-tone runs of ``iip3`` and ``model`` are four 320 ns transients a
+corner at a 10 ps step, and ``model`` adds an enable run and a range run of
+420 ns at 20 ps. Figures below are ``iip3_dbm`` at ss_cold (the worst
+corner) and tt, and the model's figures at the same corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Change
+     - Figures and CPU
+     - Kept
+   * - KLU for every two-tone run, set with ``option klu`` before each
+       ``tran``
+     - Waveforms equal to the last digit written, and every IIP3 reading
+       equal to 0.0001 dB at ss_cold and tt. 95 s against 118 s for one
+       320 ns run
+     - kept
+   * - A shorter lead-in, read from one 320 ns run written from 0 ns with
+       the beat period ending at 120 to 320 ns
+     - The worst intercept at ss_cold wanders from -6.72 to -7.51 dBm for
+       windows ending at 160 to 220 ns, and settles within 0.01 dB only
+       after about 440 ns (-7.19 dBm in a 620 ns run). The two tones set
+       off a rectified DC shift at g4, nc and the cascode gates that
+       settles with about 80 ns at ss_cold (R_g4 C_c4 with high resistors
+       when cold), and the gain drift it brings leaks into the product
+       bins 10 MHz away. The 210 ns lead-in already leaves 0.05 dB of it
+     - dropped, the lead-in stays 210 ns
+   * - ``iip3`` at 20 ps
+     - -7.2413 to -7.3372 dBm at ss_cold, -6.8226 to -6.7982 dBm at tt. At
+       5 ps ss_cold reads -7.1919 dBm, so the reading falls about 0.01 dB
+       for every ps of step, pessimistic by 0.15 dB at 20 ps against a
+       margin of 4.7 dB. About 200 s a corner
+     - kept
+   * - 20 ps with reltol 1e-6 and trtol 1000
+     - -7.2732 dBm at ss_cold, but 40% more CPU
+     - dropped
+   * - method gear at 20 ps
+     - -7.2894 dBm at ss_cold, no closer than trapezoidal at the same step
+     - dropped
+   * - ``model`` two-tone runs at 25 ps, enable run at 40 ps, range run at
+       50 ps, all on KLU
+     - ``gain_error_db`` 0.0211 to 0.0297 dB at ss_cold and 0.0054 to
+       0.0101 dB at tt, the model's gains within 0.0002 dB and its IIP3
+       within 0.02 dB, ``range_tau_ns`` 0.3 to 0.4 ns longer. 357 s
+       against 851 s at ss_cold, run side by side
+     - kept
+
+IIP3 at the fast, hot, low-supply crossing with high resistors
+--------------------------------------------------------------
+
+At ff, 85 C, 1.62 V with high resistors the high range's IM3 rises 3.21 dB
+per dB between -45 and -40 dBm, outside the 3 +/- 0.2 that the ``iip3``
+post accepts, so no intercept is read there. Attempt 9 of the gain step
+(the dump switch cut from 480 to 240 um) was the first at it. Two more
+followed, on the extracted core in the high range, with hand decks of 620 ns
+at a 10 ps step read over 420 to 620 ns through ``signoff sim
+benches/crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Change
+     - Figure
+     - Kept
+   * - 10: the intercept read at a lower pair, -55 and -50 or -50 and
+       -45 dBm
+     - IM3 at 2 F1 - F2 is -132.4, -142.0, -114.5 and -98.4 dBV at rfout
+       for -55, -50, -45 and -40 dBm, a slope of -1.9 from -55 to -50 and
+       5.5 from -50 to -45, while -45 to -40 still reads 3.22. Beside the
+       products sits a comb of tones 10 MHz apart around 500 MHz (-137 dBV
+       at 480 MHz, -150 at 460 MHz) whose level hardly moves between -55
+       and -40 dBm. No lower pair lies on the 3:1 line
+     - dropped
+   * - 11: a tighter tolerance, reltol 1e-6, vntol 1e-9 and abstol 1e-15
+       at 20 ps
+     - The step control then cuts the grid, the interpolated data carry a
+       floor of -130 to -160 dBV, and slopes of 2.5 to 4.1 were read. The
+       comb stays
+     - dropped
+
+The cause is in the circuit, not the simulator. In the high range M5b is
+on with its drain (dump) held only by the off switch, so it sits at a Vds
+of about 17 uV and swings by 60 to 270 uV at -55 to -45 dBm. Its drain and
+source change places at every sign change of Vds, and near each null of
+the two-tone envelope the swing falls under the offset, so the pattern
+repeats once a beat period and puts the comb beside the products, about
+17 dB under the product at -45 dBm. The schematic with M5b's gate tied to
+vss, as a separate switched gate would hold it in the high range, loses the
+comb and reads 2.99, 2.99 and 2.96 dB per dB from -55 to -40 dBm, an
+intercept of -7.41 to -7.45 dBm and 18.54 dB of gain against 18.05 dB. That
+fix needs M5b's gate strips split from M5's in the shared cascode row,
+which ``layout/lna_core.tcl`` draws as one device of 188 fingers with one
+gate strap, and it was not drawn.
+
+The sizes of the next section (M3 at 32 um, M4 at 4.1 mA) changed the
+reading. On cd08f89 ``make crossings`` gave IM3 slopes of 3.18 and 3.17
+dB per dB at this crossing and an intercept of -7.34 dBm, so the row left
+``signoff/pending``. The comb is still there and the slope sits 0.02 inside
+the post's tolerance.
+
+The same run met a new case at ff, -40 C, 1.98 V with high resistors. There
+the high range's IM3 rose only 1.26 dB per dB from -45 to -40 dBm, and at
+-45 dBm the products at 2 F1 - F2 and 2 F2 - F1 read -109.6 and -106.2 dBV
+(3.5 dB apart, where every locked corner gives them within 0.2 dB), so a
+term other than the cubic shows. The four readings lie at -4.03 to -10.14
+dBm, above the -12 dBm limit, but no intercept can be read. It was not
+analysed further and stands in ``signoff/pending``.
+
+Noise figure across mismatch at the hot corners
+-----------------------------------------------
+
+The spot noise figure over 30 fixed-seed samples spread from 3.98 to 4.52
+dB at ss_hot (sd 0.139) and from 4.02 to 4.29 dB at ff_hot_low (sd 0.079),
+against 4.42 dB, the specification's 4.5 dB less 0.08 dB for gate
+resistance (``signoff sim signoff/lna.toml noise --corner ss_hot --samples
+30``, extracted core, 4441cbe). The kit's mismatch is a threshold shift for
+every MOS instance, plus small terms for every res_high_po and MIM
+capacitor. To split the spread we ran the same 30 seeds with a copy of the
+kit's model files outside the tree, in which an instance parameter turns
+the mismatch term off. The draws stay the same, so each sample splits by
+device group, and the groups added up to the whole within 0.005 dB. A DC
+shift of 3 mV in series with each gate gave the same order.
+
+.. list-table:: Share of the spread, 4441cbe, 30 samples
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Group
+     - sd at ss_hot
+     - sd at ff_hot_low
+   * - Beta multiplier (xpref1, xpref2, xnref1, xnref2)
+     - 0.101 dB (69%)
+     - 0.055 dB (65%)
+   * - vbn3 diode (xnbn3)
+     - 0.045 dB (14%)
+     - 0.036 dB (28%)
+   * - vbn4 diode (xnbn4)
+     - 0.040 dB (11%)
+     - 0.003 dB
+   * - Mirror driver (xpdrv, xndrv)
+     - 0.026 dB (4%)
+     - 0.012 dB (3%)
+   * - M3
+     - 0.014 dB (1%)
+     - 0.011 dB (3%)
+   * - Every other group, each
+     - 0.007 dB or less
+     - 0.007 dB or less
+
+Every bias current follows Iref, and the noise figure moves by about 0.03
+dB per 1% of it, so the reference devices at 1.0 to 1.25 mV of sigma
+outweigh the replica diodes, whose sigma is larger (7.5 mV for the 0.5 um2
+vbn3 diode) but which move one transconductor each. The attempts, in order,
+on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Change
+     - Figures
+     - Kept
+   * - 1: M3 24 to 32 um, bias unchanged
+     - NF 4.22 to 4.01 dB at ss_hot, 4.13 to 3.86 dB at ff_hot_low, 0.16
+       mA more at tt. The gain step at ff_hot_low fell from 11.17 to
+       11.12 dB
+     - kept, with the bias below
+   * - 2: replica diodes made of their partners' fingers (one 4 um finger
+       for vbn3, 5 um fingers for vbn4)
+     - M4's current now tracks its diode over the corners. The narrow
+       vbn3 fingers had been standing in for a lower current density
+     - kept
+   * - 3: the reference devices at four times the area, L = 4 um
+     - The reference share at ss_hot halved and 30 samples spread 3.89
+       to 4.09 dB, but about 2 pF on pref did not follow the start-up
+       kick and the bias stayed off in ``function`` at tt, ss_cold and
+       ss_hot. A start-up pull 5 to 19 times wider started it, still
+       about 100 ns late at ss_cold
+     - dropped
+   * - 4: the PMOS reference pair at a lower W/L, for less gm/Id
+     - Sensitivity halved, but xnref2 left saturation at ff_hot_low (76
+       mV of Vds against 120 mV of Vdsat, Iref 17% low)
+     - dropped
+   * - 5: K = 16 with R retuned for the same Iref at tt
+     - The drop across R rose from 98 to 160 mV at tt, the sensitivity
+       to each reference device fell by a third, and pbias settled within
+       1 mV 40 ns after enable at ss_cold, against 80 to 130 ns before.
+       Iref spans 8.65 to 17.56 uA over the corners, against 8.35 to
+       18.34 uA
+     - kept
+   * - 6: mirror driver at 8 fingers and 4 x Iref
+     - Its share at ss_hot from 0.026 to 0.015 dB, for 25 uA at tt
+     - kept
+   * - 7: M3 and M4 mirrors at 20 fingers each (M3 0.76 mA, M4 4.09 mA
+       at tt)
+     - Each M4 finger moved NF at ss_hot by about 0.05 dB and the gain
+       step at ff_hot_low by 0.08 to 0.12 dB, and power bounded it
+     - kept
+
+With these sizes 30 samples spread 3.83 to 4.14 dB at ss_hot (sd 0.073),
+3.87 to 4.11 dB at ff_hot_low (sd 0.053) and 3.28 to 3.62 dB at tt. The
+beta multiplier is still the largest term (61% at ss_hot), then the vbn4
+diode (32%). The trial of bias mirrors and diodes at a quarter of their
+current was not run, because a diode at a quarter of its size doubles its
+own sigma. The current for M3 came from M4 instead, 0.26 mA less at tt.
+M1 now makes 0.4 to 3.1% of the output noise (``ratios``, schematic),
+against 0.09 to 0.84%, because M3 runs past the null, and IIP3 at ss_cold
+fell from -7.24 to -8.77 dBm.

@@ -14,7 +14,7 @@ signal from compressing the mixer. It steers current after the two
 transconductors have summed, so neither the input match nor the cancelling
 ratio moves. A second cascode M5b, 3.7 times M5's width and on the same
 gate, takes about 79% of the summed current to vdd through a PMOS switch,
-and the gain falls by 11.2 to 12.8 dB. Tied low, `low_gain` leaves the
+and the gain falls by 11.4 to 12.8 dB. Tied low, `low_gain` leaves the
 high-range amplifier that the specification's rows judge.
 
 ```
@@ -46,44 +46,48 @@ extraction are described in `doc/layout.rst`.
 
 The datasheet, `doc/datasheet.md` (`make datasheet`), gives every figure
 with its minimum, typical and maximum over the corners in both ranges, the
+per-corner tables of power, range changes and the cancelling ratio, the
 plots, the model's parameters by corner and the integration notes. It was
-generated from `signoff run signoff/lna.toml` on commit a66debb, which ended
-SIGNOFF PASS, and every figure below is from that run, with `lna_core`
-extracted from its layout (wiring capacitance, junction areas as drawn) and
-`lna_bias` simulated from its schematic, unless a row says otherwise. The
-model row compares the real-number model, with each corner's parameters from
-its own block runs, against the transistors. The worst value over the five
-locked corners is given, except where a row names fewer corners. The margin
-is the distance to the limit.
+generated from `signoff run signoff/lna.toml` on commit cd08f89, which
+ended SIGNOFF PASS (19 of 19 rows, 3 of 3 planted faults), and every figure
+below is from that run, with `lna_core` extracted from its layout (wiring
+capacitance, junction areas as drawn) and `lna_bias` simulated from its
+schematic, unless a row says otherwise. The model row compares the
+real-number model, with each corner's parameters from its own block runs,
+against the transistors. The worst value over the five locked corners is
+given, except where a row names fewer corners. The margin is the distance
+to the limit.
 
 Where a row of the specification states no range, its bench runs both
 ranges and the row takes the worse one: S11, IIP3, wake-up, disabled
 current, stability and the model's gain. Gain, noise figure, power and the
-function rows are the high range's. The last four rows are the project's
-own, for the low range.
+function rows are the high range's. The last five rows are the project's
+own: four for the low range and one for the noise figure across mismatch
+at the hot corners.
 
 | Row | Limit | Result | Worst corner | Margin | Netlist |
 |---|---|---|---|---|---|
-| Gain, pad node to mixer load, 0.3 to 1.0 GHz | at least 12 dB | 14.81 dB | ss_cold | 2.81 dB | extracted core |
-| S11 at the source, 0.3 to 1.0 GHz, worse range | at most -8 dB | -8.93 dB (low range) | ss_hot | 0.93 dB | extracted core |
-| Spot NF at 600 MHz | at most 4.5 dB | 4.22 dB | ss_hot | 0.28 dB | extracted core |
-| Spot NF, 30 mismatch samples at tt | at most 4.5 dB | 3.89 dB | tt, sample 29 | 0.61 dB | extracted core |
-| IIP3, tones at 500 and 510 MHz, -45 and -40 dBm, worse range | at least -12 dBm | -7.24 dBm (high range) | ss_cold | 4.76 dB | extracted core |
-| Wake-up to within 1 dB of final gain, four enables, 47 and 100 pF, worse range | at most 200 ns | 171.7 ns (high range) | ss_cold | 28.3 ns | extracted core |
+| Gain, pad node to mixer load, 0.3 to 1.0 GHz | at least 12 dB | 15.92 dB | ss_cold | 3.92 dB | extracted core |
+| S11 at the source, 0.3 to 1.0 GHz, worse range | at most -8 dB | -8.95 dB (low range) | ss_hot | 0.95 dB | extracted core |
+| Spot NF at 600 MHz | at most 4.5 dB | 3.96 dB | ff_hot_low | 0.54 dB | extracted core |
+| Spot NF, 30 mismatch samples at tt | at most 4.5 dB | 3.62 dB | tt, sample 20 | 0.88 dB | extracted core |
+| IIP3, tones at 500 and 510 MHz, -45 and -40 dBm, worse range | at least -12 dBm | -8.80 dBm (high range) | ss_cold | 3.20 dB | extracted core |
+| Wake-up to within 1 dB of final gain, four enables, 47 and 100 pF, worse range | at most 200 ns | 148.3 ns (high range) | ss_cold | 51.7 ns | extracted core |
 | Disabled supply current, worse range | at most 2 uA | 0.93 uA (low_gain high) | ff_hot | 1.07 uA | extracted core |
-| Active power | at most 12 mW | 11.47 mW | tt | 0.53 mW | extracted core |
-| Function, whole LNA in transient at tt | at least 12 dB | 18.24 dB | tt | 6.24 dB | extracted core |
-| Function at every corner | at least 12 dB | 16.51 dB | ss_cold | 4.51 dB | extracted core |
-| Stability, least mu 10 MHz to 10 GHz, 1 nH a rail, worse range | at least 1 | 1.128 (low range, 10 GHz) | ss_hot | 0.128 | extracted core |
+| Active power | at most 12 mW | 11.69 mW | tt | 0.31 mW | extracted core |
+| Function, whole LNA in transient at tt | at least 12 dB | 18.97 dB | tt | 6.97 dB | extracted core |
+| Function at every corner | at least 12 dB | 17.17 dB | ff_hot_low | 5.17 dB | extracted core |
+| Stability, least mu 10 MHz to 10 GHz, 1 nH a rail, worse range | at least 1 | 1.128 (10 GHz) | ss_hot | 0.128 | extracted core |
 | Stability, least mu 10 MHz to 100 GHz (the row's figure) | at least 1 | 1.0019 (low range, 100 GHz) | ss_hot | 0.0019 | extracted core |
 | Bias start-up, slow and fast supply ramp | 95 to 105% | 100% | all | 5% | bias schematic |
-| Model gain against transistors, 600 MHz tone at -30 dBm, worse range | at most 0.5 dB | 0.021 dB (high range) | ss_cold | 0.479 dB | model against extracted core |
-| NF stretch at tt | 3.5 dB | 3.62 dB (missed) | tt | -0.12 dB | extracted core |
-| IIP3 stretch at tt | -6 dBm | -6.82 dBm (missed) | tt | -0.82 dB | extracted core |
-| Gain step, high less low range at 600 MHz | 11 to 13 dB | 11.17 to 12.81 dB | ff_hot_low, ss_hot | 0.17 dB | extracted core |
-| Spot NF at 600 MHz, low range | at most 10 dB | 9.45 dB | ss_hot | 0.55 dB | extracted core |
+| Model gain against transistors, 600 MHz tone at -30 dBm, worse range | at most 0.5 dB | 0.011 dB | ff_hot_low | 0.489 dB | model against extracted core |
+| NF stretch at tt | 3.5 dB | 3.41 dB (met) | tt | 0.09 dB | extracted core |
+| IIP3 stretch at tt | -6 dBm | -8.12 dBm (missed) | tt | -2.12 dB | extracted core |
+| Gain step, high less low range at 600 MHz | 11 to 13 dB | 11.40 to 12.78 dB | ff_hot_low, ss_hot | 0.22 dB | extracted core |
+| Spot NF at 600 MHz, low range | at most 10 dB | 8.73 dB | ff_hot_low | 1.27 dB | extracted core |
 | Range change, tone within 1 dB of its final gain, slower edge | at most 100 ns | 8.3 ns | tt | 91.7 ns | extracted core |
-| Low-range gain flatness, 0.3 to 1.0 GHz | at most 3 dB | 1.91 dB | ss_hot | 1.09 dB | extracted core |
+| Low-range gain flatness, 0.3 to 1.0 GHz | at most 3 dB | 2.12 dB | ss_hot | 0.88 dB | extracted core |
+| Spot NF, 30 mismatch samples at ss_hot and at ff_hot_low | at most 4.42 dB | 4.14 dB | ss_hot, sample 20 | 0.28 dB | extracted core |
 
 The stability row's wording says 10 MHz to 10 GHz, and `stab` sweeps to
 100 GHz and reports the least mu of the whole sweep as the row's figure. That
@@ -93,98 +97,48 @@ power gain left, so the margin is the in-band figure, `mu_inband_min`, which
 The specification states IIP3 on the schematic. Here it is taken on the
 extracted core, which is the harder case.
 
-Both runs ended SIGNOFF PASS: `signoff run signoff/lna.toml` on commit
-a66debb (every row and its three planted circuit faults) and `signoff run
-signoff/lna_core.toml` from `make layout` on the drawn core of this tree
-(DRC, LVS, its own gain row and the planted layout fault).
-`signoff/pending`, which `make check` prints at the end, holds one row of
-the project's own, the IIP3 reading at one crossing (see Crossings).
-The two stretch rows are printed and gate nothing. The range circuit cost
-the high range 0.12 dB of NF at ss_hot and 0.9 dB of gain at 1 GHz and
-ss_cold, against the core before the low range was added (4.10 and 15.70
-dB); `doc/failures.rst` gives the attempts.
+Both configurations ended SIGNOFF PASS on cd08f89: `signoff run
+signoff/lna.toml` (every row and its three planted circuit faults) and
+`signoff run signoff/lna_core.toml` (DRC, LVS, extraction, its own gain row
+and the planted layout fault). `signoff/pending`, which `make check` prints
+at the end, holds one row of the project's own, the IIP3 reading at one
+crossing (see Crossings). The two stretch rows are printed and gate
+nothing; the noise-figure stretch is now met at tt.
 
-The model's gain agrees with the transistors within 0.03 dB at every corner
-in both ranges. Over an input sweep at tt (`make model`) it keeps the gain
-and IIP3 of the transistors to about -25 dBm per tone, and being a cubic it
-compresses 1 dB earlier than the transistors (`doc/records/model_linearity.md`,
-`doc/model.rst`).
+The noise figure across mismatch was spread mostly by the beta multiplier's
+reference devices, because every bias current follows Iref. The multiplier
+now runs at K = 16, its mirror driver at eight fingers, and each replica
+diode is built of its partner's fingers. M3 went from 24 to 32 um, past the
+null of M1's noise, which buys more signal than the M1 noise it leaves (M1
+now makes 0.4 to 3.1% of the output noise, schematic), and M4 gave up 0.26 mA to pay
+for it. Against the landed design the worst spot NF fell from 4.22 to 3.96
+dB, the worst of 30 samples at ss_hot from 4.52 to 4.14 dB, and IIP3 at
+ss_cold from -7.24 to -8.80 dBm. `doc/failures.rst` gives the split of the
+spread by device group and every attempt.
 
-### Low gain range
+The gate resistance of M3, M4, M5 and M5b, which neither the kit model nor
+a capacitance-only extraction sees, adds 0.07 to 0.10 dB to the spot NF in
+a hand run on the extracted decks (`doc/layout.rst`, Gate resistance). With
+it the worst spot figure is 4.05 dB at ff_hot_low and 4.23 dB over the
+crossings, and the low range's is 9.34 dB.
 
-| Corner | Gain at 600 MHz, high | Gain at 600 MHz, low | Step | Low-range NF at 0.6 GHz | IIP3 high, low | DC step at the mixer node, up, down |
-|---|---|---|---|---|---|---|
-| tt | 18.27 dB | 5.53 dB | 12.74 dB | 8.57 dB | -6.82, -5.97 dBm | 362, -305 mV |
-| ss_cold | 16.62 dB | 3.91 dB | 12.71 dB | 8.33 dB | -7.24, -6.42 dBm | 222, -195 mV |
-| ss_hot | 18.22 dB | 5.41 dB | 12.81 dB | 9.45 dB | -6.64, -5.67 dBm | 396, -352 mV |
-| ff_hot_low | 16.76 dB | 5.59 dB | 11.17 dB | 9.02 dB | -6.18, -4.55 dBm | 456, -380 mV |
-| ff_hot | 18.26 dB | 6.73 dB | 11.53 dB | 8.76 dB | -6.51, -5.42 dBm | 549, -446 mV |
+The model's gain agrees with the transistors within 0.02 dB at every corner
+in both ranges. `make model`, which also records the input sweeps of both
+ranges and the model against them, was not rerun for these sizes. Its
+records in `doc/records/` and the compression points in the datasheet come
+from `make model` on 4919de5, the previous sizing (`doc/model.rst`).
 
-The step is set by the width ratio of M5b to M5, but the high range loses
-part of M4's current into gds4 and gds5 where it is squeezed (fast and hot),
-so the step is smallest at ff_hot_low. The low-range NF at 1.0 GHz reaches
-10.17 dB at ss_hot, where only the spot figure at 600 MHz is bound.
-Over an input sweep at tt (`make model`, `doc/records/linearity_low.md`),
-the low range compresses 1 dB at +1.9 dBm available power against -11.1 dBm
-in the high range, and its IIP3 in the 3:1 region reads -7.1 dBm at worst
-against -7.5 dBm. A range change moves `rfout` by 0.2 to 0.55 V. That step passes the
-mixer's coupling capacitor and decays in about 105 ns at the mixer node, so
-the range should change in a receive gap (see Integration).
-
-### Noise figure across the band
-
-The row is the spot figure at 600 MHz, high range. The `noise` bench also
-prints the band edges.
-
-| Corner | NF at 0.3 GHz | NF at 0.6 GHz | NF at 1.0 GHz |
-|---|---|---|---|
-| tt | 3.66 dB | 3.62 dB | 3.98 dB |
-| ss_cold | 3.30 dB | 3.39 dB | 3.93 dB |
-| ss_hot | 4.08 dB | 4.22 dB | 4.83 dB |
-| ff_hot_low | 4.25 dB | 4.13 dB | 4.41 dB |
-| ff_hot | 4.11 dB | 3.90 dB | 4.12 dB |
-
-At 1.0 GHz and ss_hot the noise figure reaches 4.83 dB, where the
-specification binds only the spot figure at 600 MHz. The gate resistance of
-M4, M5 and M5b, which neither the kit model nor a capacitance-only
-extraction sees, adds 0.06 to 0.10 dB to the spot figure in a hand run on
-the extracted decks (`doc/layout.rst`, Gate resistance). With it the worst
-spot figure is 4.30 dB at ss_hot and 4.32 dB over the crossings, and the
-low range's is 9.81 dB.
-
-### Supply current and power
-
-Taken by `wake` once the last enable has settled, with the input tone
-applied, in each range.
-
-| Corner | Supply | Current, high | Power, high | Current, low | Power, low |
-|---|---|---|---|---|---|
-| tt | 1.80 V | 6.37 mA | 11.47 mW | 6.55 mA | 11.79 mW |
-| ss_cold | 1.62 V | 3.58 mA | 5.79 mW | 3.69 mA | 5.98 mW |
-| ss_hot | 1.62 V | 5.80 mA | 9.39 mW | 5.94 mA | 9.62 mW |
-| ff_hot_low | 1.62 V | 9.15 mA | 14.83 mW | 10.09 mA | 16.35 mW |
-| ff_hot | 1.98 V | 10.88 mA | 21.54 mW | 11.71 mA | 23.19 mW |
-
-The low range draws 2 to 10% more, because nc still rises by 25 to 80 mV
-when the cascodes share the current at a lower density (schematic
-operating points), and M4's current
-grows with its Vds. The power row is the high range's.
-
-The constant-gm bias holds gm R constant, so the current spreads by three
-to one over the corners. Every poly resistor stays at or under 100 uA per
-um of width at its worst corner and crossing (R1 at 98 uA per um at
-ff_hot, `signoff sim benches/crossings.toml density --schematic`).
-
-### Cancelling ratio
-
-At tt the design ratio R1/(Rs || R_B) is 11.85. The ratio that the circuit
-sets, gm4 |v(g4)/v(rfin)| over gm3 |v(g3)/v(n1)|, is 12.50, and the null
-that M1's noise needs, from a test current across M1, is 11.78 at -0.09
-degrees. M1 makes 0.12% of the output noise. These come from `signoff sim
-signoff/lna.toml ratios --schematic`, because they read device probes, which
-the extracted core renumbers. Over the corners the null moves with the poly
-resistors (10.7 to 13.2) and the set ratio with the devices (11.3 to 12.9),
-and M1's share stays under 0.9%.
+Per corner, the datasheet gives the gain, noise figure at 0.3, 0.6 and 1.0
+GHz and IIP3 of each range (Characteristics), the supply current and power
+(Supply current and power), the range change (Changing range) and the
+cancelling ratio (Cancelling ratio). The low range's NF at 1.0 GHz reaches
+9.47 dB at ss_hot, where only the spot figure at 600 MHz is bound, and the
+high range's reaches 4.47 dB. A range change moves the mixer node by 0.21
+to 0.50 V, which decays in about 105 ns (see Integration). The constant-gm
+bias holds gm R constant, so the supply current spreads from 3.93 mA at
+ss_cold to 10.11 mA at ff_hot. Every poly resistor stays at or under 100 uA
+per um of width at its worst corner (XRc4 at 95.3 uA per um at ff_hot,
+`signoff sim signoff/lna.toml density --schematic`).
 
 ### Crossings
 
@@ -239,15 +193,15 @@ per um at ff_hot).
 
 ## Integration
 
-- `rfin` sits at 0.32 to 0.61 V over the corners and must be AC coupled off
+- `rfin` sits at 0.34 to 0.58 V over the corners and must be AC coupled off
   chip with at most 100 pF. Wake-up is specified with 47 and 100 pF.
 - `lna_core` holds its own 300 pF damped supply decap. With it and 0.5 to
-  2 nH of bond wire on each rail, the extracted core keeps gain at 14.86 dB
-  or more, S11 at -9.12 dB or less and NF at 4.24 dB or less over the
+  2 nH of bond wire on each rail, the extracted core keeps gain at 15.97 dB
+  or more, S11 at -9.10 dB or less and NF at 3.97 dB or less over the
   corners in the high range (`signoff sim signoff/lna.toml rails --at
-  lrail=0.5n,1n,2n`), and in both ranges mu stays at least 1.128 up to 10
-  GHz and 1.0019 over the whole sweep from 0.5 to 3 nH a rail (`stab --at
-  lrail=0.5n,2n,3n`). A copy of the core without the decap fell to mu 0.97
+  lrail=0.5n,1n,2n` on cd08f89), and in both ranges mu stays at least 1.128
+  up to 10 GHz and 1.0019 over the whole sweep from 0.5 to 3 nH a rail
+  (`stab --at lrail=0.5n,2n,3n`, the same commit). A copy of the core without the decap fell to mu 0.97
   at 1 nH on the schematic, before the low range was added.
 - `rfout` must drive a load on the same die and ground, as the mixer is. The
   `stab` bench puts port 2 and the mixer load on chip vss. With port 2 on the
@@ -259,9 +213,9 @@ per um at ff_hot).
   within 177 ns. Shorter off times were not run.
 - `low_gain` is a CMOS input, high for the low range, and must not float.
   The tone settles within 8.3 ns of a change either way (`range`), but the
-  DC level of `rfout` moves by 0.2 to 0.55 V, which reaches the mixer node
-  through its coupling capacitor and decays with about 105 ns in the bench's
-  50 pF and 2 kohm. Change range in a receive gap, or give the mixer a
+  step in the DC level of `rfout` passes the mixer's coupling capacitor,
+  reaches 0.21 to 0.50 V at the mixer node and decays with about 105 ns in
+  the bench's 50 pF and 2 kohm. Change range in a receive gap, or give the mixer a
   coupling time constant that suits the receiver. With `en` low the range
   input draws no current and the disabled current is 0.93 uA at ff_hot with
   `low_gain` high (0.75 uA with it low). The LNA wakes in the range that
@@ -280,18 +234,17 @@ apt-get install -y make tcl8.6 tcllib && make typ BAND=0.3:1.0G
 ```
 
 `.ci/run` installs the packages that it uses and runs the test command,
-`make check`: the tcltest suites, the GDS of the core, `signoff run` on each
-configuration in `signoff/`, the datasheet check, and then the pending list.
-With both gain ranges, `signoff run signoff/lna.toml` alone took 38 min of
-wall time on 8 cores (commit a66debb), over the target of 30 minutes,
-because `wake` and `model` each run about 15 to 20 min a corner on the
-extracted core. Their time-out is 60 minutes. A clean-clone run of
-`.ci/run` on commit 3ece0bb, with an empty HOME and `../shared` beside it,
-passed the 347 tcltest cases, ended SIGNOFF PASS on both configurations
-(18 of 18 rows and 3 of 3 faults for `lna`, DRC, LVS, extraction, its row
-and the layout fault for `lna_core`) and matched the datasheet. `make check`
-took 4581 s there, while `make model` ran in a second clone on the same 8
-cores. It was not timed on a machine with fewer cores.
+`make check`: the tcltest suites (every file in its own tclsh, side by
+side), the GDS of the core, `signoff run` on each configuration in
+`signoff/` with the run time of each bench after it
+(`benches/runtimes.tcl`), the datasheet check, and then the pending list.
+It ends by printing the time of `make check` and the CPU time of every
+process under it. Every transient deck solves with KLU and runs the
+coarsest step that leaves its figures where a run at half the old step puts
+them (`doc/failures.rst`, Run time of continuous integration). On 8 cores
+that other jobs were loading (load average 8 to 15), `signoff run
+signoff/lna.toml` on cd08f89 took 2368 s of wall time and 8469 s of user
+CPU in all.
 
 `make datasheet` also needs gnuplot (`apt-get install -y gnuplot-nox`) for
 its plots. Run on the same clean clone after its `.ci/run`, it left the
@@ -306,7 +259,7 @@ when an input of it is absent.
 |---|---|
 | `typ` | whole LNA at typical, gain, S11 and NF over `BAND` (start:stop, for example `0.3:1.0G`) in both ranges, schematic |
 | `corners` | every bench that carries a row at every locked corner (`signoff sim`) |
-| `crossings` | the same benches at the locked corners and four crossings that they leave out |
+| `crossings` | the same benches at the four crossings that the locked corners leave out, each into `build/signoff/crossings.BENCH` |
 | `test` | tcltest suites (`tests/all.tcl`) |
 | `layout` | draws `lna_core` into `build/layout/`, redraws `doc/lna_core.png` and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, its row) |
 | `post` | `ac` and `noise` on the extracted core at every corner |
@@ -320,7 +273,7 @@ when an input of it is absent.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `lna_cg`, `lna_cancel`, `lna_combiner`, `lna_enable`, `lna_decap`, `lna_bias`, and the levels `lna_core` and `lna` |
 | `layout/` | `lna_core.tcl`, the Magic script that draws the core, and `picture.py` for its PNG |
-| `benches/` | the bench fixture, one ngspice deck a bench, `post/` with the Tcl measurement scripts, and the crossings configuration |
+| `benches/` | the bench fixture, one ngspice deck a bench, `post/` with the Tcl measurement scripts, the crossings configuration and `runtimes.tcl`, which sums the run time of a sign-off run by bench |
 | `model/` | the real-number model `lna.sv` with its parameter list `lna_parameters.svh`, its testbench `lna_check.sv` and drive top `lna_drive.sv`, the model bench (`model.tcl`, `blocks.sp`, `derive.tcl`) and the record scripts of `make model` |
 | `signoff/` | the locked limits, `lna.toml` (every row, on the whole LNA), `lna_core.toml` (the drawn core, kind analog) and `pending` |
 | `tests/` | tcltest suites, with the inputs that the project writes in `cases/` and the planted faults in `faults/` |
@@ -341,7 +294,7 @@ nets only, so that they run on the extracted core.
 | `ac` | gain from the pad node into the mixer node and S11 at the source, 0.3 to 1.0 GHz in 10 MHz steps, then 0.1 to 3 GHz for the datasheet plot, in each range, with the step at 600 MHz and the low range's flatness |
 | `noise` | spot NF at 600 MHz, and NF at 0.3 and 1.0 GHz, in each range |
 | `ratios` | design ratio, the ratio that the circuit sets, the null from a test current across M1, and the noise shares (schematic only, no row) |
-| `iip3` | two tones at -45 and then -40 dBm each, after five R_g4 C_c4 constants, in each range, IIP3 by `benches/post/iip3.tcl`, which fails when IM3 does not rise 3 +/- 0.2 dB per dB |
+| `iip3` | two tones at -45 and then -40 dBm each, read over the last beat period after a 210 ns lead-in, in each range, IIP3 by `benches/post/iip3.tcl`, which fails when IM3 does not rise 3 +/- 0.2 dB per dB |
 | `function` | enable rises, a 600 MHz tone reaches the mixer load, and the DC points of `rfin`, `n1` and M1's Vds, then the low range's gain from the same run |
 | `wake` | enable rises from off and again after 20, 100 and 500 ns off, with 47 and 100 pF DC blocks, in each range, the slowest edge by `benches/post/settle.tcl`, and active power |
 | `off` | supply current with enable low, from a 2 us transient, with `low_gain` low and high |

@@ -16,7 +16,7 @@ signal adds. The cancelling ratio is gm4/gm3 = R1/(Rs || R_B).
 A second, lower gain range is selected with `low_gain`. In the low range a
 second cascode (M5b) beside M5 and a PMOS switch to vdd steer about 78% of
 the summed signal current away from the load, so the gain at 600 MHz falls
-by 11.17 to 12.81 dB over the corners while the input stages run as before.
+by 11.40 to 12.78 dB over the corners while the input stages run as before.
 
 ```
  50 ohm source, DC block, 1 nH bond wire, 150 fF pad      (bench fixture)
@@ -52,9 +52,9 @@ otherwise.
 | `vdd` | supply | supply, 1.62 to 1.98 V |
 | `vss` | ground | ground and substrate |
 | `en` | input | CMOS level, high enables the LNA, low powers every block down |
-| `low_gain` | input | CMOS level, high selects the low gain range (11.17 to 12.81 dB less gain at 600 MHz), low the high range. Tied low, the IP is the high-range amplifier |
-| `rfin` | input | RF input at the pad node, at 0.32 to 0.61 V DC over the corners, AC coupled off chip |
-| `rfout` | output | RF output to the mixer input on the same die, at 0.95 to 1.31 V DC |
+| `low_gain` | input | CMOS level, high selects the low gain range (11.40 to 12.78 dB less gain at 600 MHz), low the high range. Tied low, the IP is the high-range amplifier |
+| `rfin` | input | RF input at the pad node, at 0.34 to 0.58 V DC over the corners, AC coupled off chip |
+| `rfout` | output | RF output to the mixer input on the same die, at 0.99 to 1.28 V DC |
 
 `lna_core` also has the bias ports `vbn3`, `vbn4`, `vcg` and `vcasc`, which
 `lna` joins to `lna_bias`.
@@ -87,11 +87,11 @@ referred to a source at 290 K.
 ## Characteristics
 
 Min and max are taken over the five corners and typ is tt, unless a row
-names fewer places. For the mismatch row, min and max are over the 30
-samples and typ is their mean. Every figure comes from the bench named in
-its row in the run above, except the compression points, which come from the
-linearity records of `make model` at tt (`doc/records/linearity.md` and
-`doc/records/linearity_low.md`). A limit is the specification's or the
+names fewer places. For the mismatch rows, min and max are over their
+samples and typ is the mean of them all. Every figure comes from the bench
+named in its row in the run above, except the compression points, which come
+from the linearity records of `make model` at tt (`doc/records/linearity.md`
+and `doc/records/linearity_low.md`). A limit is the specification's or the
 project's own.
 
 The range column names the gain range of a row. A row of both ranges gives
@@ -103,50 +103,51 @@ range.
 
 | Characteristic | Range | Limit | Min | Typ | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | high | at least 12 | 14.81 (ss_cold) | 16.96 | 17.28 (ff_hot) | dB | extracted core with the bias schematic | `ac` |
-| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | low |  | 2.66 (ss_cold) | 4.63 | 6.14 (ff_hot) | dB | extracted core with the bias schematic | `ac` |
-| Gain at 600 MHz | high |  | 16.62 (ss_cold) | 18.27 | 18.27 (tt) | dB | extracted core with the bias schematic | `ac` |
-| Gain at 600 MHz | low |  | 3.91 (ss_cold) | 5.53 | 6.73 (ff_hot) | dB | extracted core with the bias schematic | `ac` |
-| Gain step at 600 MHz, high range less low range | both | at least 11, at most 13 | 11.17 (ff_hot_low) | 12.74 | 12.81 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
-| Gain flatness, greatest less least over 0.3 to 1.0 GHz | low | at most 3 | 0.86 (ff_hot) | 1.32 | 1.91 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
-| S11 at the source, greatest over 0.3 to 1.0 GHz | high | at most -8 | -9.78 (tt) | -9.78 | -9.14 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
-| S11 at the source, greatest over 0.3 to 1.0 GHz | low | at most -8 | -10.39 (ff_hot) | -9.93 | -8.93 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
-| Spot noise figure at 600 MHz | high | at most 4.5 | 3.39 (ss_cold) | 3.62 | 4.22 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
-| Spot noise figure at 600 MHz | low | at most 10 | 8.33 (ss_cold) | 8.57 | 9.45 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
-| Noise figure at 0.3 GHz | high |  | 3.30 (ss_cold) | 3.66 | 4.25 (ff_hot_low) | dB | extracted core with the bias schematic | `noise` |
-| Noise figure at 0.3 GHz | low |  | 8.22 (ss_cold) | 8.64 | 9.27 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
-| Noise figure at 1.0 GHz | high |  | 3.93 (ss_cold) | 3.98 | 4.83 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
-| Noise figure at 1.0 GHz | low |  | 8.99 (ss_cold) | 9.02 | 10.17 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
-| Spot noise figure, 30 mismatch samples at tt | high | at most 4.5 | 3.41 (tt sample 26) | 3.63 | 3.89 (tt sample 29) | dB | extracted core with the bias schematic | `noise` |
-| IIP3, tones at 500 and 510 MHz | high | at least -12 | -7.24 (ss_cold) | -6.82 | -6.18 (ff_hot_low) | dBm | extracted core with the bias schematic | `iip3` |
-| IIP3, tones at 500 and 510 MHz | low | at least -12 | -6.42 (ss_cold) | -5.97 | -4.55 (ff_hot_low) | dBm | extracted core with the bias schematic | `iip3` |
+| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | high | at least 12 | 15.92 (ss_cold) | 17.60 | 17.60 (tt) | dB | extracted core with the bias schematic | `ac` |
+| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | low |  | 3.72 (ss_cold) | 5.25 | 6.10 (ff_hot) | dB | extracted core with the bias schematic | `ac` |
+| Gain at 600 MHz | high |  | 17.19 (ff_hot_low) | 19.02 | 19.46 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
+| Gain at 600 MHz | low |  | 5.09 (ss_cold) | 6.27 | 6.79 (ff_hot) | dB | extracted core with the bias schematic | `ac` |
+| Gain step at 600 MHz, high range less low range | both | at least 11, at most 13 | 11.40 (ff_hot_low) | 12.75 | 12.78 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
+| Gain flatness, greatest less least over 0.3 to 1.0 GHz | low | at most 3 | 0.99 (ff_hot) | 1.49 | 2.12 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
+| S11 at the source, greatest over 0.3 to 1.0 GHz | high | at most -8 | -9.78 (ff_hot) | -9.78 | -9.20 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
+| S11 at the source, greatest over 0.3 to 1.0 GHz | low | at most -8 | -10.38 (ff_hot) | -9.89 | -8.95 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
+| Spot noise figure at 600 MHz | high | at most 4.5 | 3.17 (ss_cold) | 3.41 | 3.96 (ff_hot_low) | dB | extracted core with the bias schematic | `noise` |
+| Spot noise figure at 600 MHz | low | at most 10 | 7.63 (ss_cold) | 8.00 | 8.73 (ff_hot_low) | dB | extracted core with the bias schematic | `noise` |
+| Noise figure at 0.3 GHz | high |  | 3.14 (ss_cold) | 3.46 | 4.05 (ff_hot_low) | dB | extracted core with the bias schematic | `noise` |
+| Noise figure at 0.3 GHz | low |  | 7.50 (ss_cold) | 8.03 | 8.82 (ff_hot_low) | dB | extracted core with the bias schematic | `noise` |
+| Noise figure at 1.0 GHz | high |  | 3.64 (ss_cold) | 3.74 | 4.47 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
+| Noise figure at 1.0 GHz | low |  | 8.35 (ss_cold) | 8.54 | 9.47 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
+| Spot noise figure, 30 mismatch samples at tt | high | at most 4.5 | 3.28 (tt sample 3) | 3.43 | 3.62 (tt sample 20) | dB | extracted core with the bias schematic | `noise` |
+| Spot noise figure, 30 mismatch samples at ss_hot and ff_hot_low | high | at most 4.42 | 3.83 (ss_hot sample 3) | 3.97 | 4.14 (ss_hot sample 20) | dB | extracted core with the bias schematic | `noise` |
+| IIP3, tones at 500 and 510 MHz | high | at least -12 | -8.80 (ss_cold) | -8.12 | -6.93 (ff_hot_low) | dBm | extracted core with the bias schematic | `iip3` |
+| IIP3, tones at 500 and 510 MHz | low | at least -12 | -8.01 (ss_cold) | -7.53 | -5.60 (ff_hot_low) | dBm | extracted core with the bias schematic | `iip3` |
 | Input 1 dB compression point, 600 MHz tone | high |  |  | -11.10 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |
 | Input 1 dB compression point, 600 MHz tone | low |  |  | 1.93 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |
-| Gain in transient, enable rising, 600 MHz tone | high | at least 12 | 16.51 (ss_cold) | 18.24 | 18.24 (ff_hot) | dB | extracted core with the bias schematic | `function` |
-| Gain in transient, enable rising, 600 MHz tone | low |  | 3.81 (ss_cold) | 5.49 | 6.71 (ff_hot) | dB | extracted core with the bias schematic | `function` |
-| M1 drain-source voltage | high |  | 0.42 (ff_hot_low) | 0.78 | 0.89 (ss_cold) | V | extracted core with the bias schematic | `function` |
-| DC level of rfin | high |  | 0.32 (ss_cold) | 0.45 | 0.61 (ff_hot) | V | extracted core with the bias schematic | `function` |
-| DC level of rfout | high |  | 0.95 (ff_hot_low) | 1.28 | 1.31 (ss_cold) | V | extracted core with the bias schematic | `function` |
-| DC level of rfout | low |  | 1.47 (ff_hot_low) | 1.69 | 1.80 (ff_hot) | V | extracted core with the bias schematic | `function` |
-| Wake-up to within 1 dB of final gain, 47 and 100 pF | high | at most 200 | 28.3 (ff_hot) | 105.0 | 171.7 (ss_cold) | ns | extracted core with the bias schematic | `wake` |
-| Wake-up to within 1 dB of final gain, 47 and 100 pF | low | at most 200 | 55.0 (ff_hot) | 103.3 | 166.7 (ss_cold) | ns | extracted core with the bias schematic | `wake` |
-| Active power, settled, input tone applied | high | at most 12 at tt | 5.79 (ss_cold) | 11.47 | 21.54 (ff_hot) | mW | extracted core with the bias schematic | `wake` |
-| Active power, settled, input tone applied | low |  | 5.98 (ss_cold) | 11.79 | 23.19 (ff_hot) | mW | extracted core with the bias schematic | `wake` |
-| Active supply current | high |  | 3.58 (ss_cold) | 6.37 | 10.88 (ff_hot) | mA | extracted core with the bias schematic | `wake` |
-| Active supply current | low |  | 3.69 (ss_cold) | 6.55 | 11.71 (ff_hot) | mA | extracted core with the bias schematic | `wake` |
+| Gain in transient, enable rising, 600 MHz tone | high | at least 12 | 17.17 (ff_hot_low) | 18.97 | 19.40 (ss_hot) | dB | extracted core with the bias schematic | `function` |
+| Gain in transient, enable rising, 600 MHz tone | low |  | 5.03 (ss_cold) | 6.23 | 6.76 (ff_hot) | dB | extracted core with the bias schematic | `function` |
+| M1 drain-source voltage | high |  | 0.45 (ff_hot_low) | 0.79 | 0.86 (ss_cold) | V | extracted core with the bias schematic | `function` |
+| DC level of rfin | high |  | 0.34 (ss_cold) | 0.45 | 0.58 (ff_hot) | V | extracted core with the bias schematic | `function` |
+| DC level of rfout | high |  | 0.99 (ff_hot_low) | 1.28 | 1.28 (tt) | V | extracted core with the bias schematic | `function` |
+| DC level of rfout | low |  | 1.48 (ff_hot_low) | 1.69 | 1.82 (ff_hot) | V | extracted core with the bias schematic | `function` |
+| Wake-up to within 1 dB of final gain, 47 and 100 pF | high | at most 200 | 80.0 (ff_hot) | 98.3 | 148.3 (ss_cold) | ns | extracted core with the bias schematic | `wake` |
+| Wake-up to within 1 dB of final gain, 47 and 100 pF | low | at most 200 | 71.7 (ff_hot) | 91.7 | 135.0 (ss_cold) | ns | extracted core with the bias schematic | `wake` |
+| Active power, settled, input tone applied | high | at most 12 at tt | 6.37 (ss_cold) | 11.69 | 20.03 (ff_hot) | mW | extracted core with the bias schematic | `wake` |
+| Active power, settled, input tone applied | low |  | 6.57 (ss_cold) | 12.02 | 21.31 (ff_hot) | mW | extracted core with the bias schematic | `wake` |
+| Active supply current | high |  | 3.93 (ss_cold) | 6.49 | 10.11 (ff_hot) | mA | extracted core with the bias schematic | `wake` |
+| Active supply current | low |  | 4.06 (ss_cold) | 6.68 | 10.76 (ff_hot) | mA | extracted core with the bias schematic | `wake` |
 | Disabled supply current, en low | high | at most 2 at ff_hot |  |  | 0.75 (ff_hot) | uA | extracted core with the bias schematic | `off` |
 | Disabled supply current, en low | low | at most 2 at ff_hot |  |  | 0.93 (ff_hot) | uA | extracted core with the bias schematic | `off` |
-| Range change, tone within 1 dB of final gain, slower edge | both | at most 100 | 3.3 (ff_hot_low) | 8.3 | 8.3 (tt) | ns | extracted core with the bias schematic | `range` |
-| Range change, DC step at the mixer node, larger edge | both |  | 222 (ss_cold) | 362 | 549 (ff_hot) | mV | extracted core with the bias schematic | `range` |
-| Least mu, 10 MHz to 10 GHz, 1 nH a rail | both | at least 1 | 1.1282 (ss_hot) | 1.1647 | 1.2116 (ff_hot) |  | extracted core with the bias schematic | `stab` |
+| Range change, tone within 1 dB of final gain, slower edge | both | at most 100 | 5.0 (ss_hot) | 8.3 | 8.3 (tt) | ns | extracted core with the bias schematic | `range` |
+| Range change, DC step at the mixer node, larger edge | both |  | 239 (ss_cold) | 361 | 498 (ff_hot) | mV | extracted core with the bias schematic | `range` |
+| Least mu, 10 MHz to 10 GHz, 1 nH a rail | both | at least 1 | 1.1285 (ss_hot) | 1.1646 | 1.2096 (ff_hot_low) |  | extracted core with the bias schematic | `stab` |
 | Least mu, 10 MHz to 100 GHz, 1 nH a rail | both | at least 1 | 1.0019 (ss_hot) | 1.0022 | 1.0028 (ff_hot_low) |  | extracted core with the bias schematic | `stab` |
 | Bias reference after a 100 us supply ramp | high | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core with the bias schematic | `startup` |
 | Bias reference after a 1 ns supply ramp | high | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core with the bias schematic | `startup` |
-| Model gain less transistor gain at 600 MHz | high | at most 0.5 | 0.00 (ff_hot) | 0.00 | 0.02 (ss_cold) | dB | model | `model` |
-| Model gain less transistor gain at 600 MHz | low | at most 0.5 | 0.00 (ss_hot) | 0.01 | 0.01 (ff_hot) | dB | model | `model` |
+| Model gain less transistor gain at 600 MHz | high | at most 0.5 | 0.00 | 0.00 | 0.00 | dB | model | `model` |
+| Model gain less transistor gain at 600 MHz | low | at most 0.5 | 0.00 (ss_cold) | 0.01 | 0.01 (ff_hot_low) | dB | model | `model` |
 
 The stability margin is read from 10 MHz to 10 GHz, where the least mu of
-either range is 1.1282 (ss_hot, at 10 GHz), 0.1282 above the limit. The
+either range is 1.1285 (ss_hot, at 10 GHz), 0.1285 above the limit. The
 stability row judges the whole sweep to 100 GHz, whose least mu is 1.0019
 (ss_hot, at 100 GHz). Near the end of the sweep mu tends to 1 because the
 devices have no power gain left, so that figure says little about the
@@ -156,8 +157,8 @@ The stretch goals gate nothing and are given for reference.
 
 | Goal | Limit | Value | Unit | Corner | Result |
 |---|---|---|---|---|---|
-| nf_stretch | at most 3.5 | 3.62 | dB | tt | missed |
-| iip3_stretch | at least -6 | -6.82 | dBm | tt | missed |
+| nf_stretch | at most 3.5 | 3.41 | dB | tt | met |
+| iip3_stretch | at least -6 | -8.12 | dBm | tt | missed |
 
 ### Gain and match
 
@@ -236,11 +237,11 @@ specification is the high range's.
 
 | Corner | Supply | Current, high range | Power, high range | Current, low range | Power, low range |
 |---|---|---|---|---|---|
-| tt | 1.80 V | 6.37 mA | 11.47 mW | 6.55 mA | 11.79 mW |
-| ss_cold | 1.62 V | 3.58 mA | 5.79 mW | 3.69 mA | 5.98 mW |
-| ss_hot | 1.62 V | 5.80 mA | 9.39 mW | 5.94 mA | 9.62 mW |
-| ff_hot_low | 1.62 V | 9.15 mA | 14.83 mW | 10.09 mA | 16.35 mW |
-| ff_hot | 1.98 V | 10.88 mA | 21.54 mW | 11.71 mA | 23.19 mW |
+| tt | 1.80 V | 6.49 mA | 11.69 mW | 6.68 mA | 12.02 mW |
+| ss_cold | 1.62 V | 3.93 mA | 6.37 mW | 4.06 mA | 6.57 mW |
+| ss_hot | 1.62 V | 6.32 mA | 10.24 mW | 6.49 mA | 10.51 mW |
+| ff_hot_low | 1.62 V | 8.82 mA | 14.28 mW | 9.58 mA | 15.52 mW |
+| ff_hot | 1.98 V | 10.11 mA | 20.03 mW | 10.76 mA | 21.31 mW |
 
 The constant-gm bias holds gm R constant, so the current follows the
 resistor corners and the temperature more than the process.
@@ -255,7 +256,7 @@ edge at the slowest corner (tt). The project's limit is at most 100 ns.
 
 The DC level of `rfout` moves with the range, because the current in RL
 changes, and the step passes the mixer's 50 pF coupling capacitor. At the
-mixer node it is 0.22 to 0.55 V over the corners (largest at ff_hot), upward
+mixer node it is 0.24 to 0.50 V over the corners (largest at ff_hot), upward
 into the low range and downward out of it. It decays with a time constant of
 about 105 ns (50 pF into the 2 kohm of the mixer input and RL), so it is
 down to 1% after about 0.5 us. Change range in a receive gap, or give the
@@ -264,11 +265,11 @@ that is pushed off its bias while it receives.
 
 | Corner | Gain, high range | Gain, low range | Settling into low | Settling into high | DC step into low | DC step into high |
 |---|---|---|---|---|---|---|
-| tt | 18.23 dB | 5.48 dB | 3.3 ns | 8.3 ns | 362 mV | -305 mV |
-| ss_cold | 16.58 dB | 3.86 dB | 3.3 ns | 6.7 ns | 222 mV | -195 mV |
-| ss_hot | 18.18 dB | 5.37 dB | 3.3 ns | 5.0 ns | 396 mV | -352 mV |
-| ff_hot_low | 16.72 dB | 5.55 dB | 3.3 ns | 3.3 ns | 456 mV | -380 mV |
-| ff_hot | 18.22 dB | 6.69 dB | 5.0 ns | 5.0 ns | 549 mV | -446 mV |
+| tt | 18.94 dB | 6.20 dB | 3.3 ns | 8.3 ns | 361 mV | -303 mV |
+| ss_cold | 17.76 dB | 5.02 dB | 3.3 ns | 6.7 ns | 239 mV | -208 mV |
+| ss_hot | 19.38 dB | 6.61 dB | 3.3 ns | 5.0 ns | 430 mV | -381 mV |
+| ff_hot_low | 17.14 dB | 5.74 dB | 3.3 ns | 5.0 ns | 429 mV | -353 mV |
+| ff_hot | 18.52 dB | 6.73 dB | 5.0 ns | 6.7 ns | 498 mV | -400 mV |
 
 ![Mixer node as the range changes](range.png)
 
@@ -282,9 +283,9 @@ The design ratio R1/(Rs || R_B) comes from the DC drops across R1 and R_B.
 The set ratio is what the circuit makes of gm4/gm3, gm4 |v(g4)/v(rfin)| over
 gm3 |v(g3)/v(n1)|, and the null is v(n1)/v(rfin) for a test current across
 M1, the ratio at which the noise of M1 cancels. At tt the design ratio is
-11.85, the set ratio 12.50 and the null 11.78, and M1 makes 0.12% of the
-output noise at 600 MHz. Over the corners its share stays at or under 0.84%
-(ff_hot).
+11.85, the set ratio 8.71 and the null 11.60, and M1 makes 1.61% of the
+output noise at 600 MHz. Over the corners its share stays at or under 3.06%
+(ss_cold).
 
 These figures come from `signoff sim signoff/lna.toml ratios --schematic
 --samples 0 -j 2`, which `make datasheet` runs and keeps in
@@ -293,11 +294,11 @@ core renumbers, so it runs on the schematic.
 
 | Corner | Design ratio | Set ratio | Null | Null phase | M1 share | M4 share | Netlist |
 |---|---|---|---|---|---|---|---|
-| tt | 11.85 | 12.50 | 11.78 | -0.09 deg | 0.12% | 34.9% | schematic |
-| ss_cold | 12.96 | 11.33 | 12.61 | -2.80 deg | 0.18% | 36.1% | schematic |
-| ss_hot | 13.68 | 12.73 | 13.16 | -4.41 deg | 0.09% | 36.8% | schematic |
-| ff_hot_low | 10.61 | 11.93 | 10.70 | 2.03 deg | 0.34% | 33.6% | schematic |
-| ff_hot | 10.61 | 12.86 | 10.75 | 2.69 deg | 0.84% | 32.2% | schematic |
+| tt | 11.85 | 8.71 | 11.60 | -2.00 deg | 1.61% | 28.7% | schematic |
+| ss_cold | 12.96 | 8.23 | 12.40 | -4.65 deg | 3.06% | 29.2% | schematic |
+| ss_hot | 13.68 | 8.94 | 12.89 | -6.38 deg | 2.92% | 29.6% | schematic |
+| ff_hot_low | 10.61 | 8.68 | 10.56 | 0.29 deg | 0.70% | 29.2% | schematic |
+| ff_hot | 10.61 | 9.20 | 10.61 | 0.88 deg | 0.39% | 28.2% | schematic |
 
 ## Behavioural model
 
@@ -308,11 +309,11 @@ below are the high range's and those that both ranges share.
 
 | Corner | Gain (dB) | Low corner (MHz) | High corner (GHz) | IIP3 (dBm) | IIP3 (V) | Noise (nV/rtHz) | Delay (ns) | Tau (ns) | On (mA) | Off (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 19.27 | 3.8 | 1.18 | -6.80 | 0.152 | 4.34 | 10.7 | 41.0 | 6.41 | 0.02 |
-| ss_cold | 18.00 | 3.4 | 0.98 | -6.24 | 0.171 | 3.61 | 23.0 | 66.0 | 3.66 | 0.01 |
-| ss_hot | 19.62 | 3.3 | 0.97 | -6.57 | 0.166 | 5.18 | 17.7 | 53.1 | 5.87 | 0.02 |
-| ff_hot_low | 17.59 | 4.5 | 1.31 | -6.10 | 0.161 | 3.95 | 11.6 | 31.9 | 9.19 | 0.40 |
-| ff_hot | 19.00 | 4.4 | 1.39 | -6.36 | 0.151 | 4.33 | 9.0 | 9.9 | 10.91 | 0.76 |
+| tt | 20.11 | 4.1 | 1.12 | -8.09 | 0.130 | 4.51 | 19.7 | 34.1 | 6.48 | 0.02 |
+| ss_cold | 19.31 | 3.6 | 0.94 | -8.37 | 0.132 | 3.90 | 32.8 | 52.3 | 3.97 | 0.01 |
+| ss_hot | 20.98 | 3.5 | 0.93 | -8.46 | 0.133 | 5.62 | 31.9 | 45.5 | 6.36 | 0.02 |
+| ff_hot_low | 18.11 | 4.8 | 1.24 | -6.85 | 0.147 | 4.00 | 21.4 | 34.1 | 8.83 | 0.40 |
+| ff_hot | 19.39 | 4.7 | 1.32 | -7.13 | 0.139 | 4.34 | 13.6 | 28.8 | 10.11 | 0.76 |
 
 In the low range the model has a gain, an upper corner, a cubic term and a
 noise of its own, and keeps the lower corner of the high range. A range
@@ -321,25 +322,25 @@ and the rest with a time constant.
 
 | Corner | Gain (dB) | High corner (GHz) | IIP3 (dBm) | IIP3 (V) | Noise (nV/rtHz) | Range delay (ns) | Range jump | Range tau (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.18 | 1.50 | -5.93 | 0.170 | 2.23 | 0.8 | 0.925 | 46.4 |
-| ss_cold | 4.83 | 1.24 | -5.03 | 0.199 | 1.88 | 0.8 | 0.937 | 43.9 |
-| ss_hot | 6.36 | 1.21 | -5.44 | 0.193 | 2.64 | 0.8 | 0.947 | 47.3 |
-| ff_hot_low | 6.03 | 1.83 | -4.59 | 0.196 | 2.35 | 0.8 | 0.912 | 33.5 |
-| ff_hot | 7.14 | 1.90 | -5.43 | 0.171 | 2.50 | 0.8 | 0.909 | 38.4 |
+| tt | 7.01 | 1.39 | -7.51 | 0.142 | 2.24 | 0.8 | 0.931 | 50.1 |
+| ss_cold | 6.13 | 1.16 | -7.56 | 0.147 | 1.94 | 0.8 | 0.943 | 55.0 |
+| ss_hot | 7.76 | 1.13 | -7.49 | 0.152 | 2.74 | 0.8 | 0.949 | 50.1 |
+| ff_hot_low | 6.31 | 1.69 | -5.64 | 0.173 | 2.31 | 0.8 | 0.909 | 35.3 |
+| ff_hot | 7.28 | 1.73 | -6.34 | 0.155 | 2.42 | 0.8 | 0.906 | 39.1 |
 
 The error must be at most 0.5 dB at every corner, in each range.
 
 | Corner | Model gain, high | Transistor gain, high | Error, high | Model gain, low | Transistor gain, low | Error, low |
 |---|---|---|---|---|---|---|
-| tt | 18.23 dB | 18.22 dB | 0.00 dB | 5.50 dB | 5.50 dB | 0.01 dB |
-| ss_cold | 16.51 dB | 16.49 dB | 0.02 dB | 3.88 dB | 3.88 dB | 0.00 dB |
-| ss_hot | 18.17 dB | 18.15 dB | 0.02 dB | 5.38 dB | 5.38 dB | 0.00 dB |
-| ff_hot_low | 16.72 dB | 16.72 dB | 0.00 dB | 5.57 dB | 5.56 dB | 0.01 dB |
-| ff_hot | 18.22 dB | 18.22 dB | 0.00 dB | 6.71 dB | 6.70 dB | 0.01 dB |
+| tt | 18.97 dB | 18.96 dB | 0.00 dB | 6.22 dB | 6.21 dB | 0.01 dB |
+| ss_cold | 17.75 dB | 17.75 dB | 0.00 dB | 5.05 dB | 5.04 dB | 0.00 dB |
+| ss_hot | 19.39 dB | 19.39 dB | 0.00 dB | 6.63 dB | 6.62 dB | 0.01 dB |
+| ff_hot_low | 17.15 dB | 17.15 dB | 0.00 dB | 5.76 dB | 5.75 dB | 0.01 dB |
+| ff_hot | 18.53 dB | 18.53 dB | 0.00 dB | 6.75 dB | 6.74 dB | 0.01 dB |
 
 ## Integration
 
-`rfin` sits at 0.32 to 0.61 V over the corners and must be AC coupled off
+`rfin` sits at 0.34 to 0.58 V over the corners and must be AC coupled off
 chip with at most 100 pF. Wake-up is specified and measured with 47 and 100
 pF, and a larger capacitor charges too slowly for the precharge pulse.
 
@@ -367,7 +368,7 @@ range above.
 
 ## Layout
 
-`lna_core` is 297,200 um2 (`lna_core.area_um2` of `signoff run
+`lna_core` is 297,500 um2 (`lna_core.area_um2` of `signoff run
 signoff/lna_core.toml`, which ended SIGNOFF PASS). The picture is drawn by
 `make layout` from the GDS of the core, and the bias block is not drawn.
 
@@ -379,4 +380,4 @@ Every row of `signoff/pending`, with its figure in this run.
 
 | Item | What is open | Figure |
 |---|---|---|
-| `crossings:iip3:ff_hot_low_rhigh` | the IM3 slope of the high range is 3.21 dB per dB between -45 and -40 dBm at this crossing (ff, 85 C, 1.62 V, high resistors), just outside 3 +/- 0.2, so the iip3 post reads no intercept there; the four readings lie at -6.34 to -6.92 dBm (make crossings) | no figure |
+| `crossings:iip3:ff_cold_high` | the high range's IM3 rises 1.26 dB per dB between -45 and -40 dBm at this crossing (ff, -40 C, 1.98 V, high resistors), so the iip3 post reads no intercept there; at -45 dBm the products at 2 F1 - F2 and 2 F2 - F1 differ by 3.5 dB, so a term other than the cubic shows, and the four readings lie at -4.03 to -10.14 dBm against the -12 dBm limit (make crossings on cd08f89); not analysed yet, no attempt recorded | no figure |
