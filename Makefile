@@ -36,13 +36,13 @@ typ:
 corners: build/layout/lna_core.gds
 	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/lna.toml $$bench || exit 1; done
 
-# The same benches at the four crossings that the locked corners leave out,
-# outside CI. The locked corners are the sign-off run's.
-CROSSINGS = ss_cold_rlow,ff_hot_low_rhigh,ss_hot_rlow,ff_cold_high
-
+# The same benches at the locked corners and the four crossings that they
+# leave out, outside CI. No --corner here, because it would also judge the
+# rows stated at one corner (power at tt, disabled current at ff_hot) at
+# every crossing.
 crossings: build/layout/lna_core.gds
 	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --samples 0 \
 	    --out build/signoff/crossings.$$bench || exit 1; done
 
 test:

@@ -259,7 +259,7 @@ when an input of it is absent.
 |---|---|
 | `typ` | whole LNA at typical, gain, S11 and NF over `BAND` (start:stop, for example `0.3:1.0G`) in both ranges, schematic |
 | `corners` | every bench that carries a row at every locked corner (`signoff sim`) |
-| `crossings` | the same benches at the four crossings that the locked corners leave out, each into `build/signoff/crossings.BENCH` |
+| `crossings` | the same benches at the locked corners and the four crossings that they leave out, each into `build/signoff/crossings.BENCH` |
 | `test` | tcltest suites (`tests/all.tcl`) |
 | `layout` | draws `lna_core` into `build/layout/`, redraws `doc/lna_core.png` and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, its row) |
 | `post` | `ac` and `noise` on the extracted core at every corner |
