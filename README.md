@@ -49,8 +49,10 @@ with its minimum, typical and maximum over the corners in both ranges, the
 per-corner tables of power, range changes and the cancelling ratio, the
 plots, the model's parameters by corner and the integration notes. It was
 generated from `signoff run signoff/lna.toml` on commit cd08f89, which
-ended SIGNOFF PASS (19 of 19 rows, 3 of 3 planted faults), and every figure
-below is from that run, with `lna_core` extracted from its layout (wiring
+ended SIGNOFF PASS (19 of 19 rows, 3 of 3 planted faults). The clean-clone
+CI run on 472d0dd, whose circuits, layout and benches are the same, gave
+the same figures, and its datasheet check matched. Every figure below is
+from that run, with `lna_core` extracted from its layout (wiring
 capacitance, junction areas as drawn) and `lna_bias` simulated from its
 schematic, unless a row says otherwise. The model row compares the
 real-number model, with each corner's parameters from its own block runs,
@@ -142,54 +144,53 @@ per um of width at its worst corner (XRc4 at 95.3 uA per um at ff_hot,
 
 ### Crossings
 
-`make crossings` (a hand run outside CI, on the extracted core) adds ss at
--40 C and 85 C against low resistors, ff at 85 C and 1.62 V against high
-resistors, and ff at -40 C and 1.98 V. With both ranges it ran `ac`,
-`noise` and `iip3` at all nine corners on commit d1bdb71 and stopped at
-`iip3`. The other benches (`function`, `wake`, `off`, `startup`, `stab`,
-`range` and `devices`) then ran at the four crossings alone, each with
-`signoff sim benches/crossings.toml BENCH --corner C --samples 0 -j 1`,
-while the tree moved from a66debb to 4919de5. The circuits, layout and
-decks are the same in all three commits. Over the nine corners the smallest
-margins are:
+The crossings add ss at -40 C and 85 C against low resistors, ff at 85 C
+and 1.62 V against high resistors, and ff at -40 C and 1.98 V. On the
+circuits and layout of cd08f89, `make crossings`, then naming the four
+crossings with `--corner`, ran `ac`, `noise` and `iip3` and stopped at
+`iip3` (below). The other benches (`function`, `wake`, `off`, `startup`,
+`stab`, `range` and `devices`) then ran with the same command line, one
+bench after another. With `--corner`, signoff judged the power row, which
+the specification states at tt only, at the crossings too, and called the
+15.85 mW at ss, 85 C with low resistors a miss, so the target now runs
+without `--corner` and each row keeps its corners. Over the nine corners,
+the locked five from the sign-off run, the smallest margins are:
 
 | Row | Worst over nine corners | Where | Margin |
 |---|---|---|---|
-| Gain | 14.54 dB | ff, 85 C, 1.62 V, high resistors | 2.54 dB |
-| S11, worse range | -8.90 dB | ff, 85 C, 1.62 V, high resistors | 0.90 dB |
-| Spot NF | 4.24 dB | ff, 85 C, 1.62 V, high resistors | 0.26 dB |
-| Spot NF, 30 mismatch samples at tt | 3.89 dB | tt, sample 29 | 0.61 dB |
-| IIP3, worse range | -7.24 dBm | ss_cold | 4.76 dB, on eight corners |
-| Wake-up, worse range | 171.7 ns | ss_cold | 28.3 ns |
-| Function | 16.27 dB | ff, 85 C, 1.62 V, high resistors | 4.27 dB |
+| Gain | 15.11 dB | ff, 85 C, 1.62 V, high resistors | 3.11 dB |
+| S11, worse range | -8.95 dB | ss_hot, and ff at 85 C, 1.62 V with high resistors | 0.95 dB |
+| Spot NF | 4.16 dB | ff, 85 C, 1.62 V, high resistors | 0.34 dB |
+| IIP3, worse range | -8.80 dBm | ss_cold | 3.20 dB, on eight corners |
+| Wake-up, worse range | 148.3 ns | ss_cold, and ff at -40 C, 1.98 V | 51.7 ns |
+| Function | 16.98 dB | ff, 85 C, 1.62 V, high resistors | 4.98 dB |
 | Disabled current, worse range | 0.93 uA | ff_hot | 1.07 uA |
 | Stability, least mu 10 MHz to 10 GHz | 1.128 | ss_hot | 0.128 |
 | Stability, least mu to 100 GHz | 1.0018 | ff at 85 C and 1.62 V, and at -40 C and 1.98 V, high resistors | 0.0018 |
-| Bias start-up, both ramps | 99.9997% | ss, 85 C, low resistors | 5% |
-| Gain step | 11.17 and 12.81 dB | ff_hot_low and ss_hot | 0.17 dB |
-| Low-range NF | 9.67 dB | ff, 85 C, 1.62 V, high resistors | 0.33 dB |
-| Range change | 36.7 ns | ff, -40 C, 1.98 V, high resistors | 63.3 ns |
-| Low-range flatness | 1.91 dB | ss_hot | 1.09 dB |
+| Bias start-up, both ramps | 99.9999% | ff, 85 C, 1.62 V, high resistors | 5% |
+| Gain step | 11.40 and 12.83 dB | ff_hot_low, and ff at -40 C, 1.98 V | 0.17 dB |
+| Low-range NF | 9.20 dB | ff, 85 C, 1.62 V, high resistors | 0.80 dB |
+| Range change | 38.3 ns | ff, -40 C, 1.98 V, high resistors | 61.7 ns |
+| Low-range flatness | 2.12 dB | ss_hot | 0.88 dB |
 
-The disabled current and power rows are stated at one corner each (ff_hot
-and tt), and the crossings are given for reference. With `en` low the
-crossings draw 0.48 uA at ff, 85 C, 1.62 V, 18 nA at ss, 85 C and 0.96 and
-1.87 nA at the two cold crossings. `signoff sim` first refused those two as
-figures that seem to lack their unit's prefix, so the `off` bench now lists
-`idd_ua` as printed, and a second run of `off` at the two cold crossings
-judged them. The active power at the crossings is 8.9 to 15.6 mW
-in the high range (15.6 mW at ss, 85 C with low resistors, where the
-constant-gm bias gives the most current). A range change moves the mixer
-node by at most 504 mV at the crossings, against 549 mV at ff_hot.
+M1 keeps at least 0.445 V of Vds (ss, 85 C, low resistors). The disabled
+current and power rows are stated at one corner each (ff_hot and tt), and
+the crossings are given for reference: with `en` low they draw 0.82 nA to
+0.48 uA, and the active power is 8.05 to 15.85 mW in the high range (15.85
+mW at ss, 85 C with low resistors, where the constant-gm bias gives the
+most current). A range change moves the mixer node by at most 504 mV at the
+crossings, against 498 mV at ff_hot. The resistor density bench was not run
+at the crossings for these sizes.
 
-At ff, 85 C, 1.62 V with high resistors the high range's IM3 rose 3.21 dB
-per dB between -45 and -40 dBm, just outside the 3 +/- 0.2 that the `iip3`
-post accepts, so no intercept was read there. Its four readings lay at
--6.34 to -6.92 dBm. The case is listed in `signoff/pending`. The cause is
-the dump switch's gate overlap, which hangs on nc through M5b in the high
-range (`doc/failures.rst`, attempt 9). Every resistor stays at or under 100
-uA per um at every corner and crossing (`density`, schematic, R1 at 97.7 uA
-per um at ff_hot).
+At ff, -40 C, 1.98 V with high resistors the high range's IM3 rose only
+1.26 dB per dB between -45 and -40 dBm, and the products at 2 F1 - F2 and
+2 F2 - F1 differed by 3.5 dB at -45 dBm, so the `iip3` post read no
+intercept there. Its four readings lie at -4.03 to -10.14 dBm, above the
+-12 dBm limit. The case is new with these sizes, was not analysed further
+and is listed in `signoff/pending`. At ff, 85 C, 1.62 V with high
+resistors, where the landed sizes read no intercept, IM3 now rises 3.18
+dB per dB and the intercept is -7.34 dBm (`doc/failures.rst`, IIP3 at the
+fast, hot, low-supply crossing).
 
 ## Integration
 
@@ -241,10 +242,38 @@ side), the GDS of the core, `signoff run` on each configuration in
 It ends by printing the time of `make check` and the CPU time of every
 process under it. Every transient deck solves with KLU and runs the
 coarsest step that leaves its figures where a run at half the old step puts
-them (`doc/failures.rst`, Run time of continuous integration). On 8 cores
-that other jobs were loading (load average 8 to 15), `signoff run
-signoff/lna.toml` on cd08f89 took 2368 s of wall time and 8469 s of user
-CPU in all.
+them (`doc/failures.rst`, Run time of continuous integration).
+
+A clean-clone run of `.ci/run` on commit 472d0dd, with an empty HOME and
+`../shared` beside it, on the idle 8-core machine, passed the 354 tcltest
+cases, ended SIGNOFF PASS on both configurations (19 of 19 rows and 3 of 3
+faults for `lna`, DRC, LVS, extraction, its row and the layout fault for
+`lna_core`) and matched the datasheet. `make check` took 1318 s, of which
+`signoff run signoff/lna.toml` took about 1120 s and `signoff run
+signoff/lna_core.toml` about 60 s. Every process under `make check` used
+145.5 CPU-minutes of user time and 1.7 of system time. The simulation runs,
+timed by their folders, are below. Each is one single-threaded ngspice (or,
+for `model`, ngspice runs and Icarus in turn), so its wall time is at least
+its CPU time, and the ngspice runs of both configurations took at most
+139.3 CPU-minutes.
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| `wake` | 5 | 2711 |
+| `model` | 5 | 2438 |
+| `iip3` | 5 | 1373 |
+| `function` | 5 | 574 |
+| `range` | 5 | 564 |
+| `noise` (5 corners and 90 mismatch samples) | 95 | 317 |
+| `off` | 1 | 161 |
+| `startup` | 5 | 91 |
+| `ac` and the three planted faults' `ac` runs | 20 | 71 |
+| `stab` | 5 | 46 |
+| `core` (`lna_core.toml`) | 3 | 11 |
+| Total | 154 | 8357 (139.3 min) |
+
+A machine of 2 cores would need about half the CPU time in wall time, near
+75 minutes, within the 120 minutes that CI is given. It was not run on one.
 
 `make datasheet` also needs gnuplot (`apt-get install -y gnuplot-nox`) for
 its plots. Run on the same clean clone after its `.ci/run`, it left the
