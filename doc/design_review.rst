@@ -298,16 +298,21 @@ otherwise.
        30 samples now reach 4.14 dB at ss_hot and 4.11 dB at ff_hot_low.
      - ``nf_mismatch_hot`` (30 samples at ss_hot and ff_hot_low, at most
        4.42 dB) and ``nf_mismatch`` (30 samples at tt)
-   * - At ff, 85 C, 1.62 V with high resistors the high range's IM3 rises
-       about 3.2 dB per dB from -45 to -40 dBm, and no lower pair of levels
-       lies on the 3:1 line. M5b is on in the high range with its drain
-       held only by the off dump switch, at a Vds of about 17 uV, and its
-       drain and source trade places near each null of the two-tone
-       envelope, which puts a comb of spurs beside the products.
+   * - At ff, 85 C, 1.62 V with high resistors the high range's IM3 rose
+       about 3.2 dB per dB from -45 to -40 dBm with the landed sizes, and
+       no lower pair of levels lies on the 3:1 line. M5b is on in the high
+       range with its drain held only by the off dump switch, at a Vds of
+       about 17 uV, and its drain and source trade places near each null
+       of the two-tone envelope, which puts a comb of spurs beside the
+       products.
      - minor
-     - None in this tree. With M5b's gate at vss in the high range the
+     - No circuit change. With M5b's gate at vss in the high range the
        schematic reads 2.96 to 2.99 dB per dB and -7.4 dBm, so the fix is
        a gate of its own for M5b, switched with the range, which needs the
        shared cascode row redrawn. Three attempts are recorded in
-       ``doc/failures.rst`` and the crossing stays in ``signoff/pending``.
+       ``doc/failures.rst``. With the sizes of the mismatch work the
+       crossing reads 3.18 dB per dB and -7.34 dBm, 0.02 inside the post's
+       tolerance, and left ``signoff/pending``. The same run found no
+       intercept at ff, -40 C, 1.98 V with high resistors (1.26 dB per
+       dB), which is not analysed yet and stands in ``signoff/pending``.
      - ``make crossings`` (``iip3``)
