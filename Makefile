@@ -9,11 +9,13 @@ PDK_ROOT ?= /opt/pdk
 BAND ?= 0.3:1.0G
 BENCHES = ac noise iip3 function wake off startup stab range devices
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN = lna_core
+GDS = $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 
 band_start = $(word 1,$(subst :, ,$(BAND)))
 band_stop = $(word 2,$(subst :, ,$(BAND)))
 
-.PHONY: typ corners crossings check test layout post model datasheet clean
+.PHONY: typ corners crossings check test gds layout post model datasheet clean
 
 # Whole LNA at typical over BAND, for example make typ BAND=0.3:1.0G.
 # A start frequency without a unit takes the unit of the stop frequency.
@@ -33,14 +35,14 @@ typ:
 	@grep -E '^[a-z0-9_]+ += ' build/typ/typ.log
 
 # Every bench at every corner, extracted core with the bias schematic
-corners: build/layout/lna_core.gds
+corners: $(GDS)
 	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/lna.toml $$bench || exit 1; done
 
 # The same benches at the locked corners and the four crossings that they
 # leave out, outside CI. No --corner here, because it would also judge the
 # rows stated at one corner (power at tt, disabled current at ff_hot) at
 # every crossing.
-crossings: build/layout/lna_core.gds
+crossings: $(GDS)
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --samples 0 \
 	    --out build/signoff/crossings.$$bench || exit 1; done
@@ -48,31 +50,39 @@ crossings: build/layout/lna_core.gds
 test:
 	$(TCLSH) tests/all.tcl
 
-check: test build/layout/lna_core.gds
+check: test $(GDS)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; \
 	  $(TCLSH) benches/runtimes.tcl build/signoff/$$(basename $$config .toml) || exit 1; done
 	$(TCLSH) doc/datasheet.tcl --check build/signoff/lna
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 
-# lna_core drawn from an empty folder, then DRC, LVS, extraction and its row
+# Every drawn cell's GDS, each drawn from an empty folder of its own, so that a
+# fault's rebuild of one cell leaves the others in place
+gds: $(GDS)
+
+# Every drawn cell drawn afresh, its picture renewed, then DRC, LVS,
+# extraction and the cell's own row
 layout:
-	$(MAKE) -B build/layout/lna_core.gds
-	$(PYTHON_EXE) layout/picture.py build/layout/lna_core.gds \
+	$(MAKE) -B gds
+	$(PYTHON_EXE) layout/picture.py build/layout/lna_core/lna_core.gds \
 	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/lna_core.png
 	$(SIGNOFF) run signoff/lna_core.toml
 
-build/layout/lna_core.gds: layout/lna_core.tcl
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && $(MAGIC) -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  $(CURDIR)/layout/lna_core.tcl > magic.log 2>&1 || { tail magic.log; exit 1; }
-	@test -s $@ || { tail build/layout/magic.log; exit 1; }
-	@! grep '^DRC ' build/layout/magic.log
+define draw
+build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/draw.tcl
+	rm -rf build/layout/$(1)
+	mkdir -p build/layout/$(1)
+	cd build/layout/$(1) && $$(MAGIC) -dnull -noconsole \
+	  -rcfile $$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $$(CURDIR)/layout/$(1).tcl > magic.log 2>&1 || { tail magic.log; exit 1; }
+	@test -s $$@ || { tail build/layout/$(1)/magic.log; exit 1; }
+	@! grep '^DRC ' build/layout/$(1)/magic.log
+endef
+$(foreach cell,$(DRAWN),$(eval $(call draw,$(cell))))
 
 # The extracted core at every corner, gain, S11 and noise figure
-post: build/layout/lna_core.gds
+post: $(GDS)
 	$(SIGNOFF) sim signoff/lna.toml ac --samples 0 -j 2
 	$(SIGNOFF) sim signoff/lna.toml noise --samples 0 -j 2
 
@@ -90,7 +100,7 @@ SWEEP_RUNS = build/signoff/lna.sim.sweep/spec/sweep
 SWEEP_LOW_OUT = build/signoff/lna.sim.sweep_low
 SWEEP_LOW_RUNS = $(SWEEP_LOW_OUT)/spec/sweep
 
-model: build/layout/lna_core.gds
+model: $(GDS)
 	$(SIGNOFF) sim signoff/lna.toml model --samples 0 -j 5
 	$(TCLSH) model/check.tcl $(MODEL_RUNS) build/model/check doc/records/model_check.md
 	{ echo "Printed by signoff sim signoff/lna.toml sweep --corner tt --samples 0 -j 6\
