@@ -26,14 +26,14 @@ xload rfout 0 fixture_load
 * operating point with the full supply
 op
 let vref_op = v(xlna.xbias.nref)
-let iref_ua = @m.xlna.xbias.xnref2.msky130_fd_pr__nfet_01v8[id]*1e6
-let op_working = iref_ua gt 1
+let vref_mv = vref_op*1e3
+let op_working = vref_mv gt 10
 let vcg_op = v(xlna.vcg)
 let vbn3_op = v(xlna.vbn3)
 let vbn4_op = v(xlna.vbn4)
 let vcasc_op = v(xlna.vcasc)
 let idd_ua = -i(vdd)*1e6
-echo "iref_ua = $&iref_ua"
+echo "vref_mv = $&vref_mv"
 echo "op_working = $&op_working"
 echo "vcg = $&vcg_op"
 echo "vbn3 = $&vbn3_op"
