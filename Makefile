@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 BAND ?= 0.3:1.0G
 BENCHES = ac noise iip3 function wake off startup stab range devices
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN = lna_core
+DRAWN = lna_core lna_bias
 GDS = $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
 
 band_start = $(word 1,$(subst :, ,$(BAND)))

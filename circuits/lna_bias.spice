@@ -33,14 +33,13 @@ xrref4 rref3 vss vss sky130_fd_pr__res_high_po_5p73 l=55.5
 * its own mismatch adds.
 xndrv pbias nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9 $ 4 x xnref1
 xpdrv pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ 8 fingers, Iref/2 per finger
-Cwpbias pbias vss 30f $ wire load estimate, pbias line along the mirror row
 
 * output mirrors, Iref/2 (6.2 uA at tt) per finger
 * Retune the output currents here by the finger count (nf, with W = 4*nf).
 xpcg vcg pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=88 nf=22 ad=12.8 as=13.9 pd=94.4 ps=103 $ 140 uA, the M1 replica
 xpbn3 vbn3 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.4 $ 122 uA into the vbn3 diode
 xpbn4 vbn4 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.4 $ 122 uA into the vbn4 diode
-xpcasc vcasc pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=12 ad=6.96 as=8.12 pd=51.5 ps=60.1 $ 80 uA into the vcasc stack
+xpcasc vcasc pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.8 pd=85.8 ps=94.4 $ 125 uA into the vcasc stack
 
 * vcg replica of M1
 * Five of the 40 M1 fingers on 8 x R_B, so M1 runs at 8 x the replica current.
@@ -62,9 +61,9 @@ xnbn4 vbn4 vbn4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 
 
 * vcasc replica of M5
 * The resistor sits under the diode, so vcasc carries M5's body effect at nc = 0.45 V.
-xncasc vcasc vcasc scasc vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.42 nf=1 ad=0.992 as=0.992 pd=7.42 ps=7.42 $ M5 density, 80 uA
-xrcs1 scasc rcs1 vss sky130_fd_pr__res_high_po_5p73 l=52.7 $ 2 x 3.05 k, 0.45 V at 80 uA
-xrcs2 rcs1 vss vss sky130_fd_pr__res_high_po_5p73 l=52.7
+xncasc vcasc vcasc scasc vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one M5 finger, M5's current density
+xrcs1 scasc rcs1 vss sky130_fd_pr__res_high_po_5p73 l=30.7
+xrcs2 rcs1 vss vss sky130_fd_pr__res_high_po_5p73 l=30.7
 
 * low-range replica
 * In the low range M5 and M5b share the current at 1/4.7 of M5's density.
@@ -72,7 +71,7 @@ xrcs2 rcs1 vss vss sky130_fd_pr__res_high_po_5p73 l=52.7
 * vcasc falls by the same Vgs and nc stays close to where it was. Without
 * them nc rose by 0.1 to 0.14 V, M4's gm grew by up to 18% and the step
 * shrank by up to 1.5 dB at ff_hot_low.
-xncascl casclow vcasc scasc vss sky130_fd_pr__nfet_01v8 L=0.15 W=12.65 nf=3 ad=2.45 as=3.06 pd=18.03 ps=22.9 $ 3.7 x the replica, as M5b to M5
+xncascl casclow vcasc scasc vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ four M5b fingers beside the one M5 finger
 xpcascl casclow low_gain_b vcasc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.2 V of Vds to spare at ss_cold
 xinvp3 low_gain_b low_gain vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic, pfet doubled
 xinvn3 low_gain_b low_gain vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic

@@ -158,7 +158,7 @@ proc strip_bar {name strips y1 y2 {local 0}} {
 }
 
 proc narrow {name} {
-    return [expr {[fet_get $name nf] == 1 && [fet_get $name w] < 0.8}]
+    return [expr {[fet_get $name nf] == 1 && [fet_get $name w] < 1.0}]
 }
 
 # Metal2 from a bar out over the ring on one side, with via1 onto the ring
@@ -179,10 +179,10 @@ proc track_y {net} {
     return [dict get $::trackY $net]
 }
 
-# Metal3 drop from (x, y) down to the track of net, with via2 onto the track
+# Metal3 drop from (x, y) to the track of net, with via2 onto the track
 proc drop {net x y {width 0.4}} {
     set ty [track_y $net]
-    rect metal3 [expr {$x - $width / 2.0}] [expr {$ty - 0.3}] [expr {$x + $width / 2.0}] $y
+    rect metal3 [expr {$x - $width / 2.0}] [expr {$y > $ty ? $ty - 0.3 : $ty + 0.3}] [expr {$x + $width / 2.0}] $y
     via 2 3 $x $ty [expr {max($width - 0.1, 0.3)}] 0.3
     dict lappend ::trackX $net $x
 }
@@ -288,4 +288,138 @@ proc transistor {name generator w l nf drain gate source body {both 1}} {
     drop $source $sx $sy [expr {$nf > 8 ? 1.0 : 0.4}]
     drop $drain $dx $dy [expr {$nf > 8 ? 1.0 : 0.4}]
     set x [expr {[lindex $::extent($name) 2] + 4.0}]
+}
+
+# Via2 onto a metal2 bar of a fet at x, the bar given by its span from the
+# centre, then a drop to the track of net
+proc bar_drop {name net x y1 y2} {
+    set y [expr {[fet_get $name cy] + ($y1 + $y2) / 2.0}]
+    via 2 3 $x $y 0.3 [expr {max($y2 - $y1 - 0.3, 0.3)}]
+    drop $net $x $y
+}
+
+# Matched fingers in one generated device, in units of two fingers around a
+# shared drain strip, one drain net a unit. An end flagged in ends (left,
+# right) gets a dummy finger whose gate is tied to its outer strip, and the
+# source bar takes that strip, so LVS drops the dummy as shorted. The other
+# gates are strapped at both ends, wide enough for a via. Metal2 bars run the
+# length of the device, the source bar lowest and one bar a drain net above it,
+# and ::bars(NAME,NET) keeps each span from the centre (source as NET).
+proc matched {name generator x y w l drains {ends {1 1}} args} {
+    lassign $ends left right
+    set nf [expr {2 * [llength $drains] + $left + $right}]
+    fet $name $generator $x $y $w $l $nf {*}$args
+    set guard 1.2
+    if {[dict exists $args set_x_to_guard]} {
+        set guard [dict get $args set_x_to_guard]
+    }
+    dict set ::fet($name) ringx [expr {[fet_get $name hs] + $guard + 0.145}]
+    dict with ::fet($name) {}
+
+    # Straps, and the dummy gates onto their outer strips
+    set first [expr {[finger_x $name $left] - $l / 2.0 + 0.02}]
+    set last [expr {[finger_x $name [expr {$nf - 1 - $right}]] + $l / 2.0 - 0.02}]
+    foreach side {1 -1} {
+        set edge [expr {$cy + $side * $w / 2.0}]
+        rect metal1 $first [expr {$edge + $side * 0.16}] $last [expr {$edge + $side * 0.72}]
+        foreach used [list $left $right] finger [list 0 [expr {$nf - 1}]] strip [list 0 $nf] {
+            if {!$used} continue
+            set sx [strip_x $name $strip]
+            rect metal1 [expr {$sx - 0.115}] $cy [expr {$sx + 0.115}] [expr {$edge + $side * 0.39}]
+            rect metal1 $sx [expr {$edge + $side * 0.16}] [finger_x $name $finger] [expr {$edge + $side * 0.39}]
+        }
+    }
+
+    # Strips by net
+    set strips [dict create source {}]
+    if {$left} {
+        dict lappend strips source 0
+    }
+    for {set k 0} {$k <= [llength $drains]} {incr k} {
+        dict lappend strips source [expr {$left + 2 * $k}]
+    }
+    if {$right} {
+        dict lappend strips source $nf
+    }
+    set k 0
+    foreach net $drains {
+        dict lappend strips $net [expr {$left + 2 * $k + 1}]
+        incr k
+    }
+
+    # Bars
+    set count [dict size $strips]
+    set height [expr {($w - 0.2 * ($count - 1)) / $count}]
+    set y1 [expr {-$w / 2.0}]
+    dict for {net list} $strips {
+        set y2 [expr {$y1 + $height}]
+        strip_bar $name $list $y1 $y2
+        set ::bars($name,$net) [list $y1 $y2]
+        set y1 [expr {$y2 + 0.2}]
+    }
+}
+
+# Via stack on a strap of a matched device at x (side 1 top, -1 bottom), then
+# a drop to the track of net
+proc strap_drop {name net side x} {
+    set y [expr {[fet_get $name cy] + $side * ([fet_get $name w] / 2.0 + 0.44)}]
+    via 1 3 $x $y 0.3 0.3
+    drop $net $x $y
+}
+
+# Resistor stripes in series, one generated device with a dummy stripe at
+# each end. Stripe k runs from net k to net k + 1 of nets, neighbours joined
+# alternately at the bottom and the top. The dummies are tied to the guard
+# ring, and the two end nets get pins on their stripes. With turn set the
+# device is turned a quarter clockwise, so the stripes lie along x, and the
+# pins sit 1 um apart across the pads, because both ends may then share one
+# column of pads.
+proc chain {name w l nets {turn 0}} {
+    global x rowY
+    set count [expr {[llength $nets] - 1}]
+    set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    device $name $generator $x $rowY w $w l $l nx [expr {$count + 2}] guard 1 viagl 100 viagr 100
+    if {$turn} {
+        select cell $name
+        clockwise 90
+        move to [snap5 $x]um [snap5 $rowY]um
+        set ::extent($name) [box_um]
+        select clear
+    }
+    lassign $::extent($name) x1 y1 x2 y2
+    set ::centre($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    set ::turn [list {*}$::centre($name) $turn]
+    set edge [expr {($turn ? $y2 - $y1 : $x2 - $x1) / 2.0 - 0.15}]
+    set pitch [expr {$w + 0.48}]
+    set bottom [expr {-$l / 2.0 - 1.0}]
+    set top [expr {$l / 2.0 + 1.0}]
+    for {set s 0} {$s <= $count + 1} {incr s} {
+        set sx($s) [expr {($s - ($count + 1) / 2.0) * $pitch}]
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        set pad [expr {$k % 2 ? $bottom : $top}]
+        turned_rect metal1 $sx($k) [expr {$pad - 0.5}] $sx([expr {$k + 1}]) [expr {$pad + 0.5}]
+    }
+    foreach pad [list $bottom $top] {
+        turned_rect metal1 -$edge [expr {$pad - 0.5}] $sx(0) [expr {$pad + 0.5}]
+        turned_rect metal1 $sx([expr {$count + 1}]) [expr {$pad - 0.5}] $edge [expr {$pad + 0.5}]
+    }
+    set end [expr {$count % 2 ? $bottom : $top}]
+    pin [lindex $nets 0] {*}[turned $sx(1) [expr {$top + 0.5}]]
+    pin [lindex $nets end] {*}[turned $sx($count) [expr {$end - 0.5}]]
+    set x [expr {$x2 + 2.0}]
+}
+
+# A point given across (u) and along (v) the stripes of the last chain,
+# from its centre, in layout coordinates
+proc turned {u v} {
+    lassign $::turn cx cy turn
+    if {$turn} {
+        return [list [expr {$cx + $v}] [expr {$cy - $u}]]
+    }
+    return [list [expr {$cx + $u}] [expr {$cy + $v}]]
+}
+
+proc turned_rect {layer u1 v1 u2 v2} {
+    rect $layer {*}[turned $u1 $v1] {*}[turned $u2 $v2]
 }
