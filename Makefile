@@ -65,9 +65,10 @@ gds: $(GDS)
 # extraction and the cell's own row
 layout:
 	$(MAKE) -B gds
-	$(PYTHON_EXE) layout/picture.py build/layout/lna_core/lna_core.gds \
-	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/lna_core.png
-	$(SIGNOFF) run signoff/lna_core.toml
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/picture.py build/layout/$$cell/$$cell.gds \
+	    $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/$$cell.png || exit 1; done
+	@for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 
 define draw
 build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/draw.tcl

@@ -367,16 +367,15 @@ proc strap_drop {name net side x} {
     drop $net $x $y
 }
 
-# Resistor stripes in series, one generated device with a dummy stripe at
-# each end. Stripe k runs from net k to net k + 1 of nets, neighbours joined
-# alternately at the bottom and the top. The dummies are tied to the guard
-# ring, and the two end nets get pins on their stripes. With turn set the
-# device is turned a quarter clockwise, so the stripes lie along x, and the
-# pins sit 1 um apart across the pads, because both ends may then share one
+# Resistor stripes in series from net top to net bottom, one generated device
+# with a dummy stripe at each end. Neighbours are joined alternately at the
+# bottom and the top of the stripes. The dummies are tied to the guard ring,
+# and the two end nets get pins on their stripes. With turn set the device
+# is turned a quarter clockwise, so the stripes lie along x. The two pins sit
+# 1 um apart across the pads, because a turned chain has both ends in one
 # column of pads.
-proc chain {name w l nets {turn 0}} {
+proc chain {name w l count top bottom {turn 0}} {
     global x rowY
-    set count [expr {[llength $nets] - 1}]
     set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
     device $name $generator $x $rowY w $w l $l nx [expr {$count + 2}] guard 1 viagl 100 viagr 100
     if {$turn} {
@@ -391,22 +390,22 @@ proc chain {name w l nets {turn 0}} {
     set ::turn [list {*}$::centre($name) $turn]
     set edge [expr {($turn ? $y2 - $y1 : $x2 - $x1) / 2.0 - 0.15}]
     set pitch [expr {$w + 0.48}]
-    set bottom [expr {-$l / 2.0 - 1.0}]
-    set top [expr {$l / 2.0 + 1.0}]
+    set lower [expr {-$l / 2.0 - 1.0}]
+    set upper [expr {$l / 2.0 + 1.0}]
     for {set s 0} {$s <= $count + 1} {incr s} {
         set sx($s) [expr {($s - ($count + 1) / 2.0) * $pitch}]
     }
     for {set k 1} {$k < $count} {incr k} {
-        set pad [expr {$k % 2 ? $bottom : $top}]
+        set pad [expr {$k % 2 ? $lower : $upper}]
         turned_rect metal1 $sx($k) [expr {$pad - 0.5}] $sx([expr {$k + 1}]) [expr {$pad + 0.5}]
     }
-    foreach pad [list $bottom $top] {
+    foreach pad [list $lower $upper] {
         turned_rect metal1 -$edge [expr {$pad - 0.5}] $sx(0) [expr {$pad + 0.5}]
         turned_rect metal1 $sx([expr {$count + 1}]) [expr {$pad - 0.5}] $edge [expr {$pad + 0.5}]
     }
-    set end [expr {$count % 2 ? $bottom : $top}]
-    pin [lindex $nets 0] {*}[turned $sx(1) [expr {$top + 0.5}]]
-    pin [lindex $nets end] {*}[turned $sx($count) [expr {$end - 0.5}]]
+    set end [expr {$count % 2 ? $lower : $upper}]
+    pin $top {*}[turned $sx(1) [expr {$upper + 0.5}]]
+    pin $bottom {*}[turned $sx($count) [expr {$end - 0.5}]]
     set x [expr {$x2 + 2.0}]
 }
 

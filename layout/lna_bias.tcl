@@ -24,11 +24,11 @@ source [file join [file dirname [info script]] draw.tcl]
 # come first, then nets of both rows, then nets of the lower row only.
 set channelTracks(1) {
     nref 0.6 scg 0.6 scasc 0.6 casclow 0.6 low_gain_b 0.6 low_gain 0.6 vdd 1.2
-    vcg 0.6 vbn3 0.6 vbn4 0.6 vcasc 0.6 vss 2.0 enb 0.6 pbias 0.6
+    vcg 0.6 vbn3 0.6 vbn4 0.6 vcasc 0.6 vss 2.0 enb 0.6 enp 0.6 pbias 0.6
 }
 set channelTracks(2) {
-    nref 0.6 pbias 0.6 nbias 0.6 pref 0.6 vss 2.0 enb 0.6 enp 0.6 kickb 0.6
-    vdd 1.2 kick 0.6 vcg 0.6 en 0.6 sense 0.6 vcglow 0.6 nand 0.6
+    nref 0.6 nbias 0.6 pref 0.6 pbias 0.6 vss 2.0 vdd 1.2 enb 0.6 enp 0.6
+    kickb 0.6 kick 0.6 vcg 0.6 en 0.6 sense 0.6 vcglow 0.6 nand 0.6
 }
 
 # Tracks of one channel from y upwards, and the height above them
@@ -67,8 +67,10 @@ proc lower_row {} {
 }
 
 # Whether drops at x plus each offset, to the net paired with it, keep 1.2 um
-# from every drop of the channel that they could meet. A drop from above only
-# meets one from below if its track lies lower than the other's.
+# from every drop of another net in the channel that they could meet, and
+# 0.9 um from drops of their own net, whose via pads meet on one track. A drop
+# from above only meets one from below if its track lies lower than the
+# other's.
 proc clear {x pairs} {
     foreach {offset net} $pairs {
         set at [expr {$x + $offset}]
@@ -80,7 +82,12 @@ proc clear {x pairs} {
             }
             set k 0
             foreach used $xs {
-                if {abs($at - $used) < 1.2 && ($k >= $near || [track_y $other] < $reach)} {
+                set gap [expr {abs($at - $used)}]
+                if {$other eq $net} {
+                    if {$gap > 0.001 && $gap < 0.9} {
+                        return 0
+                    }
+                } elseif {$gap < 1.2 && ($k >= $near || [track_y $other] < $reach)} {
                     return 0
                 }
                 incr k
@@ -103,9 +110,8 @@ proc logic {list} {
     global x
     foreach {name type w l drain gate source} $list {
         set body [expr {$type eq "p" ? "vdd" : "vss"}]
-        set hs [expr {max($l + 0.29, 0.48) / 2.0}]
-        set ringx [expr {$hs + 1.345}]
-        set pairs [list -0.735 $source [expr {$ringx - $hs - 0.335}] $gate [expr {2 * $ringx + 1.265}] $drain]
+        set ringx [expr {max($l + 0.29, 0.48) / 2.0 + 1.345}]
+        set pairs [fet_drops $l 1 $source $gate $drain]
         set tie [expr {$type eq "p" && $source ne "vdd"}]
         if {$tie} {
             lappend pairs [expr {2 * $ringx + 0.265}] vdd
@@ -115,48 +121,51 @@ proc logic {list} {
         if {$tie} {
             pin vdd [expr {[fet_get x$name cx] + $ringx}] [expr {[fet_get x$name cy] - $w / 2.0 - 0.6}]
         }
-        set x [expr {$x - 1.0}]
+        set x [expr {$x - 1.3}]
     }
 }
 
 # Output mirror fingers in units of two, each device's units spread evenly
-# along the row, with its drain net for each unit in order
+# along the row, with its drain net for each unit in order. Units that want
+# the same place go in list order in the left half of the row and in reverse
+# order in the right half, so the row is mirrored about its centre and every
+# device has its centroid there.
 proc spread {list drains} {
     set slots {}
+    set index 0
     foreach {name fingers} $list {
         set units [expr {$fingers / 2}]
         for {set k 0} {$k < $units} {incr k} {
-            lappend slots [list [expr {($k + 0.5) / $units}] [dict get $drains $name]]
+            set place [expr {($k + 0.5) / $units}]
+            lappend slots [list $place [expr {$place < 0.5 ? $index : -$index}] [dict get $drains $name]]
         }
+        incr index
     }
     set order {}
-    foreach slot [lsort -real -index 0 $slots] {
-        lappend order [lindex $slot 1]
+    foreach slot [lsort -real -index 0 [lsort -integer -index 1 $slots]] {
+        lappend order [lindex $slot 2]
     }
     return $order
 }
 
-# Nets of count resistors in series, the inner ones unnamed
-proc series {top bottom count} {
-    set nets [list $top]
-    for {set k 1} {$k < $count} {incr k} {
-        lappend nets inner$k
-    }
-    return [lappend nets $bottom]
+# Drop offsets from the left edge of a fet placed by transistor, each with
+# its net: source, gate, drain
+proc fet_drops {l nf source gate drain} {
+    set hs [expr {$nf * max($l + 0.29, 0.48) / 2.0}]
+    set ringx [expr {$hs + 1.345}]
+    return [list -0.735 $source [expr {$ringx - $hs - 0.335}] $gate [expr {2 * $ringx + 1.265}] $drain]
 }
 
 # A replica hanging from the top of row A, where it faces the core, at the
 # first x where its drops are clear. Its drain runs up to the output port.
 proc replica {name w l nf drain gate source {port ""}} {
     global x rowY rowTop
-    set hs [expr {$nf * max($l + 0.29, 0.48) / 2.0}]
-    set ringx [expr {$hs + 1.345}]
-    set x [free_x $x [list -0.735 $source [expr {$ringx - $hs - 0.335}] $gate [expr {2 * $ringx + 1.265}] $drain]]
+    set x [free_x $x [fet_drops $l $nf $source $gate $drain]]
     set rowY [expr {$rowTop - $w - 3.41}]
     transistor $name sky130_fd_pr__nfet_01v8 $w $l $nf $drain $gate $source vss
     if {$port ne ""} {
         lassign $::centre($name) cx cy
-        lappend ::outputs $port [expr {$cx + $ringx + 1.0}] $cy
+        lappend ::outputs $port [expr {$cx + [fet_get $name ringx] + 1.0}] $cy
     }
 }
 
@@ -173,17 +182,17 @@ set busHigh [expr {$busLow + 3.0}]
 set rowB [expr {$busHigh + 0.5}]
 set channel1 [expr {$rowB + 9.5}]
 set rowA [expr {[tracks 1 $channel1] + 2.0}]
-set rowTop [expr {$rowA + [dict get $rcs l] + 6.3 + 8.41}]
 
 # Row A: the replica resistors and the reference resistor, turned, with the
-# replicas above the replica resistors
+# replicas just above the replica resistors (a 5 um replica is 8.41 um high)
 use_channel 1
 set x 6.0
 set rowY $rowA
-dict with rcg { chain xrcg 5.73 $l [series scg vss $count] }
-dict with rcs { chain xrcs 5.73 $l [series scasc vss $count] }
+dict with rcg { chain xrcg 5.73 $l $count scg vss }
+dict with rcs { chain xrcs 5.73 $l $count scasc vss }
 set replicaEnd $x
-dict with rref { chain xrref 5.73 $l [series nref vss $count] 1 }
+set rowTop [expr {max([lindex $::extent(xrcg) 3], [lindex $::extent(xrcs) 3]) + 8.89}]
+dict with rref { chain xrref 5.73 $l $count nref vss 1 }
 logic {
     pcascl p 4 0.15 casclow low_gain_b vcasc
     invp3 p 0.84 0.15 low_gain_b low_gain vdd
@@ -322,7 +331,9 @@ logic {
 set rightD $x
 
 # Links between the channels, right of rows B and C, clear of every drop
-# in both, and the vdd bus under the mirror row out to its link
+# in both, and the vdd bus under the mirror row out to its link. enp has no
+# user in channel 1 but gets its track and link all the same, so that a
+# switch of row B moved to the other phase is still drawn as its schematic.
 proc open_x {x} {
     while 1 {
         use_channel 1
@@ -350,7 +361,7 @@ proc used_x {} {
     return $xs
 }
 set x [expr {max($rightB, $rightC) + 1.0}]
-foreach net {vdd vss pbias enb nref vcg} {
+foreach net {vdd vss pbias enb enp nref vcg} {
     set linkX [open_x $x]
     use_channel 2
     set low [track_y $net]
