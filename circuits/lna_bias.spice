@@ -33,7 +33,6 @@ xrref4 rref3 vss vss sky130_fd_pr__res_high_po_5p73 l=55.5
 * its own mismatch adds.
 xndrv pbias nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9 $ 4 x xnref1
 xpdrv pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ 8 fingers, Iref/2 per finger
-Cwpbias pbias vss 30f $ wire load estimate, pbias line along the mirror row
 
 * output mirrors, Iref/2 (6.2 uA at tt) per finger
 * Retune the output currents here by the finger count (nf, with W = 4*nf).
