@@ -82,10 +82,11 @@ xinvn3 low_gain_b low_gain vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad
 * works for any supply ramp. Once vcg is up every gate input sits at a rail.
 * vcglow is pulled up while en is low, because its own pull-up is too weak to
 * re-arm the kick after a short off time.
-* The sense pull-up comes from vdd through a source follower, so at 1.98 V and
-* ff the pfet gate on vcg is still well below threshold.
-xsensef sense vdd vdd vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one Vth below vdd
-xsensep vcglow vcg sense vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+* The sense pull-up comes straight from vdd. Fed through a source follower, it
+* left vcglow near 0.7 V at ss_cold after a 1 ns supply ramp, under the NAND's
+* threshold, and the drawn bias stayed off. Once vcg is up the pfet sits
+* below its threshold and the strong nfet holds vcglow at vss.
+xsensep vcglow vcg vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
 xsensen vcglow vcg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, trip near Vth
 xsenser vcglow enp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ arms the kick while en is low
 xnandp1 kickb vcglow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic

@@ -1,19 +1,27 @@
-Drawn core
-==========
+Drawn blocks
+============
 
-``lna_core`` is drawn by ``layout/lna_core.tcl``, a Magic script that places
-the kit's generated devices by hand and joins them with straight routes.
-``make layout`` writes ``build/layout/lna_core.gds`` from an empty folder,
-redraws ``doc/lna_core.png`` and runs ``signoff run signoff/lna_core.toml``,
-which checks DRC and LVS, extracts the core and simulates its own row (gain
-of the extracted core with the bias schematic, ``core`` bench). The bias
-block stays a schematic, so ``vbn3``, ``vbn4``, ``vcg`` and ``vcasc`` are
-ports of the core.
+Both blocks of the IP are drawn by Magic scripts that place the kit's
+generated devices by hand and join them with straight routes:
+``layout/lna_core.tcl`` for the core and ``layout/lna_bias.tcl`` for the bias
+block, with the drawing procedures they share in ``layout/draw.tcl``. ``make
+gds`` draws each into a folder of its own (``build/layout/lna_core/`` and
+``build/layout/lna_bias/``) from an empty start, and Magic's own DRC lines
+stop the build. ``make layout`` redraws both, renews their pictures and runs
+``signoff run`` on ``signoff/lna_core.toml`` and ``signoff/lna_bias.toml``,
+which check DRC and LVS, extract the block and simulate its own row. The
+core's row (``core`` bench, gain of the extracted core) runs it with the
+bias schematic, and the bias block's row (``bias`` bench) runs it alone with
+the core's loads. ``signoff/lna.toml`` simulates every bench with both
+blocks extracted.
+
+Core
+----
 
 .. image:: lna_core.png
 
 Floor plan
-----------
+~~~~~~~~~~
 
 The devices sit in one row above a metal2 channel, one track a net, with
 the supply decap and C_f5 below the channel. From left to right the row
@@ -63,7 +71,7 @@ A few choices are not what a reader would expect:
   diffusion within the 15 um that the latch-up rule allows from a tap.
 
 Extraction
-----------
+~~~~~~~~~~
 
 The figures below come from the extracted netlist of ``signoff run
 signoff/lna_core.toml`` (capacitance only, the wiring loads summed per
@@ -124,7 +132,7 @@ The core is 297,230 um2 (``lna_core.area_um2``), about 985 um by 302 um. The
 folded to shrink it.
 
 Gate resistance
----------------
+~~~~~~~~~~~~~~~
 
 Neither the kit model (rgatemod 0) nor a capacitance-only extraction sees
 gate resistance, so we estimate it from the drawing. Each of the 176 fingers
@@ -221,3 +229,119 @@ straddles (0.08 dB at ss_hot, 0.10 dB at ff_hot_low). With the largest
 cost added, the worst of its 60 samples stays under 4.24 dB. Every nominal
 figure keeps under its limit, 4.23 dB against 4.5 dB in the high range and
 9.34 dB against 10 dB in the low range.
+
+Bias block
+----------
+
+.. image:: lna_bias.png
+
+``lna_bias`` is 176.5 um by 125.7 um (22,174 um2, ``lna_bias.area_um2``).
+Its top edge faces the core. The four outputs (vcg, vbn3, vbn4 and vcasc)
+are labelled on metal3 at that edge, straight above their replica diodes,
+``en`` and ``low_gain`` on their metal2 tracks, vdd on the 3 um metal2 bus
+under the mirror row and vss on the tap ring. Metal4 and metal5 are left
+empty, so the supply straps of the whole IP can run over the block.
+
+Four rows of devices share two metal2 channels, one track a net. From the
+bottom, row D holds the reference pfet pair and the enable, sense, NAND and
+kick logic. Channel 2 lies above it, then row C with the reference nfet row,
+the mirror gate driver xndrv and three switches, then the vdd bus. Row B is
+the output mirror row with the four output pull-downs, channel 1 lies above
+it, and row A at the top holds the replica resistors, the reference resistor
+(turned a quarter, so its stripes run along x) and the low-range switch with
+its inverter. The five replicas sit along the top edge over their own
+resistors. Each channel takes drops from the row above and the row below,
+and the script moves every device of the lower row to the right until none
+of its drops can meet a drop of another net from above. Seven metal3 links
+at the right join the two channels. The sizes sit at the top of the script,
+the mirror row is written as a list of devices and finger counts, and the
+logic as one line a device with its drain, gate and source nets.
+
+Every matched group has a dummy at each end, tied so that LVS drops it, and
+every gate runs vertically, as in the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Group
+     - Drawing
+   * - xpref1, xpref2
+     - One pfet of 18 fingers of 2 um at L = 2 um, a dummy finger at each
+       end and eight units of two fingers around a shared drain, ABABABAB
+       (xpref1 on pref, xpref2 on nbias).
+   * - xnref1, xnref2 (K = 16)
+     - One row of three generated nfets of 2 um fingers at L = 2 um: 16
+       fingers of xnref2 and a dummy, the two fingers of xnref1, then 16
+       fingers of xnref2 and a dummy. Their sources differ (nref and vss),
+       so the three devices share guard-ring sides, and the strips keep the
+       2.29 um finger pitch across the breaks. The dummies sit on nref.
+   * - Output mirror row
+     - One pfet of 92 fingers of 4 um at L = 1 um, a dummy at each end on
+       vdd and 45 units of two fingers. The units of xpdrv (8 fingers),
+       xpcg (22), xpbn3 (20), xpbn4 (20) and xpcasc (20) are spread evenly
+       and mirrored about the row centre, so that every device's centroid
+       is the centre of the row. Six metal2 bars run along it (vdd, vcg,
+       vbn3, vbn4, vcasc and pbias), and each of the 46 source strips has
+       its own strap down to the vdd bus.
+   * - xrref1 to xrref4
+     - One res_high_po_5p73 array of six stripes of 55.5 um, in series from
+       nref to vss, with a dummy stripe at each end tied to vss.
+   * - Replicas
+     - The finger width, length and orientation of their partners, with
+       the gate contacted at both ends as there: xncg 5 fingers of 5 um at
+       L = 0.25 um (M1), xnbn3 one finger of 4 um (M3), xnbn4 4 fingers of
+       5 um (M4), xncasc one finger of 5 um (M5) and xncascl 4 fingers of
+       5 um (M5b), all at L = 0.15 um but xncg. Their resistors (xrcg, 3
+       stripes, and xrcs, 2 stripes) are arrays with a dummy stripe at each
+       end, right under the replicas. The replicas carry no dummies,
+       because their partners have none.
+
+The replicas and their partners lie in different blocks, so the kit's
+mismatch model sees neither their distance nor any gradient between them.
+Each replica sits 3.1 um inside the bias block's top edge. The table gives
+how far its partner lies from the end of today's core, so with the bias
+block placed against that end (the plan for the whole IP) the two are at
+least the sum apart. The folded core of the whole IP will bring M1, M3 and
+M5 much closer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Replica
+     - Partner
+     - Partner from the core's end
+     - Replica to partner, at least
+   * - xnbn4
+     - M4
+     - 55 um
+     - 58 um
+   * - xncg
+     - M1
+     - 315 um
+     - 318 um
+   * - xnbn3
+     - M3
+     - 408 um
+     - 411 um
+   * - xncasc, xncascl
+     - M5, M5b
+     - 468 um
+     - 471 um
+
+The extracted wiring (``signoff run signoff/lna_bias.toml``, capacitance
+only, summed per net) is 183 fF on pbias, 113 fF on vcg, 110 fF on nbias,
+95 fF on pref and on vcasc, 86 fF on vbn4, 81 fF on vbn3 and 67 fF on nref.
+Against the gates these nets drive it is small (pbias drives about 3 pF of
+mirror gates), but it slows the bias block's start-up. On the schematic the
+bias nets are ready 45.7 ns after ``en`` at tt, and with the drawing
+86.4 ns (``bias`` bench). Adding the extracted wiring as capacitors to the
+schematic, one group at a time, shows that the reference nodes (nbias, pref
+and nref) make most of it: after the kick the beta multiplier comes back to
+its point with a time constant near 18 ns, and vcg follows the mirror
+current about five times amplified. ``doc/failures.rst`` gives the runs. The
+core's precharge lasts 97 ns at ff_hot, 116 ns at tt, 141 ns at ss_cold
+and up to 157 ns at ss_hot (extracted core), and the ``bias_ready`` row
+holds the block to 95 ns at tt, ss_cold and ff_hot, the three corners of its
+configuration.

@@ -28,7 +28,7 @@ set channelTracks(1) {
 }
 set channelTracks(2) {
     nref 0.6 nbias 0.6 pref 0.6 pbias 0.6 vss 2.0 vdd 1.2 enb 0.6 enp 0.6
-    kickb 0.6 kick 0.6 vcg 0.6 en 0.6 sense 0.6 vcglow 0.6 nand 0.6
+    kickb 0.6 kick 0.6 vcg 0.6 en 0.6 vcglow 0.6 nand 0.6
 }
 
 # Tracks of one channel from y upwards, and the height above them
@@ -317,8 +317,7 @@ logic {
     invn1 n 0.42 0.15 enb en vss
     invp2 p 0.84 0.15 enp enb vdd
     invn2 n 0.42 0.15 enp enb vss
-    sensef n 0.42 0.5 sense vdd vdd
-    sensep p 0.42 0.5 vcglow vcg sense
+    sensep p 0.42 0.5 vcglow vcg vdd
     sensen n 1 0.15 vcglow vcg vss
     senser p 0.42 0.15 vcglow enp vdd
     nandp1 p 0.84 0.15 kickb vcglow vdd
