@@ -316,3 +316,43 @@ otherwise.
        intercept at ff, -40 C, 1.98 V with high resistors (1.26 dB per
        dB), which is not analysed yet and stands in ``signoff/pending``.
      - ``make crossings`` (``iip3``)
+   * - Drawn bias block, the planted faults: ``vbn4_switch_phase`` and
+       ``vbn4_mirror_fingers`` patched the bias schematic only. With the
+       block simulated from its drawing, the patched schematic no longer
+       matches the unchanged layout, so the run stops or the fault never
+       reaches the simulated netlist. The core's build rule also emptied
+       ``build/layout``, which would delete the bias GDS in a fault's copy.
+     - serious
+     - Both faults patch ``layout/lna_bias.tcl`` as well (the switch's gate
+       net in the logic list, xpbn4's finger count in the mirror row list)
+       and carry the build line ``make -B
+       build/layout/lna_bias/lna_bias.gds``, so LVS still matches and the
+       fault's figure moves. Each drawn cell is built in a folder of its
+       own (``make gds``).
+     - both ``[[fault]]`` entries on spec:gain in ``signoff/lna.toml``
+   * - Drawn bias block, the start-up bench read the reference current
+       from a device probe, which names nothing once extraction renumbers
+       the devices, so every start-up row would fail.
+     - serious
+     - ``startup`` reads the reference as the voltage on ``nref``, across
+       the beta multiplier's resistor, and judges the operating point by
+       it. Benches that run on extracted blocks read nets only.
+     - ``startup_slow`` and ``startup_fast`` at every corner with both
+       blocks extracted
+   * - Drawn bias block, start-up after a 1 ns supply ramp at ss_cold: the
+       sense pull-up ran from a follower one threshold below vdd, vcglow
+       stopped near 0.7 V under the NAND's threshold and the bias stayed
+       off (0.056%). The schematic had passed by a small margin.
+     - serious
+     - The sense pull-up runs straight from vdd, and with vcg up it sits
+       below its threshold.
+     - ``startup_fast`` at every corner with both blocks extracted
+   * - Drawn bias block, settling: the wiring on the reference nodes and
+       pbias slows the bias nets after the kick, from 46.7 to 87.0 ns at
+       tt, past the plan's 80 ns budget for the precharge.
+     - moderate
+     - No circuit change (the trials are in ``doc/failures.rst``). The
+       core's precharge lasts 97 to 157 ns over the locked corners, and
+       the bias nets are ready inside it.
+     - ``bias_ready`` in ``signoff/lna_bias.toml`` (at most 95 ns at tt,
+       ss_cold and ff_hot), and ``wake`` at every corner

@@ -803,3 +803,85 @@ own sigma. The current for M3 came from M4 instead, 0.26 mA less at tt.
 M1 now makes 0.4 to 3.1% of the output noise (``ratios``, schematic),
 against 0.09 to 0.84%, because M3 runs past the null, and IIP3 at ss_cold
 fell from -7.24 to -8.77 dBm.
+
+Drawn bias block
+----------------
+
+**The vcasc replica on M5's fingers.** The vcasc diode was one 3.42 um
+finger at 80 uA, sized for M5's current density but not its finger. It is
+now one 5 um finger of M5 at 125 uA (xpcasc at 20 fingers), with xrcs
+shortened from 52.7 to 30.7 um a stripe, and its low-range fingers are four
+5 um fingers of M5b (4.0 times the diode where M5b is 3.7 times M5, against
+3.7 times before). A transient to 400 ns on the schematic at each locked
+corner moved nc in the high range by +0.6 to +5 mV and in the low range by
++3 to +13 mV, with 0.05 to 0.1 mA more supply current. ``ac`` on the
+extracted core then gave a gain step of 11.39 to 12.79 dB. Power at tt rose
+from 11.69 to 11.83 mW (``wake`` at tt with both blocks extracted). Kept.
+
+**First LVS of the drawing.** The reference resistor, turned a quarter, had
+both end pins in one column of pads, and the nref drop ran over the vss
+pin's via stack and shorted nref to vss (``signoff run
+signoff/lna_bias.toml --only lvs``). The pins now sit 1 um apart across the
+pads. Drops of one net that met on a track gave 16 metal3 spacing errors in
+Magic, so drops keep 0.9 um from drops of the same net and 1.2 um from
+others.
+
+**Start-up on a fast supply ramp.** With the drawn bias the ``startup``
+bench read 0.056% on the 1 ns ramp at ss_cold: the bias stayed off. The
+sense pull-up was fed from a source follower one threshold below vdd, so
+after the ramp vcglow rose only to about 0.7 V and crept up by 10 mV in 300
+ns, under the NAND's threshold, and the kick never fired. The schematic had
+passed the same ramp by a small margin, and the drawing's few fF of wiring
+on vcglow, enp and sense tipped it. A low-threshold follower raised sense
+from 0.96 to 1.05 V and left vcglow at 0.73 V after 300 ns, not enough. The
+pull-up now comes straight from vdd: vcglow reaches vdd within 3 ns of the
+ramp and the bias settles, and with vcg up the pfet sits 0.3 to 0.6 V below
+its threshold while the strong nfet holds vcglow at vss. Both ramps then
+read 100% at every locked corner (``signoff sim signoff/lna.toml startup``
+with both blocks extracted). Kept.
+
+**The bias nets' settling.** The ``bias_ready`` row was first written at 80
+ns, the precharge budget of the plan. The drawn block missed it: 86.4 ns at
+tt, 84.4 ns at ss_cold and 67.2 ns at ff_hot, against 45.7, 62.5 and 46.7 ns
+on the schematic (``signoff run signoff/lna_bias.toml`` and ``signoff sim
+signoff/lna_bias.toml bias --schematic``, before the start-up change above).
+vcg is the last net. Adding the extracted wiring as capacitors to the
+schematic at tt, one group at a time, gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Wiring added to the schematic
+     - Ready
+   * - none
+     - 45.7 ns
+   * - 150 fF on pbias
+     - 67.9 ns
+   * - 45, 40, 25 and 22 fF on enb, enp, kick and kickb
+     - 72.5 ns
+   * - 110, 95 and 67 fF on nbias, pref and nref
+     - 119.7 ns
+   * - all of them and 112 fF on vcg
+     - 97.1 ns
+
+After the kick the beta multiplier returns to its point with a time
+constant near 18 ns, the mirror gates on pbias slew at 4 x Iref, and vcg
+follows the mirror current about five times amplified through its
+degenerated replica, so a few mV of error on pbias is tens of mV on vcg.
+On the schematic with all the wiring, a start-up pull on nbias twice as
+wide gave 92.0 ns, and every other change made it slower: half as wide 218
+ns, a stronger or longer pull on pref 109 to 157 ns, a pbias pull twice as
+wide 154 ns and half as wide 101 ns. The reference devices and K = 16 are
+set by the noise figure across mismatch. A mirror driver at twice its
+current was not tried, because it would take 0.09 mW of the 0.17 mW left
+under the 12 mW power row at tt.
+
+The 80 ns was a budget sum of the plan, and the core as built holds its
+precharge longer: 97 ns at ff_hot, 116 ns at tt, 141 ns at ss_cold and
+157 ns at ss_hot from en rising, read from the precharge node of the
+extracted core in a 200 ns copy of ``function`` at each corner. The bias
+nets must be ready before it lets go, so the row holds the block to 95 ns,
+under the shortest of these, and the whole LNA's ``wake`` row (200 ns) is
+where the slower settling would show. ``wake`` at ss_cold with both blocks
+extracted read 136.7 ns.

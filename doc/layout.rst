@@ -235,7 +235,7 @@ Bias block
 
 .. image:: lna_bias.png
 
-``lna_bias`` is 176.5 um by 125.7 um (22,174 um2, ``lna_bias.area_um2``).
+``lna_bias`` is 167.3 um by 124.4 um (20,800 um2, ``lna_bias.area_um2``).
 Its top edge faces the core. The four outputs (vcg, vbn3, vbn4 and vcasc)
 are labelled on metal3 at that edge, straight above their replica diodes,
 ``en`` and ``low_gain`` on their metal2 tracks, vdd on the 3 um metal2 bus
@@ -331,12 +331,12 @@ M5 much closer.
      - 471 um
 
 The extracted wiring (``signoff run signoff/lna_bias.toml``, capacitance
-only, summed per net) is 183 fF on pbias, 113 fF on vcg, 110 fF on nbias,
-95 fF on pref and on vcasc, 86 fF on vbn4, 81 fF on vbn3 and 67 fF on nref.
+only, summed per net) is 181 fF on pbias, 111 fF on vcg, 110 fF on nbias,
+94 fF on pref, 95 fF on vcasc, 86 fF on vbn4, 81 fF on vbn3 and 65 fF on nref.
 Against the gates these nets drive it is small (pbias drives about 3 pF of
 mirror gates), but it slows the bias block's start-up. On the schematic the
-bias nets are ready 45.7 ns after ``en`` at tt, and with the drawing
-86.4 ns (``bias`` bench). Adding the extracted wiring as capacitors to the
+bias nets are ready 46.7 ns after ``en`` at tt, and with the drawing
+87.0 ns (``bias`` bench). Adding the extracted wiring as capacitors to the
 schematic, one group at a time, shows that the reference nodes (nbias, pref
 and nref) make most of it: after the kick the beta multiplier comes back to
 its point with a time constant near 18 ns, and vcg follows the mirror

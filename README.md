@@ -38,9 +38,12 @@ high-range amplifier that the specification's rows judge.
  lna_decap   300 pF supply decap with a 1 ohm damping resistor
 ```
 
-`lna_core` (the four RF and enable blocks and the decap) is drawn in Magic
-and extracted, and `lna_bias` stays a schematic. The layout and its
-extraction are described in `doc/layout.rst`.
+Both blocks are drawn in Magic from the kit's generators and simulated
+extracted: `lna_core` (the four RF and enable blocks and the decap) and
+`lna_bias`. Each has a sign-off configuration of its own, and the whole
+LNA's configuration runs every bench on both extracted blocks. The layouts,
+the matched groups of the bias block and the extraction are described in
+`doc/layout.rst`.
 
 ## Results
 
@@ -236,7 +239,7 @@ apt-get install -y make tcl8.6 tcllib && make typ BAND=0.3:1.0G
 
 `.ci/run` installs the packages that it uses and runs the test command,
 `make check`: the tcltest suites (every file in its own tclsh, side by
-side), the GDS of the core, `signoff run` on each configuration in
+side), the GDS of both drawn blocks, `signoff run` on each configuration in
 `signoff/` with the run time of each bench after it
 (`benches/runtimes.tcl`), the datasheet check, and then the pending list.
 It ends by printing the time of `make check` and the CPU time of every
@@ -290,8 +293,9 @@ when an input of it is absent.
 | `corners` | every bench that carries a row at every locked corner (`signoff sim`) |
 | `crossings` | the same benches at the locked corners and the four crossings that they leave out, each into `build/signoff/crossings.BENCH` |
 | `test` | tcltest suites (`tests/all.tcl`) |
-| `layout` | draws `lna_core` into `build/layout/`, redraws `doc/lna_core.png` and runs `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, its row) |
-| `post` | `ac` and `noise` on the extracted core at every corner |
+| `gds` | draws every drawn cell (`lna_core`, `lna_bias`) into a folder of its own, `build/layout/CELL/CELL.gds`, without sign-off |
+| `layout` | draws every drawn cell afresh, redraws `doc/lna_core.png` and `doc/lna_bias.png` and runs `signoff run` on `signoff/lna_core.toml` and `signoff/lna_bias.toml` (DRC, LVS, extraction, each block's row and its planted layout fault) |
+| `post` | `ac` and `noise` on the extracted blocks at every corner |
 | `check` | `test`, the GDS, then `signoff run` on each configuration, then the pending list |
 | `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweeps on transistors at tt in each range and the model over the high range's sweep (`doc/records/`), 112 min on 8 cores that other runs were sharing (clean clone of 4919de5, whose records matched the committed ones) |
 | `datasheet` | runs `ratios` on the schematic into `doc/records/ratios.csv`, then writes `doc/datasheet.md` and its plots from the last `signoff run signoff/lna.toml` (needs gnuplot, `apt-get install -y gnuplot-nox`) |
@@ -301,12 +305,12 @@ when an input of it is absent.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `lna_cg`, `lna_cancel`, `lna_combiner`, `lna_enable`, `lna_decap`, `lna_bias`, and the levels `lna_core` and `lna` |
-| `layout/` | `lna_core.tcl`, the Magic script that draws the core, and `picture.py` for its PNG |
+| `layout/` | `lna_core.tcl` and `lna_bias.tcl`, the Magic scripts that draw the two blocks, `draw.tcl` with the drawing procedures they share, and `picture.py` for their PNGs |
 | `benches/` | the bench fixture, one ngspice deck a bench, `post/` with the Tcl measurement scripts, the crossings configuration and `runtimes.tcl`, which sums the run time of a sign-off run by bench |
 | `model/` | the real-number model `lna.sv` with its parameter list `lna_parameters.svh`, its testbench `lna_check.sv` and drive top `lna_drive.sv`, the model bench (`model.tcl`, `blocks.sp`, `derive.tcl`) and the record scripts of `make model` |
-| `signoff/` | the locked limits, `lna.toml` (every row, on the whole LNA), `lna_core.toml` (the drawn core, kind analog) and `pending` |
+| `signoff/` | the locked limits, `lna.toml` (every row, on the whole LNA), `lna_core.toml` and `lna_bias.toml` (each drawn block alone, kind analog) and `pending` |
 | `tests/` | tcltest suites, with the inputs that the project writes in `cases/` and the planted faults in `faults/` |
-| `doc/` | the datasheet with its generator `datasheet.tcl`, its plots and `records/`, the design review table, the design failure notes, the drawn-core notes and the layout picture |
+| `doc/` | the datasheet with its generator `datasheet.tcl`, its plots and `records/`, the design review table, the design failure notes, the layout notes and the layout pictures |
 
 ## Benches
 
@@ -316,7 +320,7 @@ pad capacitance to `rfin`, and the mixer load (400 fF in parallel with 2
 kohm behind 50 pF) on `rfout`. The source resistor is at the circuit
 temperature, so the noise figure is taken as
 F = 1 + (inoise^2 - 4 k T Rs) / (4 k 290 Rs). Benches that carry a row read
-nets only, so that they run on the extracted core.
+nets only, so that they run on the extracted blocks.
 
 | Bench | What it measures |
 |---|---|
@@ -327,7 +331,7 @@ nets only, so that they run on the extracted core.
 | `function` | enable rises, a 600 MHz tone reaches the mixer load, and the DC points of `rfin`, `n1` and M1's Vds, then the low range's gain from the same run |
 | `wake` | enable rises from off and again after 20, 100 and 500 ns off, with 47 and 100 pF DC blocks, in each range, the slowest edge by `benches/post/settle.tcl`, and active power |
 | `off` | supply current with enable low, from a 2 us transient, with `low_gain` low and high |
-| `startup` | bias reference current after a 100 us and a 1 ns supply ramp |
+| `startup` | bias reference, the voltage across the beta multiplier's resistor, after a 100 us and a 1 ns supply ramp |
 | `stab` | Edwards-Sinsky mu from the pad node to the loaded output, 10 MHz to 100 GHz, with a bond wire on each rail, in each range, with the least mu up to 10 GHz as a figure of its own |
 | `range` | `low_gain` toggles both ways with `en` high and a 600 MHz tone applied, the tone's settling at the mixer node and the DC step there, by `benches/post/range.tcl` |
 | `rails` | gain, S11 and NF with bond wires on the rails (no row, `--at lrail=...`) |
@@ -336,6 +340,7 @@ nets only, so that they run on the extracted core.
 | `density` | current per um of width in every poly resistor, fails above 100 uA per um (schematic only, no row) |
 | `devices` | thermal noise of a lone poly resistor and gamma of a lone M4, for the noise budget |
 | `core` | gain of the extracted core with the bias schematic (`signoff/lna_core.toml`) |
+| `bias` | the bias block alone with the core's loads: time from `en` rising until vcg, vbn3 and vbn4 stay within 10 mV of their final values (`signoff/lna_bias.toml`) |
 
 The enable input is CMOS. With `en` low every bias net and every inner net
 of the core is held at a rail, and the supply current is leakage only. Every
