@@ -64,11 +64,14 @@ A few choices are not what a reader would expect:
   gate on gate5 and the rest on vss. It sits below the channel right of the
   decap, its drains and sources join the decap's vss bus, and its gate rises
   on metal3 into the gate5 track under R_f5.
-- The decap is six thin-oxide nfets of 26 fingers of 25 um at L = 10 um,
+- The decap is six thin-oxide nfets of 24 fingers of 27 um at L = 10 um,
   with their gates on ``top``, damped by a 1 ohm res_generic_po of w 80 um
-  from vdd. Wide fingers keep the extracted netlist short (156 fingers,
-  each a device in the simulation), and 25 um keeps every point of the
-  diffusion within the 15 um that the latch-up rule allows from a tap.
+  from vdd. Wide fingers keep the extracted netlist short (144 fingers,
+  each a device in the simulation), and 27 um is the widest that keeps
+  every point of the diffusion within the 15 um that the latch-up rule
+  (LU.2) allows from a tap. Fingers of 29.5 um failed it. The channel
+  resistance of the bank and the RC corner of each finger depend on L and
+  the total width only, so the wider fingers leave them as they were.
 
 Extraction
 ~~~~~~~~~~

@@ -6,7 +6,7 @@ set m1 {w 5 l 0.25 nf 40}
 set m3 {w 4 l 0.15 nf 8}
 set cascode {w 5 l 0.15 nf 188 rfout 20}
 set switch {w 5 l 0.15 nf 48}
-set decap {w 25 l 10 nf 26 count 6}
+set decap {w 27 l 10 nf 24 count 6}
 set rdamp {w 80 l 1.65}
 set rb {l 21.2 stripes 3}
 set r1 {l 26.8 stripes 3}
