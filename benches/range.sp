@@ -24,7 +24,7 @@ xinput emf rfin 0 fixture_input
 xlna vdd 0 en low_gain rfin rfout lna
 xload rfout 0 fixture_load
 
-* the same 80 ps step as wake, 21 points a period of the tone
+* 80 ps is 21 points a period of the tone
 .control
 save v(low_gain) v(rfin) v(xload.mix)
 tran 80p 1000n 0 80p

@@ -10,12 +10,15 @@
 .param cblock=47p
 vdd vdd 0 {vdd}
 
-* en rises from the off operating point, then after 20, 100 and 500 ns off,
-* with 300 ns on each time
-ven enx 0 pwl(0 0 20n 0 21n {vdd} 320n {vdd} 321n 0
-+ 340n 0 341n {vdd} 640n {vdd} 641n 0
-+ 740n 0 741n {vdd} 1040n {vdd} 1041n 0
-+ 1540n 0 1541n {vdd})
+* en rises from the off operating point, then after 20, 100 and 500 ns off.
+* The first three on times are 250 ns, which leaves the 50 ns hold of the
+* post after an edge that settles in under 200 ns. The last one is kept
+* at 300 ns, because the final amplitude is taken at its end and the output
+* still creeps by about 0.15 dB between 250 and 300 ns.
+ven enx 0 pwl(0 0 20n 0 21n {vdd} 270n {vdd} 271n 0
++ 290n 0 291n {vdd} 540n {vdd} 541n 0
++ 640n 0 641n {vdd} 890n {vdd} 891n 0
++ 1390n 0 1391n {vdd})
 Ren enx en 100
 
 * gain range, 0 for the high range and 1 for the low range
@@ -31,11 +34,13 @@ xload rfout 0 fixture_load
 
 .control
 * 80 ps is 21 points a period of the tone. At ss_cold no edge moves by more
-* than one period against a 20 ps run, while 90 and 100 ps shift the
-* settling after the first two edges by up to 0.11 dB.
+* than one period against a 20 ps run. Take care with coarser steps. 90 and
+* 100 ps shift the settling after the first two edges by up to 0.11 dB, and
+* at ff_hot the low range dips to 0.99 dB below its final amplitude 65 ns
+* after the third edge, so 83.3 ps already moves that edge from 38 to 67 ns.
 save v(en) v(rfout) v(vdd) i(vdd)
-tran 80p 1840n 0 80p
-meas tran idd_avg avg i(vdd) from=1790n to=1840n
+tran 80p 1690n 0 80p
+meas tran idd_avg avg i(vdd) from=1640n to=1690n
 let p_mw = -1000*idd_avg*v(vdd)[0]
 echo "p_mw = $&p_mw"
 linearize v(en) v(rfout)
@@ -44,7 +49,7 @@ wrdata wake47.dat v(en) v(rfout)
 * the largest DC block that the datasheet allows
 alterparam cblock=100p
 reset
-tran 80p 1840n 0 80p
+tran 80p 1690n 0 80p
 linearize v(en) v(rfout)
 wrdata wake100.dat v(en) v(rfout)
 
@@ -52,8 +57,8 @@ wrdata wake100.dat v(en) v(rfout)
 alterparam low_range=1
 alterparam cblock=47p
 reset
-tran 80p 1840n 0 80p
-meas tran idd_low_avg avg i(vdd) from=1790n to=1840n
+tran 80p 1690n 0 80p
+meas tran idd_low_avg avg i(vdd) from=1640n to=1690n
 let p_low_mw = -1000*idd_low_avg*v(vdd)[0]
 echo "p_low_mw = $&p_low_mw"
 linearize v(en) v(rfout)
@@ -61,7 +66,7 @@ wrdata wake47_low.dat v(en) v(rfout)
 
 alterparam cblock=100p
 reset
-tran 80p 1840n 0 80p
+tran 80p 1690n 0 80p
 linearize v(en) v(rfout)
 wrdata wake100_low.dat v(en) v(rfout)
 .endc
