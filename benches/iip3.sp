@@ -21,32 +21,34 @@ xinput emf rfin 0 fixture_input
 xlna vdd 0 en low_gain rfin rfout lna
 xload rfout 0 fixture_load
 
+* KLU in the deck, where it survives reset. It stays out of the [spice]
+* options of the configuration because it breaks .noise.
+.options klu
+
 * Both levels lie where IM3 still rises 3 dB per dB, and the post script
 * checks the slope between them.
 
-* R_g4 C_c4 (42 ns at tt, about 80 ns at ss_cold) is the slowest coupling
-* constant ahead of rfout. The DC shift that the tones set off settles through
-* it and drags the gain, so the last beat period (220 to 320 ns) still reads
-* the intercept about 0.05 dB low at ss_cold. The mixer coupling behind rfout
-* is not in the path.
+* The tones set off a DC shift at g4, nc and the cascode gates, which settles
+* through R_g4 C_c4 (42 ns at tt, about 80 ns at ss_cold) and drags the gain.
+* At ss_cold the intercept rings about its settled value with a period of
+* about 90 ns. The beat period from 150 to 250 ns reads within 0.02 dB of the
+* settled value there, but a window ending 20 ns later reads up to 0.09 dB
+* high, so the span must not be moved without a long run to check it. The
+* mixer coupling behind rfout is not in the path.
 * The output is written less its mean, so that the resolution check of the
 * post script weighs the IM3 products against the swing and not the bias.
-* KLU gives the same waveforms as Sparse in about three quarters of the time.
-* reset brings back Sparse, so it is set again ahead of every run.
 * The intercept reads about 0.01 dB lower for every ps of step at ss_cold
 * (-7.19 dBm at 5 ps, -7.34 dBm at 20 ps). The 20 ps step halves the run.
 .control
 save v(emf) v(rfout)
-option klu
-tran 20p 320n 210n 20p
+tran 20p 250n 140n 20p
 linearize v(emf) v(rfout)
 let rfout_ac = v(rfout) - mean(v(rfout))
 wrdata iip3_m45.dat v(emf) rfout_ac
 
 alterparam level_dbm=-40
 reset
-option klu
-tran 20p 320n 210n 20p
+tran 20p 250n 140n 20p
 linearize v(emf) v(rfout)
 let rfout_ac = v(rfout) - mean(v(rfout))
 wrdata iip3_m40.dat v(emf) rfout_ac
@@ -55,16 +57,14 @@ wrdata iip3_m40.dat v(emf) rfout_ac
 alterparam low_range=1
 alterparam level_dbm=-45
 reset
-option klu
-tran 20p 320n 210n 20p
+tran 20p 250n 140n 20p
 linearize v(emf) v(rfout)
 let rfout_ac = v(rfout) - mean(v(rfout))
 wrdata iip3_low_m45.dat v(emf) rfout_ac
 
 alterparam level_dbm=-40
 reset
-option klu
-tran 20p 320n 210n 20p
+tran 20p 250n 140n 20p
 linearize v(emf) v(rfout)
 let rfout_ac = v(rfout) - mean(v(rfout))
 wrdata iip3_low_m40.dat v(emf) rfout_ac
