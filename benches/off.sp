@@ -17,9 +17,11 @@ xlna vdd 0 en low_gain rfin rfout lna
 xload rfout 0 fixture_load
 
 .control
+* The mean over 0.5 to 1 us reads 0.1% above the mean over 1.5 to 2 us of a
+* 2 us run at ff_hot, on the high side.
 save i(vdd)
-tran 1n 2u
-meas tran idd_avg avg i(vdd) from=1.5u to=2u
+tran 1n 1u
+meas tran idd_avg avg i(vdd) from=0.5u to=1u
 let idd_high_ua = -1e6*idd_avg
 echo "idd_high_ua = $&idd_high_ua"
 set idd_high = "$&idd_high_ua"
@@ -28,8 +30,8 @@ set idd_high = "$&idd_high_ua"
 alterparam low_range=1
 reset
 save i(vdd)
-tran 1n 2u
-meas tran idd_low_avg avg i(vdd) from=1.5u to=2u
+tran 1n 1u
+meas tran idd_low_avg avg i(vdd) from=0.5u to=1u
 let idd_low_ua = -1e6*idd_low_avg
 echo "idd_low_ua = $&idd_low_ua"
 let idd_ua = max($idd_high, idd_low_ua)

@@ -330,7 +330,7 @@ nets only, so that they run on the extracted blocks.
 | `iip3` | two tones at -45 and then -40 dBm each, read over the last beat period after a 210 ns lead-in, in each range, IIP3 by `benches/post/iip3.tcl`, which fails when IM3 does not rise 3 +/- 0.2 dB per dB |
 | `function` | enable rises, a 600 MHz tone reaches the mixer load, and the DC points of `rfin`, `n1` and M1's Vds, then the low range's gain from the same run |
 | `wake` | enable rises from off and again after 20, 100 and 500 ns off, with 47 and 100 pF DC blocks, in each range, the slowest edge by `benches/post/settle.tcl`, and active power |
-| `off` | supply current with enable low, from a 2 us transient, with `low_gain` low and high |
+| `off` | supply current with enable low, over the second half of a 1 us transient, with `low_gain` low and high |
 | `startup` | bias reference, the voltage across the beta multiplier's resistor, after a 100 us and a 1 ns supply ramp |
 | `stab` | Edwards-Sinsky mu from the pad node to the loaded output, 10 MHz to 100 GHz, with a bond wire on each rail, in each range, with the least mu up to 10 GHz as a figure of its own |
 | `range` | `low_gain` toggles both ways with `en` high and a 600 MHz tone applied, the tone's settling at the mixer node and the DC step there, by `benches/post/range.tcl` |
