@@ -38,17 +38,18 @@ xload rfout 0 fixture_load
 * The output is written less its mean, so that the resolution check of the
 * post script weighs the IM3 products against the swing and not the bias.
 * The intercept reads about 0.01 dB lower for every ps of step at ss_cold
-* (-7.19 dBm at 5 ps, -7.34 dBm at 20 ps). The 20 ps step halves the run.
+* (-7.19 dBm at 5 ps, -7.34 dBm at 20 ps, before M3 went to 32 um). With
+* both blocks drawn, 25 ps reads every intercept within 0.07 dB of 20 ps.
 .control
 save v(emf) v(rfout)
-tran 20p 250n 140n 20p
+tran 25p 250n 140n 25p
 linearize v(emf) v(rfout)
 let rfout_ac = v(rfout) - mean(v(rfout))
 wrdata iip3_m45.dat v(emf) rfout_ac
 
 alterparam level_dbm=-40
 reset
-tran 20p 250n 140n 20p
+tran 25p 250n 140n 25p
 linearize v(emf) v(rfout)
 let rfout_ac = v(rfout) - mean(v(rfout))
 wrdata iip3_m40.dat v(emf) rfout_ac
@@ -57,14 +58,14 @@ wrdata iip3_m40.dat v(emf) rfout_ac
 alterparam low_range=1
 alterparam level_dbm=-45
 reset
-tran 20p 250n 140n 20p
+tran 25p 250n 140n 25p
 linearize v(emf) v(rfout)
 let rfout_ac = v(rfout) - mean(v(rfout))
 wrdata iip3_low_m45.dat v(emf) rfout_ac
 
 alterparam level_dbm=-40
 reset
-tran 20p 250n 140n 20p
+tran 25p 250n 140n 25p
 linearize v(emf) v(rfout)
 let rfout_ac = v(rfout) - mean(v(rfout))
 wrdata iip3_low_m40.dat v(emf) rfout_ac

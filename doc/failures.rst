@@ -641,6 +641,163 @@ corner) and tt, and the model's figures at the same corners.
        against 851 s at ss_cold, run side by side
      - kept
 
+Before the bias block was extracted, the ngspice runs of a clean-clone CI
+run took 139.3 CPU-minutes against a budget of 150. The drawn bias block
+puts 212 devices into the simulated netlists where its schematic had 51,
+and ``function`` at tt took 172.5 s of CPU with both blocks extracted
+against 140.0 s with the bias schematic, side by side on the shared
+machine. Three more cuts were tried on the three largest benches. Every
+run was ``signoff sim signoff/lna.toml BENCH --corner C --samples 0 -j 1``
+on the extracted core with the bias schematic, before on 1907b16 and after
+on the commit of the cut. CPU is the user time of the whole ``signoff sim``
+on a shared machine.
+
+``wake``, on times. The first three on times went from 300 to 250 ns and
+the runs from 1840 to 1690 ns. The last on time stays at 300 ns because
+the final amplitude is read at its end. At ss_cold every one of the 16
+edges, ``settle_ns`` (148.33 ns), ``settle_low_ns`` (135.00 ns) and
+``p_low_mw`` (6.574 mW) came out the same, and ``p_mw`` went from 6.36877
+to 6.36875 mW. A hand run of the same deck with on times of 350 ns gave
+the same 16 edges and 6.36878 mW, so the old 300 ns was settled too. At
+tt, ss_hot, ff_hot_low and ff_hot every edge and both powers came out the
+same, except ``p_low_mw`` at ff_hot_low (15.5175 to 15.5174 mW).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``settle_ns``
+     - ``settle_low_ns``
+     - ``p_mw``
+     - CPU, 1840 ns runs
+     - CPU, 1690 ns runs
+   * - ss_cold
+     - 148.33
+     - 135.00
+     - 6.3688
+     - 423 s
+     - 377 s
+   * - tt
+     - 98.33
+     - 91.67
+     - 11.6854
+     - 452 s
+     - 399 s
+   * - ss_hot
+     - 133.33
+     - 126.67
+     - 10.2363
+     - 490 s
+     - 475 s
+   * - ff_hot_low
+     - 98.33
+     - 98.33
+     - 14.2835
+     - 482 s
+     - 448 s
+   * - ff_hot
+     - 80.00
+     - 71.67
+     - 20.0266
+     - 466 s
+     - 454 s
+
+``iip3``, lead-in. The two tones set off a DC shift at g4, nc and the
+cascode gates that settles through R_g4 C_c4, and the intercept rings about
+its settled value while it does, with a period of about 90 ns at ss_cold.
+We read one 620 ns run of each of the four cases at ss_cold and at tt,
+written from 0 ns, over beat periods ending every 10 ns. At ss_cold the
+settled intercept (windows ending at 500 to 620 ns) is -8.779 dBm in the
+high range and -7.973 dBm in the low range. The old window (220 to
+320 ns) reads 0.023 and 0.034 dB under that, a window ending at 250 ns
+reads 0.016 and 0.017 dB over it, and one ending at 270 ns reads 0.06 and
+0.09 dB over it. At tt the ringing stays within 0.04 dB after 200 ns. The
+lead-in went from 210 to 150 ns (runs of 250 ns, the beat period from 150
+to 250 ns). The deck warns that the span must not move without a long run.
+The same commit sets KLU once with ``.options klu``, which survives
+``reset`` (the run log at ss_cold reports KLU for all four runs), in place of an
+``option klu`` ahead of each ``tran``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``iip3_dbm``, 320 ns runs
+     - 250 ns runs
+     - Largest change of any reading
+     - CPU, 320 ns
+     - CPU, 250 ns
+   * - ss_cold
+     - -8.8015
+     - -8.7631
+     - +0.050 dB (low range, weak level)
+     - 242 s
+     - 192 s
+   * - tt
+     - -8.1206
+     - -8.1197
+     - +0.013 dB
+     - 240 s
+     - 193 s
+   * - ss_hot
+     - -8.4780
+     - -8.4704
+     - +0.018 dB
+     - 247 s
+     - 191 s
+   * - ff_hot_low
+     - -6.9308
+     - -6.9306
+     - 0.003 dB
+     - 236 s
+     - 190 s
+   * - ff_hot
+     - -7.2862
+     - -7.2862
+     - 0.005 dB
+     - 254 s
+     - 201 s
+
+The tone gains moved by at most 0.0002 dB and the IM3 slopes by at most
+0.005. At the crossing ff_cold_high (``signoff sim benches/crossings.toml
+iip3 --corner ff_cold_high``) both decks fail the slope check as before,
+with 1.26 and 1.23 dB per dB in the high range. Its eight readings moved by
+at most 0.14 dB (the low range at -45 dBm, whose product at 2 F2 - F1 sits
+at -137 dBV) and its worst reading from -10.14 to -10.11 dBm. CPU 261 and
+209 s.
+
+``model``, two-tone lead-in and enable span, dropped. The block runs were
+read from 620 ns hand runs at ss_cold (two-tone at 25 ps, enable at 40 ps,
+from the ``blocks.sp`` that the bench writes). The two-tone intercept at
+the mixer node rings far more than at rfout, because the mixer coupling
+(50 pF into 2 kohm) adds its own drift. ``IIP3_V`` reads 0.1318 V over 220
+to 320 ns, 0.1345 V over 150 to 250 ns, 0.1392 V over 160 to 260 ns and
+0.1330 to 0.1334 V over 400 to 620 ns, so no shorter lead-in holds it
+within 0.5%, and the old one is itself 1.1% from the long-run value. In
+the enable run the transistors' tone gain still creeps after 320 ns
+(17.750 dB over 320 to 420 ns, 17.716 dB over 270 to 370 ns and 17.773 dB
+over 520 to 620 ns), as does the supply current (3.971, 3.946 and
+3.995 mA), so a shorter span moves the gain that ``gain_error_db`` is
+taken against by 0.03 dB. Both cuts were dropped and the bench is
+unchanged.
+
+With both blocks extracted, three more cuts followed. ``off`` reads its
+supply current over 0.5 to 1 us of a 1 us run instead of 1.5 to 2 us of a
+2 us run. A 2 us run at ff_hot read 0.7473 and 0.9337 uA over 0.5 to 1 us
+and 0.7464 and 0.9325 uA over 1.5 to 2 us in the two ranges, so the
+shorter run reads 0.1% high. ``.options klu`` in the same deck gave the
+same figures in 193 s of CPU against 199 s and was not kept. ``iip3``
+went from a 20 to a 25 ps step. ``iip3_dbm`` read -8.6724 and -8.6797 dBm
+at ss_cold, -8.1831 and -8.1602 dBm at tt and -7.5058 and -7.4898 dBm at
+the crossing ff_hot_low_rhigh, every one of the eight readings moved by at
+most 0.07 dB and every IM3 slope by at most 0.01, for 245 against 266 s,
+236 against 272 s and 226 against 306 s of CPU on the shared machine
+(``signoff sim signoff/lna.toml iip3 --corner C --samples 0 -j 1`` and
+``signoff sim benches/crossings.toml iip3 --corner ff_hot_low_rhigh``).
+The supply decap went from 26 to 24 fingers a device, 27 um wide, the
+widest that the latch-up rule allows, which takes 12 devices out of the
+extracted core at the same area (Drawn blocks in ``doc/layout.rst``).
+
 IIP3 at the fast, hot, low-supply crossing with high resistors
 --------------------------------------------------------------
 

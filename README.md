@@ -327,7 +327,7 @@ nets only, so that they run on the extracted blocks.
 | `ac` | gain from the pad node into the mixer node and S11 at the source, 0.3 to 1.0 GHz in 10 MHz steps, then 0.1 to 3 GHz for the datasheet plot, in each range, with the step at 600 MHz and the low range's flatness |
 | `noise` | spot NF at 600 MHz, and NF at 0.3 and 1.0 GHz, in each range |
 | `ratios` | design ratio, the ratio that the circuit sets, the null from a test current across M1, and the noise shares (schematic only, no row) |
-| `iip3` | two tones at -45 and then -40 dBm each, read over the last beat period after a 210 ns lead-in, in each range, IIP3 by `benches/post/iip3.tcl`, which fails when IM3 does not rise 3 +/- 0.2 dB per dB |
+| `iip3` | two tones at -45 and then -40 dBm each, read over the last beat period after a 150 ns lead-in, in each range, IIP3 by `benches/post/iip3.tcl`, which fails when IM3 does not rise 3 +/- 0.2 dB per dB |
 | `function` | enable rises, a 600 MHz tone reaches the mixer load, and the DC points of `rfin`, `n1` and M1's Vds, then the low range's gain from the same run |
 | `wake` | enable rises from off and again after 20, 100 and 500 ns off, with 47 and 100 pF DC blocks, in each range, the slowest edge by `benches/post/settle.tcl`, and active power |
 | `off` | supply current with enable low, over the second half of a 1 us transient, with `low_gain` low and high |
