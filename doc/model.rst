@@ -103,7 +103,11 @@ schematic) and derives the parameters with the procedures in
   the model gives the AC gain at 600 MHz through both corners.
 * ``IIP3_V`` comes from two tones at 500 and 510 MHz at -45 and -40 dBm, as
   the geometric mean of the four readings, after both products are checked
-  to rise 3 +/- 0.2 dB per dB.
+  to rise 3 +/- 0.2 dB per dB. The tones and products are read at ``rfout``
+  over the beat period from 150 to 250 ns, as in the ``iip3`` bench. The
+  intercept is a pad amplitude, so the mixer coupling scales tone and
+  product alike and the node does not change it, but at the mixer node the
+  coupling's own drift rings in the reading for far longer.
 * ``NOISE_V_RTHZ`` is the output noise at 600 MHz from ``.noise``, with the
   source's own share taken out.
 * ``DELAY_S`` and ``TAU_S`` fit the tone envelope after ``en`` rises

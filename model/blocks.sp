@@ -55,31 +55,38 @@ let emf_gain = mag(v(xload.mix))
 echo "ac_gain = $&gain"
 echo "ac_emf_gain = $&emf_gain"
 
-* two tones at 500 and 510 MHz, -45 and -40 dBm each, after five R_g4 C_c4
+* two tones at 500 and 510 MHz, -45 and -40 dBm each
 * KLU solves every transient, and reset brings back Sparse, which .noise
 * needs. The steps of 25 ps here, 40 ps in the enable run and 50 ps in the
 * range run read the gains within 0.01 dB and the intercept within 0.1 dB of
 * 10 and 20 ps.
+* Tones and products are read at rfout, where the intercept settles far
+* sooner than at the mixer node, whose coupling (50 pF into 2 kohm) adds its
+* own drift. The intercept is a pad amplitude, so the node drops out of it.
+* At ss_cold the reading still rings with a period of about 90 ns. The beat
+* period from 150 to 250 ns lands within 0.1% of a 620 ns run and one ending
+* 10 ns to either side up to 0.6% off, so the span must not move without a
+* long run to check it.
 alterparam tones=2
 alterparam level_dbm=-45
 reset
-save v(emf) v(rfin) v(xload.mix)
+save v(emf) v(rfin) v(rfout)
 option klu
-tran 25p 320n 210n 25p
-linearize v(emf) v(rfin) v(xload.mix)
-let mix_ac = v(xload.mix) - mean(v(xload.mix))
+tran 25p 250n 140n 25p
+linearize v(emf) v(rfin) v(rfout)
+let rfout_ac = v(rfout) - mean(v(rfout))
 let rfin_ac = v(rfin) - mean(v(rfin))
-wrdata model_m45.dat v(emf) rfin_ac mix_ac
+wrdata model_m45.dat v(emf) rfin_ac rfout_ac
 
 alterparam level_dbm=-40
 reset
-save v(emf) v(rfin) v(xload.mix)
+save v(emf) v(rfin) v(rfout)
 option klu
-tran 25p 320n 210n 25p
-linearize v(emf) v(rfin) v(xload.mix)
-let mix_ac = v(xload.mix) - mean(v(xload.mix))
+tran 25p 250n 140n 25p
+linearize v(emf) v(rfin) v(rfout)
+let rfout_ac = v(rfout) - mean(v(rfout))
 let rfin_ac = v(rfin) - mean(v(rfin))
-wrdata model_m40.dat v(emf) rfin_ac mix_ac
+wrdata model_m40.dat v(emf) rfin_ac rfout_ac
 
 * enable: en rises at 20 ns, a -30 dBm tone at 600 MHz
 alterparam tones=1
@@ -114,23 +121,23 @@ echo "ac_gain_low = $&gain"
 alterparam tones=2
 alterparam level_dbm=-45
 reset
-save v(emf) v(rfin) v(xload.mix)
+save v(emf) v(rfin) v(rfout)
 option klu
-tran 25p 320n 210n 25p
-linearize v(emf) v(rfin) v(xload.mix)
-let mix_ac = v(xload.mix) - mean(v(xload.mix))
+tran 25p 250n 140n 25p
+linearize v(emf) v(rfin) v(rfout)
+let rfout_ac = v(rfout) - mean(v(rfout))
 let rfin_ac = v(rfin) - mean(v(rfin))
-wrdata model_m45_low.dat v(emf) rfin_ac mix_ac
+wrdata model_m45_low.dat v(emf) rfin_ac rfout_ac
 
 alterparam level_dbm=-40
 reset
-save v(emf) v(rfin) v(xload.mix)
+save v(emf) v(rfin) v(rfout)
 option klu
-tran 25p 320n 210n 25p
-linearize v(emf) v(rfin) v(xload.mix)
-let mix_ac = v(xload.mix) - mean(v(xload.mix))
+tran 25p 250n 140n 25p
+linearize v(emf) v(rfin) v(rfout)
+let rfout_ac = v(rfout) - mean(v(rfout))
 let rfin_ac = v(rfin) - mean(v(rfin))
-wrdata model_m40_low.dat v(emf) rfin_ac mix_ac
+wrdata model_m40_low.dat v(emf) rfin_ac rfout_ac
 
 * range toggles with en high and a -30 dBm tone at 600 MHz, from the low
 * range up at 100 ns and down again at 260 ns

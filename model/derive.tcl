@@ -98,8 +98,8 @@ proc derive::passband {gain frequency fLow fHigh} {
 
 # Two-tone intercept
 #
-# One level's amplitudes at the pad node and the mixer node, over the last
-# beat period. Returns a dict with the available power per tone, the pad
+# One level's amplitudes at the pad node and the output, over the last beat
+# period. Returns a dict with the available power per tone, the pad
 # amplitude per tone and the output fundamentals and products.
 proc derive::twotone {waves f1 f2 rs} {
     lassign $waves times emf pad output
