@@ -798,6 +798,73 @@ The supply decap went from 26 to 24 fingers a device, 27 um wide, the
 widest that the latch-up rule allows, which takes 12 devices out of the
 extracted core at the same area (Drawn blocks in ``doc/layout.rst``).
 
+``model``, two-tone runs at rfout. The model's four two-tone runs read
+their tones and products at the mixer node over 220 to 320 ns. At the mixer
+node the coupling (50 pF into 2 kohm) adds its own drift to the reading,
+and the intercept there was still 0.8 to 1.5% low at 320 ns. The runs now
+read ``rfout`` over the beat period from 150 to 250 ns (runs of 250 ns
+written from 140 ns), as the ``iip3`` bench does. ``IIP3_V`` is a pad
+amplitude taken from the ratio of tone to product at one node, so the node
+drops out of it. The coupling's transfer from ``rfout`` to the mixer node
+differs by 2e-7 between 490 and 500 MHz, so no scaling is needed, and both
+nodes settle to the same value in a long run.
+
+We read the settled value from one 620 ns run of each of the four cases at
+ss_cold and at tt, written from 100 ns, over beat periods ending every
+10 ns. At ss_cold the ``rfout`` reading still rings with a period of about
+90 ns: windows ending at 240 and 260 ns read 0.4% low and 0.3% high in the
+high range, and 0.6% low and 0.4% high in the low range. The window ending
+at 250 ns reads within 0.06% of the settled value in both ranges. At the
+mixer node the reading still swings by 0.5% from peak to peak at 500
+to 620 ns. The deck
+warns that the span must not move without a long run. Every other
+parameter came out the same to the digits printed, and ``gain_error_db``
+moved by 0.0014 dB at ss_cold and 0.0009 dB at tt through the model's
+cubic term.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and parameter
+     - Mixer node, 220 to 320 ns
+     - ``rfout``, 150 to 250 ns
+     - Settled, 620 ns run
+   * - ss_cold, ``IIP3_V``
+     - 0.134711 V (-1.18%)
+     - 0.136396 V (+0.06%)
+     - 0.13632 V
+   * - ss_cold, ``IIP3_LOW_V``
+     - 0.151972 V (-1.45%)
+     - 0.154301 V (+0.06%)
+     - 0.15421 V
+   * - tt, ``IIP3_V``
+     - 0.128929 V (-0.81%)
+     - 0.129966 V (-0.01%)
+     - 0.12998 V
+   * - tt, ``IIP3_LOW_V``
+     - 0.139986 V (-0.85%)
+     - 0.141148 V (-0.03%)
+     - 0.14119 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``gain_error_db``, before
+     - after
+     - CPU, before
+     - CPU, after
+   * - ss_cold
+     - 0.013231
+     - 0.014608
+     - 490 s
+     - 438 s
+   * - tt
+     - 0.013589
+     - 0.012708
+     - 472 s
+     - 422 s
+
 IIP3 at the fast, hot, low-supply crossing with high resistors
 --------------------------------------------------------------
 
