@@ -816,8 +816,8 @@ ss_cold and at tt, written from 100 ns, over beat periods ending every
 high range, and 0.6% low and 0.4% high in the low range. The window ending
 at 250 ns reads within 0.06% of the settled value in both ranges. At the
 mixer node the reading still swings by 0.5% from peak to peak at 500
-to 620 ns. The deck
-warns that the span must not move without a long run. Every other
+to 620 ns. The deck warns that the span must not move without a long run.
+Every other
 parameter came out the same to the digits printed, and ``gain_error_db``
 moved by 0.0014 dB at ss_cold and 0.0009 dB at tt through the model's
 cubic term.
