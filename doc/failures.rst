@@ -865,6 +865,18 @@ cubic term.
      - 472 s
      - 422 s
 
+The bias block's reference devices were tried in 4 um fingers at half the
+count (xpref1 and xpref2 at 4 fingers, xnref1 at 1, xnref2 at 16, xndrv at
+4), which takes 29 devices out of the extracted bias block (212 to 183).
+A 4 um finger falls in another model bin than a 2 um one, with a threshold
+7.7 mV lower and 6.8% more current at tt, so Iref fell 4.8% and the spot
+NF at ss_hot rose from 3.931 to 4.009 dB until the reference resistor was
+shortened from 55.5 to 53.7 um. With it, ``function`` at tt took 109.5 s
+of ngspice CPU against 110.5 s, the mean of three side-by-side runs each,
+because the matrix shrank by only 3.3%. Dropped: the saving is inside the
+run-to-run spread, and it moves the bias current over the corners (1.9%
+lower at ss_cold, 1.8% higher at ff_hot).
+
 IIP3 at the fast, hot, low-supply crossing with high resistors
 --------------------------------------------------------------
 
