@@ -295,7 +295,9 @@ proc datasheet::readCorner {path} {
 }
 
 # Netlist of a run from the comment line that heads each cell in its
-# cells.spice, "* lna_core, extracted by Magic" or "* lna_core"
+# cells.spice, "* lna_core, extracted by Magic" or "* lna_core". The core is
+# drawn before the bias block, so an extracted bias with the core schematic
+# is no netlist of this project.
 proc datasheet::readNetlist {path} {
     set seen {}
     foreach line [split [slurp $path] \n] {
@@ -309,10 +311,15 @@ proc datasheet::readNetlist {path} {
     if {![dict exists $seen lna_core] || ![dict exists $seen lna_bias]} {
         fail "$path does not head both lna_core and lna_bias"
     }
-    if {[dict get $seen lna_bias]} {
-        fail "$path has an extracted lna_bias, which has no layout"
+    set core [dict get $seen lna_core]
+    set bias [dict get $seen lna_bias]
+    if {$bias && !$core} {
+        fail "$path has an extracted lna_bias with the lna_core schematic"
     }
-    expr {[dict get $seen lna_core] ? "extracted core with the bias schematic" : "schematic"}
+    if {$bias} {
+        return "extracted core and bias block"
+    }
+    expr {$core ? "extracted core with the bias schematic" : "schematic"}
 }
 
 # A committed record: "#" comment lines, a header of the given columns, then
@@ -981,9 +988,8 @@ proc datasheet::markdown {data} {
     emit "```"
     emit
     paragraph "The IP is `lna`, which holds `lna_core` (the RF stages, the enable\
-        block and the decap, drawn in Magic) and `lna_bias` (a schematic). Its\
-        figures below come from the extracted core with the bias schematic\
-        unless a row says otherwise."
+        block and the decap) and `lna_bias`, both drawn in Magic. Each row names\
+        the netlist that its figures come from."
 
     set supplies [dict map {corner condition} [dict get $data conditions] {dict get $condition vdd}]
     set temperatures [dict map {corner condition} [dict get $data conditions] {dict get $condition temp}]
@@ -1385,8 +1391,9 @@ proc datasheet::markdown {data} {
         set area [expr {round([dict get $data area] / 100.0) * 100}]
         paragraph "`lna_core` is [grouped $area] um2 (`lna_core.area_um2` of `signoff\
             run signoff/lna_core.toml`, which ended SIGNOFF [dict get $data coreVerdict]).\
-            The picture is drawn by `make layout` from the GDS of the core, and\
-            the bias block is not drawn."
+            The picture is drawn by `make layout` from the GDS of the core. The\
+            bias block is drawn too and signed off alone by `signoff run\
+            signoff/lna_bias.toml`, and `doc/layout.rst` describes both."
     } else {
         paragraph [absentText "The run of `signoff/lna_core.toml`, and so the area,"]
     }

@@ -254,16 +254,19 @@ test datasheet-4.2 {a garbled corner line fails} -body {
 } -match glob -result {failed: *does not begin with the corner line*}
 
 test datasheet-4.3 {netlist from the cell headers} -body {
-    list [datasheet::readNetlist [case cells_extracted.spice]] \
-        [datasheet::readNetlist [case cells_schematic.spice]]
-} -result {{extracted core with the bias schematic} schematic}
-
-test datasheet-4.4 {a missing cell header or an extracted bias fails} -body {
-    set extracted [writeFile [file join $scratch bias.spice] \
+    set both [writeFile [file join $scratch both.spice] \
         "* lna_core, extracted by Magic\n* lna_bias, extracted by Magic\n"]
+    list [datasheet::readNetlist $both] \
+        [datasheet::readNetlist [case cells_extracted.spice]] \
+        [datasheet::readNetlist [case cells_schematic.spice]]
+} -result {{extracted core and bias block} {extracted core with the bias schematic} schematic}
+
+test datasheet-4.4 {a missing cell header or an extracted bias with the core schematic fails} -body {
+    set bias [writeFile [file join $scratch bias.spice] \
+        "* lna_core\n* lna_bias, extracted by Magic\n"]
     list [refused {datasheet::readNetlist [case cells_nobias.spice]}] \
-        [refused {datasheet::readNetlist $extracted}]
-} -match glob -result {{failed: *does not head both*} {failed: *extracted lna_bias*}}
+        [refused {datasheet::readNetlist $bias}]
+} -match glob -result {{failed: *does not head both*} {failed: *extracted lna_bias with the lna_core schematic*}}
 
 # Records, pending and reports
 
