@@ -3,9 +3,10 @@
 .include circuits/lna_core.spice
 .include circuits/lna.spice
 
-* KLU solver, set in the deck and not for every bench, because it
-* breaks .noise
-.options klu
+* The default sparse solver here, not KLU. With both blocks drawn, KLU
+* stopped the low range's 47 pF run at ss_cold with a timestep too small at
+* the re-enable after 100 ns off, and the sparse solver ran it in the same
+* CPU time.
 
 .param cblock=47p
 vdd vdd 0 {vdd}
