@@ -879,10 +879,10 @@ lower at ss_cold, 1.8% higher at ff_hot).
 
 With both blocks extracted, ``wake`` stopped at ss_cold in the low
 range's 47 pF run with "timestep too small" at 640 ns, the re-enable after
-100 ns off (``signoff run signoff/lna.toml`` in ``make check`` on d9e9f1d). The same
-run, cut to 700 ns, stopped there again on KLU and ran through on the default
-sparse solver, in 82.8 s of CPU against 79.6 s for KLU's 640 ns, and with
-``method=gear`` on KLU. The deck now leaves KLU out.
+100 ns off (``signoff run signoff/lna.toml`` in ``make check`` on
+d9e9f1d). The same run, cut to 700 ns, stopped there again on KLU and ran
+through on the default sparse solver, in 82.8 s of CPU against 79.6 s for
+KLU's 640 ns, and with ``method=gear`` on KLU. The deck now leaves KLU out.
 
 IIP3 at the fast, hot, low-supply crossing with high resistors
 --------------------------------------------------------------

@@ -165,12 +165,12 @@ the locked five from the sign-off run, the smallest margins are:
 | S11, worse range | -8.95 dB | ss_hot, and ff at 85 C, 1.62 V with high resistors | 0.95 dB |
 | Spot NF | 4.16 dB | ff, 85 C, 1.62 V, high resistors | 0.34 dB |
 | IIP3, worse range | -8.80 dBm | ss_cold | 3.20 dB, on eight corners |
-| Wake-up, worse range | 148.3 ns | ss_cold, and ff at -40 C, 1.98 V | 51.7 ns |
+| Wake-up, worse range, both blocks extracted | 153.3 ns | ff, -40 C, 1.98 V, high resistors (low range) | 46.7 ns |
 | Function | 16.98 dB | ff, 85 C, 1.62 V, high resistors | 4.98 dB |
 | Disabled current, worse range | 0.93 uA | ff_hot | 1.07 uA |
 | Stability, least mu 10 MHz to 10 GHz | 1.128 | ss_hot | 0.128 |
 | Stability, least mu to 100 GHz | 1.0018 | ff at 85 C and 1.62 V, and at -40 C and 1.98 V, high resistors | 0.0018 |
-| Bias start-up, both ramps | 99.9999% | ff, 85 C, 1.62 V, high resistors | 5% |
+| Bias start-up, both ramps, both blocks extracted | 99.9996% | ss, -40 C, 1.62 V, low resistors | 5% |
 | Gain step | 11.40 and 12.83 dB | ff_hot_low, and ff at -40 C, 1.98 V | 0.17 dB |
 | Low-range NF | 9.20 dB | ff, 85 C, 1.62 V, high resistors | 0.80 dB |
 | Range change | 38.3 ns | ff, -40 C, 1.98 V, high resistors | 61.7 ns |
@@ -184,6 +184,15 @@ mW at ss, 85 C with low resistors, where the constant-gm bias gives the
 most current). A range change moves the mixer node by at most 504 mV at the
 crossings, against 498 mV at ff_hot. The resistor density bench was not run
 at the crossings for these sizes.
+
+With the bias block drawn, `startup` and `wake` ran once more at the four
+crossings with both blocks extracted (`signoff sim benches/crossings.toml
+startup` and `wake`, each with `--corner` naming the four crossings, on
+the circuits and layout of f72f287, with the `wake` deck before it left
+KLU out). Both ramps came back to 100% at every crossing, and the slowest
+wake-up was 153.3 ns (low range, ff at -40 C and 1.98 V with high
+resistors), then 130.0 ns at ss, -40 C with low resistors. The table gives
+those two rows from this run and every other row from the run on cd08f89.
 
 At ff, -40 C, 1.98 V with high resistors the high range's IM3 rose only
 1.26 dB per dB between -45 and -40 dBm, and the products at 2 F1 - F2 and
