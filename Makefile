@@ -34,7 +34,7 @@ typ:
 	@! grep -iE 'error|failed' build/typ/typ.log
 	@grep -E '^[a-z0-9_]+ += ' build/typ/typ.log
 
-# Every bench at every corner, extracted core with the bias schematic
+# Every bench at every corner, both blocks extracted
 corners: $(GDS)
 	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/lna.toml $$bench || exit 1; done
 
@@ -82,7 +82,7 @@ build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/draw.tcl
 endef
 $(foreach cell,$(DRAWN),$(eval $(call draw,$(cell))))
 
-# The extracted core at every corner, gain, S11 and noise figure
+# Both blocks extracted at every corner: gain, S11 and noise figure
 post: $(GDS)
 	$(SIGNOFF) sim signoff/lna.toml ac --samples 0 -j 2
 	$(SIGNOFF) sim signoff/lna.toml noise --samples 0 -j 2

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading and hand
-calculation, and a second set of cases was worked through the plan later.
+calculation, a second set of cases was worked through the plan later, and a
+third when the bias block was drawn.
 Each case that held is kept here with the fix and the test or run that
 covers it. The benches named below are the ones in ``signoff/lna.toml``,
 and a row runs at every corner of the locked limits unless it says
@@ -314,7 +315,8 @@ otherwise.
        crossing reads 3.18 dB per dB and -7.34 dBm, 0.02 inside the post's
        tolerance, and left ``signoff/pending``. The same run found no
        intercept at ff, -40 C, 1.98 V with high resistors (1.26 dB per
-       dB), which is not analysed yet and stands in ``signoff/pending``.
+       dB; 2.57 with both blocks extracted), which is not analysed yet and
+       stands in ``signoff/pending``.
      - ``make crossings`` (``iip3``)
    * - Drawn bias block, the planted faults: ``vbn4_switch_phase`` and
        ``vbn4_mirror_fingers`` patched the bias schematic only. With the
@@ -329,7 +331,9 @@ otherwise.
        build/layout/lna_bias/lna_bias.gds``, so LVS still matches and the
        fault's figure moves. Each drawn cell is built in a folder of its
        own (``make gds``).
-     - both ``[[fault]]`` entries on spec:gain in ``signoff/lna.toml``
+     - both ``[[fault]]`` entries on spec:gain in ``signoff/lna.toml``:
+       on f72f287 the switch phase gives 5.16 dB and xpbn4 at 4 of its 20
+       fingers 9.63 dB at ss_cold, against at least 12 dB
    * - Drawn bias block, the start-up bench read the reference current
        from a device probe, which names nothing once extraction renumbers
        the devices, so every start-up row would fail.
@@ -356,3 +360,17 @@ otherwise.
        the bias nets are ready inside it.
      - ``bias_ready`` in ``signoff/lna_bias.toml`` (at most 95 ns at tt,
        ss_cold and ff_hot), and ``wake`` at every corner
+   * - Drawn bias block, run time of continuous integration: with the
+       bias block extracted every netlist grows (212 devices against 51 in
+       the schematic), a third configuration adds DRC, LVS, extraction and
+       a transient, and the two-tone and wake-up runs spent most of their
+       time before the window that their rows read.
+     - moderate
+     - Each bench simulates the span that its row reads, checked once
+       against a finer or longer run (``doc/failures.rst``, Run time of
+       continuous integration): the wake-up bench's on-times, the two-tone
+       lead-in of ``iip3`` and of the model, a 25 ps step for ``iip3``, one
+       1 us run a range for ``off``, and twelve fewer decap devices. What
+       stays over the budget is written in the README with its cause.
+     - the time of ``make check`` and the CPU time of the sign-off runs,
+       which the log of ``.ci/run`` prints, given in the README

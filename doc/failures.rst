@@ -944,7 +944,11 @@ the high range's IM3 rose only 1.26 dB per dB from -45 to -40 dBm, and at
 (3.5 dB apart, where every locked corner gives them within 0.2 dB), so a
 term other than the cubic shows. The four readings lie at -4.03 to -10.14
 dBm, above the -12 dBm limit, but no intercept can be read. It was not
-analysed further and stands in ``signoff/pending``.
+analysed further and stands in ``signoff/pending``. With both blocks
+extracted (``signoff sim signoff/lna.toml iip3 --corner ff_cold_high`` on
+f72f287) the slopes are 2.57 and 2.50 dB per dB, the products lie 7.2 dB
+apart at -45 dBm, and the high range's four readings are -5.77 to -0.94
+dBm. No attempt at it is recorded yet.
 
 Noise figure across mismatch at the hot corners
 -----------------------------------------------

@@ -130,9 +130,10 @@ that row. Trial extractions with other widths and orders of the three bars
 gave 108 to 118 fF in all on rfout. In the high range the switch is off and M5b's channel ties dump
 to nc, so the wiring of dump then loads nc as well.
 
-The core is 297,230 um2 (``lna_core.area_um2``), about 985 um by 302 um. The
-155 um resistor of the pulse delay sets the height, and the row could be
-folded to shrink it.
+The core is 303,440 um2 (``lna_core.area_um2`` of ``signoff run
+signoff/lna_core.toml`` on f72f287), 986.1 um by 307.7 um. The 155 um
+resistor of the pulse delay and the decap's 27 um fingers set the height,
+and the row could be folded to shrink it.
 
 Gate resistance
 ~~~~~~~~~~~~~~~

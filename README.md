@@ -51,13 +51,11 @@ The datasheet, `doc/datasheet.md` (`make datasheet`), gives every figure
 with its minimum, typical and maximum over the corners in both ranges, the
 per-corner tables of power, range changes and the cancelling ratio, the
 plots, the model's parameters by corner and the integration notes. It was
-generated from `signoff run signoff/lna.toml` on commit cd08f89, which
-ended SIGNOFF PASS (19 of 19 rows, 3 of 3 planted faults). The clean-clone
-CI run on 472d0dd, whose circuits, layout and benches are the same, gave
-the same figures, and its datasheet check matched. Every figure below is
-from that run, with `lna_core` extracted from its layout (wiring
-capacitance, junction areas as drawn) and `lna_bias` simulated from its
-schematic, unless a row says otherwise. The model row compares the
+generated from `signoff run signoff/lna.toml` on commit f72f287, which
+ended SIGNOFF PASS (19 of 19 rows, 3 of 3 planted faults). Every figure
+below is from that run, with both `lna_core` and `lna_bias` extracted from
+their layouts (wiring capacitance, junction areas as drawn), unless a row
+says otherwise. The model row compares the
 real-number model, with each corner's parameters from its own block runs,
 against the transistors. The worst value over the five locked corners is
 given, except where a row names fewer corners. The margin is the distance
@@ -72,43 +70,46 @@ at the hot corners.
 
 | Row | Limit | Result | Worst corner | Margin | Netlist |
 |---|---|---|---|---|---|
-| Gain, pad node to mixer load, 0.3 to 1.0 GHz | at least 12 dB | 15.92 dB | ss_cold | 3.92 dB | extracted core |
-| S11 at the source, 0.3 to 1.0 GHz, worse range | at most -8 dB | -8.95 dB (low range) | ss_hot | 0.95 dB | extracted core |
-| Spot NF at 600 MHz | at most 4.5 dB | 3.96 dB | ff_hot_low | 0.54 dB | extracted core |
-| Spot NF, 30 mismatch samples at tt | at most 4.5 dB | 3.62 dB | tt, sample 20 | 0.88 dB | extracted core |
-| IIP3, tones at 500 and 510 MHz, -45 and -40 dBm, worse range | at least -12 dBm | -8.80 dBm (high range) | ss_cold | 3.20 dB | extracted core |
-| Wake-up to within 1 dB of final gain, four enables, 47 and 100 pF, worse range | at most 200 ns | 148.3 ns (high range) | ss_cold | 51.7 ns | extracted core |
-| Disabled supply current, worse range | at most 2 uA | 0.93 uA (low_gain high) | ff_hot | 1.07 uA | extracted core |
-| Active power | at most 12 mW | 11.69 mW | tt | 0.31 mW | extracted core |
-| Function, whole LNA in transient at tt | at least 12 dB | 18.97 dB | tt | 6.97 dB | extracted core |
-| Function at every corner | at least 12 dB | 17.17 dB | ff_hot_low | 5.17 dB | extracted core |
-| Stability, least mu 10 MHz to 10 GHz, 1 nH a rail, worse range | at least 1 | 1.128 (10 GHz) | ss_hot | 0.128 | extracted core |
-| Stability, least mu 10 MHz to 100 GHz (the row's figure) | at least 1 | 1.0019 (low range, 100 GHz) | ss_hot | 0.0019 | extracted core |
-| Bias start-up, slow and fast supply ramp | 95 to 105% | 100% | all | 5% | bias schematic |
-| Model gain against transistors, 600 MHz tone at -30 dBm, worse range | at most 0.5 dB | 0.011 dB | ff_hot_low | 0.489 dB | model against extracted core |
-| NF stretch at tt | 3.5 dB | 3.41 dB (met) | tt | 0.09 dB | extracted core |
-| IIP3 stretch at tt | -6 dBm | -8.12 dBm (missed) | tt | -2.12 dB | extracted core |
-| Gain step, high less low range at 600 MHz | 11 to 13 dB | 11.40 to 12.78 dB | ff_hot_low, ss_hot | 0.22 dB | extracted core |
-| Spot NF at 600 MHz, low range | at most 10 dB | 8.73 dB | ff_hot_low | 1.27 dB | extracted core |
-| Range change, tone within 1 dB of its final gain, slower edge | at most 100 ns | 8.3 ns | tt | 91.7 ns | extracted core |
-| Low-range gain flatness, 0.3 to 1.0 GHz | at most 3 dB | 2.12 dB | ss_hot | 0.88 dB | extracted core |
-| Spot NF, 30 mismatch samples at ss_hot and at ff_hot_low | at most 4.42 dB | 4.14 dB | ss_hot, sample 20 | 0.28 dB | extracted core |
+| Gain, pad node to mixer load, 0.3 to 1.0 GHz | at least 12 dB | 15.91 dB | ss_cold | 3.91 dB | both blocks extracted |
+| S11 at the source, 0.3 to 1.0 GHz, worse range | at most -8 dB | -8.97 dB (low range) | ss_hot | 0.97 dB | both blocks extracted |
+| Spot NF at 600 MHz | at most 4.5 dB | 3.95 dB | ff_hot_low | 0.55 dB | both blocks extracted |
+| Spot NF, 30 mismatch samples at tt | at most 4.5 dB | 3.56 dB | tt, sample 7 | 0.94 dB | both blocks extracted |
+| IIP3, tones at 500 and 510 MHz, -45 and -40 dBm, worse range | at least -12 dBm | -8.68 dBm (high range) | ss_cold | 3.32 dB | both blocks extracted |
+| Wake-up to within 1 dB of final gain, four enables, 47 and 100 pF, worse range | at most 200 ns | 136.7 ns (high range, 100 pF) | ss_cold | 63.3 ns | both blocks extracted |
+| Disabled supply current, worse range | at most 2 uA | 0.93 uA (low_gain high) | ff_hot | 1.07 uA | both blocks extracted |
+| Active power | at most 12 mW | 11.83 mW | tt | 0.17 mW | both blocks extracted |
+| Function, whole LNA in transient at tt | at least 12 dB | 19.01 dB | tt | 7.01 dB | both blocks extracted |
+| Function at every corner | at least 12 dB | 17.23 dB | ff_hot_low | 5.23 dB | both blocks extracted |
+| Stability, least mu 10 MHz to 10 GHz, 1 nH a rail, worse range | at least 1 | 1.129 (low range, 10 GHz) | ss_hot | 0.129 | both blocks extracted |
+| Stability, least mu 10 MHz to 100 GHz (the row's figure) | at least 1 | 1.0019 (low range, 100 GHz) | ss_hot | 0.0019 | both blocks extracted |
+| Bias start-up, slow and fast supply ramp | 95 to 105% | 99.9999 to 100% | all | 5% | both blocks extracted |
+| Model gain against transistors, 600 MHz tone at -30 dBm, worse range | at most 0.5 dB | 0.015 dB (high range) | ss_cold | 0.485 dB | model against both blocks extracted |
+| NF stretch at tt | 3.5 dB | 3.41 dB (met) | tt | 0.09 dB | both blocks extracted |
+| IIP3 stretch at tt | -6 dBm | -8.16 dBm (missed) | tt | -2.16 dB | both blocks extracted |
+| Gain step, high less low range at 600 MHz | 11 to 13 dB | 11.40 to 12.78 dB | ff_hot_low, ss_hot | 0.22 dB | both blocks extracted |
+| Spot NF at 600 MHz, low range | at most 10 dB | 8.70 dB | ff_hot_low | 1.30 dB | both blocks extracted |
+| Range change, tone within 1 dB of its final gain, slower edge | at most 100 ns | 6.7 ns | tt | 93.3 ns | both blocks extracted |
+| Low-range gain flatness, 0.3 to 1.0 GHz | at most 3 dB | 2.12 dB | ss_hot | 0.88 dB | both blocks extracted |
+| Spot NF, 30 mismatch samples at ss_hot and at ff_hot_low | at most 4.42 dB | 4.08 dB | ss_hot, sample 7 | 0.34 dB | both blocks extracted |
 
 The stability row's wording says 10 MHz to 10 GHz, and `stab` sweeps to
 100 GHz and reports the least mu of the whole sweep as the row's figure. That
 least value sits at 100 GHz, where mu tends to 1 because the devices have no
 power gain left, so the margin is the in-band figure, `mu_inband_min`, which
 `stab` prints beside it (at 10 GHz, the top of that range, in every corner).
-The specification states IIP3 on the schematic. Here it is taken on the
-extracted core, which is the harder case.
+The specification states IIP3 on the schematic. Here it is taken with both
+blocks extracted, which is the harder case.
 
-Both configurations ended SIGNOFF PASS on cd08f89: `signoff run
-signoff/lna.toml` (every row and its three planted circuit faults) and
-`signoff run signoff/lna_core.toml` (DRC, LVS, extraction, its own gain row
-and the planted layout fault). `signoff/pending`, which `make check` prints
-at the end, holds one row of the project's own, the IIP3 reading at one
-crossing (see Crossings). The two stretch rows are printed and gate
-nothing; the noise-figure stretch is now met at tt.
+All three configurations ended SIGNOFF PASS on f72f287: `signoff run
+signoff/lna.toml` (every row and its three planted circuit faults, both
+blocks extracted), `signoff run signoff/lna_core.toml` (DRC, LVS,
+extraction, its own gain row and the planted layout fault) and `signoff run
+signoff/lna_bias.toml` (DRC, LVS, extraction, the bias settling row
+`bias_ready` at 87.0 ns against 95 ns at tt, the slowest of its three
+corners, and the planted layout fault). `signoff/pending`, which `make
+check` prints at the end, holds one row of the project's own, the IIP3
+reading at one crossing (see Crossings). The two stretch rows are printed
+and gate nothing; the noise-figure stretch is met at tt.
 
 The noise figure across mismatch was spread mostly by the beta multiplier's
 reference devices, because every bias current follows Iref. The multiplier
@@ -118,7 +119,8 @@ null of M1's noise, which buys more signal than the M1 noise it leaves (M1
 now makes 0.4 to 3.1% of the output noise, schematic), and M4 gave up 0.26 mA to pay
 for it. Against the landed design the worst spot NF fell from 4.22 to 3.96
 dB, the worst of 30 samples at ss_hot from 4.52 to 4.14 dB, and IIP3 at
-ss_cold from -7.24 to -8.80 dBm. `doc/failures.rst` gives the split of the
+ss_cold from -7.24 to -8.80 dBm (run on cd08f89, with the bias block
+simulated from its schematic). `doc/failures.rst` gives the split of the
 spread by device group and every attempt.
 
 The gate resistance of M3, M4, M5 and M5b, which neither the kit model nor
@@ -138,10 +140,10 @@ GHz and IIP3 of each range (Characteristics), the supply current and power
 (Supply current and power), the range change (Changing range) and the
 cancelling ratio (Cancelling ratio). The low range's NF at 1.0 GHz reaches
 9.47 dB at ss_hot, where only the spot figure at 600 MHz is bound, and the
-high range's reaches 4.47 dB. A range change moves the mixer node by 0.21
+high range's reaches 4.46 dB. A range change moves the mixer node by 0.21
 to 0.50 V, which decays in about 105 ns (see Integration). The constant-gm
-bias holds gm R constant, so the supply current spreads from 3.93 mA at
-ss_cold to 10.11 mA at ff_hot. Every poly resistor stays at or under 100 uA
+bias holds gm R constant, so the supply current spreads from 3.96 mA at
+ss_cold to 10.25 mA at ff_hot. Every poly resistor stays at or under 100 uA
 per um of width at its worst corner (XRc4 at 95.3 uA per um at ff_hot,
 `signoff sim signoff/lna.toml density --schematic`).
 
@@ -195,9 +197,12 @@ resistors), then 130.0 ns at ss, -40 C with low resistors. The table gives
 those two rows from this run and every other row from the run on cd08f89.
 
 At ff, -40 C, 1.98 V with high resistors the high range's IM3 rose only
-1.26 dB per dB between -45 and -40 dBm, and the products at 2 F1 - F2 and
-2 F2 - F1 differed by 3.5 dB at -45 dBm, so the `iip3` post read no
-intercept there. Its four readings lie at -4.03 to -10.14 dBm, above the
+1.26 dB per dB between -45 and -40 dBm on cd08f89, and the products at
+2 F1 - F2 and 2 F2 - F1 differed by 3.5 dB at -45 dBm, so the `iip3` post
+read no intercept there. With both blocks extracted (`signoff sim
+signoff/lna.toml iip3 --corner ff_cold_high`, f72f287) the slopes are 2.57
+and 2.50 dB per dB, the products differ by 7.2 dB, and the four readings of
+the high range lie at -5.77 to -0.94 dBm, above the
 -12 dBm limit. The case is new with these sizes, was not analysed further
 and is listed in `signoff/pending`. At ff, 85 C, 1.62 V with high
 resistors, where the landed sizes read no intercept, IM3 now rises 3.18
@@ -206,7 +211,7 @@ fast, hot, low-supply crossing).
 
 ## Integration
 
-- `rfin` sits at 0.34 to 0.58 V over the corners and must be AC coupled off
+- `rfin` sits at 0.33 to 0.58 V over the corners and must be AC coupled off
   chip with at most 100 pF. Wake-up is specified with 47 and 100 pF.
 - `lna_core` holds its own 300 pF damped supply decap. With it and 0.5 to
   2 nH of bond wire on each rail, the extracted core keeps gain at 15.97 dB
@@ -225,7 +230,7 @@ fast, hot, low-supply crossing).
   ns, and a hand run on the schematic with 2, 5 and 10 ns off settled
   within 177 ns. Shorter off times were not run.
 - `low_gain` is a CMOS input, high for the low range, and must not float.
-  The tone settles within 8.3 ns of a change either way (`range`), but the
+  The tone settles within 6.7 ns of a change either way (`range`), but the
   step in the DC level of `rfout` passes the mixer's coupling capacitor,
   reaches 0.21 to 0.50 V at the mixer node and decays with about 105 ns in
   the bench's 50 pF and 2 kohm. Change range in a receive gap, or give the mixer a
@@ -252,7 +257,8 @@ side), the GDS of both drawn blocks, `signoff run` on each configuration in
 `signoff/` with the run time of each bench after it
 (`benches/runtimes.tcl`), the datasheet check, and then the pending list.
 It ends by printing the time of `make check` and the CPU time of every
-process under it. Every transient deck solves with KLU and runs the
+process under it. Every transient deck but `wake` solves with KLU (`wake` stopped on it
+once, `doc/failures.rst`), and each runs the
 coarsest step that leaves its figures where a run at half the old step puts
 them (`doc/failures.rst`, Run time of continuous integration).
 

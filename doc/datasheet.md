@@ -41,9 +41,8 @@ by 11.40 to 12.78 dB over the corners while the input stages run as before.
 ```
 
 The IP is `lna`, which holds `lna_core` (the RF stages, the enable block and
-the decap, drawn in Magic) and `lna_bias` (a schematic). Its figures below
-come from the extracted core with the bias schematic unless a row says
-otherwise.
+the decap) and `lna_bias`, both drawn in Magic. Each row names the netlist
+that its figures come from.
 
 ## Pins
 
@@ -53,7 +52,7 @@ otherwise.
 | `vss` | ground | ground and substrate |
 | `en` | input | CMOS level, high enables the LNA, low powers every block down |
 | `low_gain` | input | CMOS level, high selects the low gain range (11.40 to 12.78 dB less gain at 600 MHz), low the high range. Tied low, the IP is the high-range amplifier |
-| `rfin` | input | RF input at the pad node, at 0.34 to 0.58 V DC over the corners, AC coupled off chip |
+| `rfin` | input | RF input at the pad node, at 0.33 to 0.58 V DC over the corners, AC coupled off chip |
 | `rfout` | output | RF output to the mixer input on the same die, at 0.99 to 1.28 V DC |
 
 `lna_core` also has the bias ports `vbn3`, `vbn4`, `vcg` and `vcasc`, which
@@ -103,51 +102,51 @@ range.
 
 | Characteristic | Range | Limit | Min | Typ | Max | Unit | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | high | at least 12 | 15.92 (ss_cold) | 17.60 | 17.60 (tt) | dB | extracted core with the bias schematic | `ac` |
-| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | low |  | 3.72 (ss_cold) | 5.25 | 6.10 (ff_hot) | dB | extracted core with the bias schematic | `ac` |
-| Gain at 600 MHz | high |  | 17.19 (ff_hot_low) | 19.02 | 19.46 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
-| Gain at 600 MHz | low |  | 5.09 (ss_cold) | 6.27 | 6.79 (ff_hot) | dB | extracted core with the bias schematic | `ac` |
-| Gain step at 600 MHz, high range less low range | both | at least 11, at most 13 | 11.40 (ff_hot_low) | 12.75 | 12.78 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
-| Gain flatness, greatest less least over 0.3 to 1.0 GHz | low | at most 3 | 0.99 (ff_hot) | 1.49 | 2.12 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
-| S11 at the source, greatest over 0.3 to 1.0 GHz | high | at most -8 | -9.78 (ff_hot) | -9.78 | -9.20 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
-| S11 at the source, greatest over 0.3 to 1.0 GHz | low | at most -8 | -10.38 (ff_hot) | -9.89 | -8.95 (ss_hot) | dB | extracted core with the bias schematic | `ac` |
-| Spot noise figure at 600 MHz | high | at most 4.5 | 3.17 (ss_cold) | 3.41 | 3.96 (ff_hot_low) | dB | extracted core with the bias schematic | `noise` |
-| Spot noise figure at 600 MHz | low | at most 10 | 7.63 (ss_cold) | 8.00 | 8.73 (ff_hot_low) | dB | extracted core with the bias schematic | `noise` |
-| Noise figure at 0.3 GHz | high |  | 3.14 (ss_cold) | 3.46 | 4.05 (ff_hot_low) | dB | extracted core with the bias schematic | `noise` |
-| Noise figure at 0.3 GHz | low |  | 7.50 (ss_cold) | 8.03 | 8.82 (ff_hot_low) | dB | extracted core with the bias schematic | `noise` |
-| Noise figure at 1.0 GHz | high |  | 3.64 (ss_cold) | 3.74 | 4.47 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
-| Noise figure at 1.0 GHz | low |  | 8.35 (ss_cold) | 8.54 | 9.47 (ss_hot) | dB | extracted core with the bias schematic | `noise` |
-| Spot noise figure, 30 mismatch samples at tt | high | at most 4.5 | 3.28 (tt sample 3) | 3.43 | 3.62 (tt sample 20) | dB | extracted core with the bias schematic | `noise` |
-| Spot noise figure, 30 mismatch samples at ss_hot and ff_hot_low | high | at most 4.42 | 3.83 (ss_hot sample 3) | 3.97 | 4.14 (ss_hot sample 20) | dB | extracted core with the bias schematic | `noise` |
-| IIP3, tones at 500 and 510 MHz | high | at least -12 | -8.80 (ss_cold) | -8.12 | -6.93 (ff_hot_low) | dBm | extracted core with the bias schematic | `iip3` |
-| IIP3, tones at 500 and 510 MHz | low | at least -12 | -8.01 (ss_cold) | -7.53 | -5.60 (ff_hot_low) | dBm | extracted core with the bias schematic | `iip3` |
+| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | high | at least 12 | 15.91 (ss_cold) | 17.61 | 17.61 (tt) | dB | extracted core and bias block | `ac` |
+| Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | low |  | 3.81 (ss_cold) | 5.30 | 6.19 (ff_hot) | dB | extracted core and bias block | `ac` |
+| Gain at 600 MHz | high |  | 17.26 (ff_hot_low) | 19.04 | 19.49 (ss_hot) | dB | extracted core and bias block | `ac` |
+| Gain at 600 MHz | low |  | 5.18 (ss_cold) | 6.32 | 6.87 (ff_hot) | dB | extracted core and bias block | `ac` |
+| Gain step at 600 MHz, high range less low range | both | at least 11, at most 13 | 11.40 (ff_hot_low) | 12.73 | 12.78 (ss_hot) | dB | extracted core and bias block | `ac` |
+| Gain flatness, greatest less least over 0.3 to 1.0 GHz | low | at most 3 | 1.00 (ff_hot) | 1.50 | 2.12 (ss_hot) | dB | extracted core and bias block | `ac` |
+| S11 at the source, greatest over 0.3 to 1.0 GHz | high | at most -8 | -9.81 (tt) | -9.81 | -9.21 (ss_hot) | dB | extracted core and bias block | `ac` |
+| S11 at the source, greatest over 0.3 to 1.0 GHz | low | at most -8 | -10.41 (ff_hot) | -9.93 | -8.97 (ss_hot) | dB | extracted core and bias block | `ac` |
+| Spot noise figure at 600 MHz | high | at most 4.5 | 3.17 (ss_cold) | 3.41 | 3.95 (ff_hot_low) | dB | extracted core and bias block | `noise` |
+| Spot noise figure at 600 MHz | low | at most 10 | 7.59 (ss_cold) | 7.99 | 8.70 (ff_hot_low) | dB | extracted core and bias block | `noise` |
+| Noise figure at 0.3 GHz | high |  | 3.13 (ss_cold) | 3.46 | 4.04 (ff_hot_low) | dB | extracted core and bias block | `noise` |
+| Noise figure at 0.3 GHz | low |  | 7.47 (ss_cold) | 8.01 | 8.79 (ff_hot_low) | dB | extracted core and bias block | `noise` |
+| Noise figure at 1.0 GHz | high |  | 3.64 (ss_cold) | 3.75 | 4.46 (ss_hot) | dB | extracted core and bias block | `noise` |
+| Noise figure at 1.0 GHz | low |  | 8.31 (ss_cold) | 8.53 | 9.47 (ss_hot) | dB | extracted core and bias block | `noise` |
+| Spot noise figure, 30 mismatch samples at tt | high | at most 4.5 | 3.25 (tt sample 27) | 3.41 | 3.56 (tt sample 7) | dB | extracted core and bias block | `noise` |
+| Spot noise figure, 30 mismatch samples at ss_hot and ff_hot_low | high | at most 4.42 | 3.76 (ss_hot sample 25) | 3.94 | 4.08 (ss_hot sample 7) | dB | extracted core and bias block | `noise` |
+| IIP3, tones at 500 and 510 MHz | high | at least -12 | -8.68 (ss_cold) | -8.16 | -6.99 (ff_hot_low) | dBm | extracted core and bias block | `iip3` |
+| IIP3, tones at 500 and 510 MHz | low | at least -12 | -7.74 (ss_cold) | -7.60 | -5.75 (ff_hot_low) | dBm | extracted core and bias block | `iip3` |
 | Input 1 dB compression point, 600 MHz tone | high |  |  | -11.10 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |
 | Input 1 dB compression point, 600 MHz tone | low |  |  | 1.93 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |
-| Gain in transient, enable rising, 600 MHz tone | high | at least 12 | 17.17 (ff_hot_low) | 18.97 | 19.40 (ss_hot) | dB | extracted core with the bias schematic | `function` |
-| Gain in transient, enable rising, 600 MHz tone | low |  | 5.03 (ss_cold) | 6.23 | 6.76 (ff_hot) | dB | extracted core with the bias schematic | `function` |
-| M1 drain-source voltage | high |  | 0.45 (ff_hot_low) | 0.79 | 0.86 (ss_cold) | V | extracted core with the bias schematic | `function` |
-| DC level of rfin | high |  | 0.34 (ss_cold) | 0.45 | 0.58 (ff_hot) | V | extracted core with the bias schematic | `function` |
-| DC level of rfout | high |  | 0.99 (ff_hot_low) | 1.28 | 1.28 (tt) | V | extracted core with the bias schematic | `function` |
-| DC level of rfout | low |  | 1.48 (ff_hot_low) | 1.69 | 1.82 (ff_hot) | V | extracted core with the bias schematic | `function` |
-| Wake-up to within 1 dB of final gain, 47 and 100 pF | high | at most 200 | 80.0 (ff_hot) | 98.3 | 148.3 (ss_cold) | ns | extracted core with the bias schematic | `wake` |
-| Wake-up to within 1 dB of final gain, 47 and 100 pF | low | at most 200 | 71.7 (ff_hot) | 91.7 | 135.0 (ss_cold) | ns | extracted core with the bias schematic | `wake` |
-| Active power, settled, input tone applied | high | at most 12 at tt | 6.37 (ss_cold) | 11.69 | 20.03 (ff_hot) | mW | extracted core with the bias schematic | `wake` |
-| Active power, settled, input tone applied | low |  | 6.57 (ss_cold) | 12.02 | 21.31 (ff_hot) | mW | extracted core with the bias schematic | `wake` |
-| Active supply current | high |  | 3.93 (ss_cold) | 6.49 | 10.11 (ff_hot) | mA | extracted core with the bias schematic | `wake` |
-| Active supply current | low |  | 4.06 (ss_cold) | 6.68 | 10.76 (ff_hot) | mA | extracted core with the bias schematic | `wake` |
-| Disabled supply current, en low | high | at most 2 at ff_hot |  |  | 0.75 (ff_hot) | uA | extracted core with the bias schematic | `off` |
-| Disabled supply current, en low | low | at most 2 at ff_hot |  |  | 0.93 (ff_hot) | uA | extracted core with the bias schematic | `off` |
-| Range change, tone within 1 dB of final gain, slower edge | both | at most 100 | 5.0 (ss_hot) | 8.3 | 8.3 (tt) | ns | extracted core with the bias schematic | `range` |
-| Range change, DC step at the mixer node, larger edge | both |  | 239 (ss_cold) | 361 | 498 (ff_hot) | mV | extracted core with the bias schematic | `range` |
-| Least mu, 10 MHz to 10 GHz, 1 nH a rail | both | at least 1 | 1.1285 (ss_hot) | 1.1646 | 1.2096 (ff_hot_low) |  | extracted core with the bias schematic | `stab` |
-| Least mu, 10 MHz to 100 GHz, 1 nH a rail | both | at least 1 | 1.0019 (ss_hot) | 1.0022 | 1.0028 (ff_hot_low) |  | extracted core with the bias schematic | `stab` |
-| Bias reference after a 100 us supply ramp | high | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core with the bias schematic | `startup` |
-| Bias reference after a 1 ns supply ramp | high | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core with the bias schematic | `startup` |
-| Model gain less transistor gain at 600 MHz | high | at most 0.5 | 0.00 | 0.00 | 0.00 | dB | model | `model` |
-| Model gain less transistor gain at 600 MHz | low | at most 0.5 | 0.00 (ss_cold) | 0.01 | 0.01 (ff_hot_low) | dB | model | `model` |
+| Gain in transient, enable rising, 600 MHz tone | high | at least 12 | 17.23 (ff_hot_low) | 19.01 | 19.44 (ss_hot) | dB | extracted core and bias block | `function` |
+| Gain in transient, enable rising, 600 MHz tone | low |  | 5.10 (ss_cold) | 6.28 | 6.84 (ff_hot) | dB | extracted core and bias block | `function` |
+| M1 drain-source voltage | high |  | 0.45 (ff_hot_low) | 0.79 | 0.88 (ss_cold) | V | extracted core and bias block | `function` |
+| DC level of rfin | high |  | 0.33 (ss_cold) | 0.45 | 0.58 (ff_hot) | V | extracted core and bias block | `function` |
+| DC level of rfout | high |  | 0.99 (ff_hot_low) | 1.28 | 1.28 (tt) | V | extracted core and bias block | `function` |
+| DC level of rfout | low |  | 1.48 (ff_hot_low) | 1.69 | 1.82 (ff_hot) | V | extracted core and bias block | `function` |
+| Wake-up to within 1 dB of final gain, 47 and 100 pF | high | at most 200 | 70.0 (ff_hot) | 95.0 | 136.7 (ss_cold) | ns | extracted core and bias block | `wake` |
+| Wake-up to within 1 dB of final gain, 47 and 100 pF | low | at most 200 | 68.3 (ff_hot) | 93.3 | 135.0 (ss_cold) | ns | extracted core and bias block | `wake` |
+| Active power, settled, input tone applied | high | at most 12 at tt | 6.41 (ss_cold) | 11.83 | 20.29 (ff_hot) | mW | extracted core and bias block | `wake` |
+| Active power, settled, input tone applied | low |  | 6.67 (ss_cold) | 12.17 | 21.56 (ff_hot) | mW | extracted core and bias block | `wake` |
+| Active supply current | high |  | 3.96 (ss_cold) | 6.57 | 10.25 (ff_hot) | mA | extracted core and bias block | `wake` |
+| Active supply current | low |  | 4.12 (ss_cold) | 6.76 | 10.89 (ff_hot) | mA | extracted core and bias block | `wake` |
+| Disabled supply current, en low | high | at most 2 at ff_hot |  |  | 0.75 (ff_hot) | uA | extracted core and bias block | `off` |
+| Disabled supply current, en low | low | at most 2 at ff_hot |  |  | 0.93 (ff_hot) | uA | extracted core and bias block | `off` |
+| Range change, tone within 1 dB of final gain, slower edge | both | at most 100 | 3.3 (ff_hot_low) | 6.7 | 6.7 (tt) | ns | extracted core and bias block | `range` |
+| Range change, DC step at the mixer node, larger edge | both |  | 240 (ss_cold) | 361 | 499 (ff_hot) | mV | extracted core and bias block | `range` |
+| Least mu, 10 MHz to 10 GHz, 1 nH a rail | both | at least 1 | 1.1286 (ss_hot) | 1.1647 | 1.2099 (ff_hot_low) |  | extracted core and bias block | `stab` |
+| Least mu, 10 MHz to 100 GHz, 1 nH a rail | both | at least 1 | 1.0019 (ss_hot) | 1.0022 | 1.0028 (ff_hot_low) |  | extracted core and bias block | `stab` |
+| Bias reference after a 100 us supply ramp | high | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core and bias block | `startup` |
+| Bias reference after a 1 ns supply ramp | high | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core and bias block | `startup` |
+| Model gain less transistor gain at 600 MHz | high | at most 0.5 | 0.00 (ff_hot) | 0.01 | 0.01 (ss_cold) | dB | model | `model` |
+| Model gain less transistor gain at 600 MHz | low | at most 0.5 | 0.00 (ff_hot) | 0.01 | 0.01 (ff_hot_low) | dB | model | `model` |
 
 The stability margin is read from 10 MHz to 10 GHz, where the least mu of
-either range is 1.1285 (ss_hot, at 10 GHz), 0.1285 above the limit. The
+either range is 1.1286 (ss_hot, at 10 GHz), 0.1286 above the limit. The
 stability row judges the whole sweep to 100 GHz, whose least mu is 1.0019
 (ss_hot, at 100 GHz). Near the end of the sweep mu tends to 1 because the
 devices have no power gain left, so that figure says little about the
@@ -158,7 +157,7 @@ The stretch goals gate nothing and are given for reference.
 | Goal | Limit | Value | Unit | Corner | Result |
 |---|---|---|---|---|---|
 | nf_stretch | at most 3.5 | 3.41 | dB | tt | met |
-| iip3_stretch | at least -6 | -8.12 | dBm | tt | missed |
+| iip3_stretch | at least -6 | -8.16 | dBm | tt | missed |
 
 ### Gain and match
 
@@ -231,17 +230,17 @@ for scale. Plotted by `make datasheet` with gnuplot from `startup_slow.dat`,
 ## Supply current and power
 
 Taken by `wake` in each range once the last enable has settled, with the
-input tone applied, on the extracted core with the bias schematic. The
-current is the power over the corner supply, and the power row of the
-specification is the high range's.
+input tone applied, on the extracted core and bias block. The current is the
+power over the corner supply, and the power row of the specification is the
+high range's.
 
 | Corner | Supply | Current, high range | Power, high range | Current, low range | Power, low range |
 |---|---|---|---|---|---|
-| tt | 1.80 V | 6.49 mA | 11.69 mW | 6.68 mA | 12.02 mW |
-| ss_cold | 1.62 V | 3.93 mA | 6.37 mW | 4.06 mA | 6.57 mW |
-| ss_hot | 1.62 V | 6.32 mA | 10.24 mW | 6.49 mA | 10.51 mW |
-| ff_hot_low | 1.62 V | 8.82 mA | 14.28 mW | 9.58 mA | 15.52 mW |
-| ff_hot | 1.98 V | 10.11 mA | 20.03 mW | 10.76 mA | 21.31 mW |
+| tt | 1.80 V | 6.57 mA | 11.83 mW | 6.76 mA | 12.17 mW |
+| ss_cold | 1.62 V | 3.96 mA | 6.41 mW | 4.12 mA | 6.67 mW |
+| ss_hot | 1.62 V | 6.43 mA | 10.42 mW | 6.60 mA | 10.69 mW |
+| ff_hot_low | 1.62 V | 8.92 mA | 14.45 mW | 9.70 mA | 15.71 mW |
+| ff_hot | 1.98 V | 10.25 mA | 20.29 mW | 10.89 mA | 21.56 mW |
 
 The constant-gm bias holds gm R constant, so the current follows the
 resistor corners and the temperature more than the process.
@@ -251,7 +250,7 @@ resistor corners and the temperature more than the process.
 `low_gain` may change while `en` is high. The `range` bench toggles it to
 the low range and back at every corner with a -30 dBm tone at 600 MHz
 applied, and reads the gain of the tone into the mixer node over windows of
-two periods. The tone is within 1 dB of its final gain 8.3 ns after either
+two periods. The tone is within 1 dB of its final gain 6.7 ns after either
 edge at the slowest corner (tt). The project's limit is at most 100 ns.
 
 The DC level of `rfout` moves with the range, because the current in RL
@@ -265,11 +264,11 @@ that is pushed off its bias while it receives.
 
 | Corner | Gain, high range | Gain, low range | Settling into low | Settling into high | DC step into low | DC step into high |
 |---|---|---|---|---|---|---|
-| tt | 18.94 dB | 6.20 dB | 3.3 ns | 8.3 ns | 361 mV | -303 mV |
-| ss_cold | 17.76 dB | 5.02 dB | 3.3 ns | 6.7 ns | 239 mV | -208 mV |
-| ss_hot | 19.38 dB | 6.61 dB | 3.3 ns | 5.0 ns | 430 mV | -381 mV |
-| ff_hot_low | 17.14 dB | 5.74 dB | 3.3 ns | 5.0 ns | 429 mV | -353 mV |
-| ff_hot | 18.52 dB | 6.73 dB | 5.0 ns | 6.7 ns | 498 mV | -400 mV |
+| tt | 18.98 dB | 6.25 dB | 3.3 ns | 6.7 ns | 361 mV | -306 mV |
+| ss_cold | 17.74 dB | 5.10 dB | 3.3 ns | 5.0 ns | 240 mV | -213 mV |
+| ss_hot | 19.42 dB | 6.64 dB | 3.3 ns | 5.0 ns | 434 mV | -385 mV |
+| ff_hot_low | 17.21 dB | 5.81 dB | 3.3 ns | 3.3 ns | 428 mV | -357 mV |
+| ff_hot | 18.61 dB | 6.82 dB | 5.0 ns | 5.0 ns | 499 mV | -406 mV |
 
 ![Mixer node as the range changes](range.png)
 
@@ -283,7 +282,7 @@ The design ratio R1/(Rs || R_B) comes from the DC drops across R1 and R_B.
 The set ratio is what the circuit makes of gm4/gm3, gm4 |v(g4)/v(rfin)| over
 gm3 |v(g3)/v(n1)|, and the null is v(n1)/v(rfin) for a test current across
 M1, the ratio at which the noise of M1 cancels. At tt the design ratio is
-11.85, the set ratio 8.71 and the null 11.60, and M1 makes 1.61% of the
+11.85, the set ratio 8.71 and the null 11.60, and M1 makes 1.60% of the
 output noise at 600 MHz. Over the corners its share stays at or under 3.06%
 (ss_cold).
 
@@ -294,9 +293,9 @@ core renumbers, so it runs on the schematic.
 
 | Corner | Design ratio | Set ratio | Null | Null phase | M1 share | M4 share | Netlist |
 |---|---|---|---|---|---|---|---|
-| tt | 11.85 | 8.71 | 11.60 | -2.00 deg | 1.61% | 28.7% | schematic |
+| tt | 11.85 | 8.71 | 11.60 | -2.00 deg | 1.60% | 28.7% | schematic |
 | ss_cold | 12.96 | 8.23 | 12.40 | -4.65 deg | 3.06% | 29.2% | schematic |
-| ss_hot | 13.68 | 8.94 | 12.89 | -6.38 deg | 2.92% | 29.6% | schematic |
+| ss_hot | 13.68 | 8.95 | 12.89 | -6.38 deg | 2.92% | 29.6% | schematic |
 | ff_hot_low | 10.61 | 8.68 | 10.56 | 0.29 deg | 0.70% | 29.2% | schematic |
 | ff_hot | 10.61 | 9.20 | 10.61 | 0.88 deg | 0.39% | 28.2% | schematic |
 
@@ -309,11 +308,11 @@ below are the high range's and those that both ranges share.
 
 | Corner | Gain (dB) | Low corner (MHz) | High corner (GHz) | IIP3 (dBm) | IIP3 (V) | Noise (nV/rtHz) | Delay (ns) | Tau (ns) | On (mA) | Off (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20.11 | 4.1 | 1.12 | -8.09 | 0.130 | 4.51 | 19.7 | 34.1 | 6.48 | 0.02 |
-| ss_cold | 19.31 | 3.6 | 0.94 | -8.37 | 0.132 | 3.90 | 32.8 | 52.3 | 3.97 | 0.01 |
-| ss_hot | 20.98 | 3.5 | 0.93 | -8.46 | 0.133 | 5.62 | 31.9 | 45.5 | 6.36 | 0.02 |
-| ff_hot_low | 18.11 | 4.8 | 1.24 | -6.85 | 0.147 | 4.00 | 21.4 | 34.1 | 8.83 | 0.40 |
-| ff_hot | 19.39 | 4.7 | 1.32 | -7.13 | 0.139 | 4.34 | 13.6 | 28.8 | 10.11 | 0.76 |
+| tt | 20.14 | 4.0 | 1.12 | -8.08 | 0.130 | 4.50 | 13.2 | 33.4 | 6.54 | 0.01 |
+| ss_cold | 19.27 | 3.6 | 0.95 | -8.08 | 0.136 | 3.89 | 27.9 | 51.6 | 4.00 | 0.00 |
+| ss_hot | 21.00 | 3.4 | 0.93 | -8.37 | 0.134 | 5.62 | 18.5 | 45.5 | 6.45 | 0.01 |
+| ff_hot_low | 18.17 | 4.7 | 1.24 | -6.88 | 0.146 | 4.01 | 13.3 | 31.9 | 8.91 | 0.40 |
+| ff_hot | 19.47 | 4.6 | 1.32 | -7.18 | 0.137 | 4.34 | 9.4 | 21.2 | 10.23 | 0.76 |
 
 In the low range the model has a gain, an upper corner, a cubic term and a
 noise of its own, and keeps the lower corner of the high range. A range
@@ -322,25 +321,25 @@ and the rest with a time constant.
 
 | Corner | Gain (dB) | High corner (GHz) | IIP3 (dBm) | IIP3 (V) | Noise (nV/rtHz) | Range delay (ns) | Range jump | Range tau (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7.01 | 1.39 | -7.51 | 0.142 | 2.24 | 0.8 | 0.931 | 50.1 |
-| ss_cold | 6.13 | 1.16 | -7.56 | 0.147 | 1.94 | 0.8 | 0.943 | 55.0 |
-| ss_hot | 7.76 | 1.13 | -7.49 | 0.152 | 2.74 | 0.8 | 0.949 | 50.1 |
-| ff_hot_low | 6.31 | 1.69 | -5.64 | 0.173 | 2.31 | 0.8 | 0.909 | 35.3 |
-| ff_hot | 7.28 | 1.73 | -6.34 | 0.155 | 2.42 | 0.8 | 0.906 | 39.1 |
+| tt | 7.06 | 1.39 | -7.52 | 0.141 | 2.24 | 0.8 | 0.929 | 37.3 |
+| ss_cold | 6.19 | 1.17 | -7.14 | 0.154 | 1.95 | 0.8 | 0.950 | 44.9 |
+| ss_hot | 7.79 | 1.13 | -7.38 | 0.153 | 2.75 | 0.8 | 0.947 | 40.9 |
+| ff_hot_low | 6.38 | 1.69 | -5.72 | 0.171 | 2.31 | 0.8 | 0.910 | 25.2 |
+| ff_hot | 7.36 | 1.74 | -6.43 | 0.153 | 2.43 | 0.8 | 0.905 | 27.9 |
 
 The error must be at most 0.5 dB at every corner, in each range.
 
 | Corner | Model gain, high | Transistor gain, high | Error, high | Model gain, low | Transistor gain, low | Error, low |
 |---|---|---|---|---|---|---|
-| tt | 18.97 dB | 18.96 dB | 0.00 dB | 6.22 dB | 6.21 dB | 0.01 dB |
-| ss_cold | 17.75 dB | 17.75 dB | 0.00 dB | 5.05 dB | 5.04 dB | 0.00 dB |
-| ss_hot | 19.39 dB | 19.39 dB | 0.00 dB | 6.63 dB | 6.62 dB | 0.01 dB |
-| ff_hot_low | 17.15 dB | 17.15 dB | 0.00 dB | 5.76 dB | 5.75 dB | 0.01 dB |
-| ff_hot | 18.53 dB | 18.53 dB | 0.00 dB | 6.75 dB | 6.74 dB | 0.01 dB |
+| tt | 18.99 dB | 19.00 dB | 0.01 dB | 6.27 dB | 6.26 dB | 0.01 dB |
+| ss_cold | 17.74 dB | 17.72 dB | 0.01 dB | 5.13 dB | 5.13 dB | 0.00 dB |
+| ss_hot | 19.43 dB | 19.43 dB | 0.01 dB | 6.67 dB | 6.66 dB | 0.01 dB |
+| ff_hot_low | 17.22 dB | 17.22 dB | 0.00 dB | 5.84 dB | 5.83 dB | 0.01 dB |
+| ff_hot | 18.62 dB | 18.62 dB | 0.00 dB | 6.83 dB | 6.83 dB | 0.00 dB |
 
 ## Integration
 
-`rfin` sits at 0.34 to 0.58 V over the corners and must be AC coupled off
+`rfin` sits at 0.33 to 0.58 V over the corners and must be AC coupled off
 chip with at most 100 pF. Wake-up is specified and measured with 47 and 100
 pF, and a larger capacitor charges too slowly for the precharge pulse.
 
@@ -368,9 +367,11 @@ range above.
 
 ## Layout
 
-`lna_core` is 297,500 um2 (`lna_core.area_um2` of `signoff run
+`lna_core` is 303,400 um2 (`lna_core.area_um2` of `signoff run
 signoff/lna_core.toml`, which ended SIGNOFF PASS). The picture is drawn by
-`make layout` from the GDS of the core, and the bias block is not drawn.
+`make layout` from the GDS of the core. The bias block is drawn too and
+signed off alone by `signoff run signoff/lna_bias.toml`, and
+`doc/layout.rst` describes both.
 
 ![Layout of lna_core](lna_core.png)
 
@@ -380,4 +381,4 @@ Every row of `signoff/pending`, with its figure in this run.
 
 | Item | What is open | Figure |
 |---|---|---|
-| `crossings:iip3:ff_cold_high` | the high range's IM3 rises 1.26 dB per dB between -45 and -40 dBm at this crossing (ff, -40 C, 1.98 V, high resistors), so the iip3 post reads no intercept there; at -45 dBm the products at 2 F1 - F2 and 2 F2 - F1 differ by 3.5 dB, so a term other than the cubic shows, and the four readings lie at -4.03 to -10.14 dBm against the -12 dBm limit (make crossings on cd08f89); not analysed yet, no attempt recorded | no figure |
+| `crossings:iip3:ff_cold_high` | the high range's IM3 rises 2.57 dB per dB at 2 F1 - F2 and 2.50 at 2 F2 - F1 between -45 and -40 dBm at this crossing (ff, -40 C, 1.98 V, high resistors), so the iip3 post reads no intercept there; at -45 dBm the two products differ by 7.2 dB, so a term other than the cubic shows, and the four readings of the high range lie at -5.77 to -0.94 dBm against the -12 dBm limit (signoff sim of iip3 at ff_cold_high with both blocks extracted, on f72f287); not analysed yet, no attempt recorded | no figure |
