@@ -3,10 +3,11 @@
 .include circuits/lna_core.spice
 .include circuits/lna.spice
 
-* The default sparse solver here, not KLU. With both blocks drawn, KLU
-* stopped the low range's 47 pF run at ss_cold with a timestep too small at
-* the re-enable after 100 ns off, and the sparse solver ran it in the same
-* CPU time.
+* KLU with 1 Tohm from every node to ground. With both blocks drawn, KLU
+* alone stopped the low range's 47 pF run at ss_cold with a timestep too
+* small at the re-enable after 100 ns off. The shunts move the active power
+* by at most 0.1 uW, and every settling time is the sparse solver's.
+.options klu rshunt=1e12
 
 .param cblock=47p
 vdd vdd 0 {vdd}

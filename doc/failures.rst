@@ -882,7 +882,23 @@ range's 47 pF run with "timestep too small" at 640 ns, the re-enable after
 100 ns off (``signoff run signoff/lna.toml`` in ``make check`` on
 d9e9f1d). The same run, cut to 700 ns, stopped there again on KLU and ran
 through on the default sparse solver, in 82.8 s of CPU against 79.6 s for
-KLU's 640 ns, and with ``method=gear`` on KLU. The deck now leaves KLU out.
+KLU's 640 ns, and with ``method=gear`` on KLU. f72f287 left KLU out of the
+deck, and the clean-clone CI run on 539a238 was green but slow: ``make
+check`` took 1637 s and every process under it 188.5 CPU-minutes of user
+time, against 132.9 on d9e9f1d with KLU, and the simulation runs summed to
+183.5 minutes by their folders' times. ``wake`` took 4711 s of it, and
+``function`` at tt 235 s, where the same deck alone takes 110 to 131 s.
+The sparse solver was slower in its own runs and seems to have slowed the
+runs beside it as well.
+
+The whole low-range 47 pF run at ss_cold, alone and three or four runs
+beside it, took 181 s of CPU on the sparse solver, 139 s on KLU with
+``method=gear`` and 150 s on KLU with ``rshunt=1e12`` (1 Tohm from every
+node to ground). Gear damps the ringing and moved the final amplitude from
+19.89 to 19.48 mV, so it was dropped. With the shunts every settling time
+at all five corners is the sparse solver's and the active power moves by at
+most 0.1 uW (``signoff sim signoff/lna.toml wake --samples 0 -j 5``), so
+the deck now runs KLU with ``rshunt=1e12``.
 
 IIP3 at the fast, hot, low-supply crossing with high resistors
 --------------------------------------------------------------

@@ -190,8 +190,8 @@ at the crossings for these sizes.
 With the bias block drawn, `startup` and `wake` ran once more at the four
 crossings with both blocks extracted (`signoff sim benches/crossings.toml
 startup` and `wake`, each with `--corner` naming the four crossings, on
-the circuits and layout of f72f287, with the `wake` deck before it left
-KLU out). Both ramps came back to 100% at every crossing, and the slowest
+the circuits and layout of f72f287, with the `wake` deck on KLU without
+the node shunts that it has now). Both ramps came back to 100% at every crossing, and the slowest
 wake-up was 153.3 ns (low range, ff at -40 C and 1.98 V with high
 resistors), then 130.0 ns at ss, -40 C with low resistors. The table gives
 those two rows from this run and every other row from the run on cd08f89.
@@ -257,8 +257,9 @@ side), the GDS of both drawn blocks, `signoff run` on each configuration in
 `signoff/` with the run time of each bench after it
 (`benches/runtimes.tcl`), the datasheet check, and then the pending list.
 It ends by printing the time of `make check` and the CPU time of every
-process under it. Every transient deck but `wake` solves with KLU (`wake` stopped on it
-once, `doc/failures.rst`), and each runs the
+process under it. Every transient deck solves with KLU (`wake` with a 1 Tohm shunt on every
+node, because it stopped on KLU alone once, `doc/failures.rst`), and each
+runs the
 coarsest step that leaves its figures where a run at half the old step puts
 them (`doc/failures.rst`, Run time of continuous integration).
 
