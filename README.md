@@ -51,7 +51,7 @@ The datasheet, `doc/datasheet.md` (`make datasheet`), gives every figure
 with its minimum, typical and maximum over the corners in both ranges, the
 per-corner tables of power, range changes and the cancelling ratio, the
 plots, the model's parameters by corner and the integration notes. It was
-generated from `signoff run signoff/lna.toml` on commit f72f287, which
+generated from `signoff run signoff/lna.toml` on commit b313e2a, which
 ended SIGNOFF PASS (19 of 19 rows, 3 of 3 planted faults). Every figure
 below is from that run, with both `lna_core` and `lna_bias` extracted from
 their layouts (wiring capacitance, junction areas as drawn), unless a row
@@ -100,10 +100,11 @@ power gain left, so the margin is the in-band figure, `mu_inband_min`, which
 The specification states IIP3 on the schematic. Here it is taken with both
 blocks extracted, which is the harder case.
 
-All three configurations ended SIGNOFF PASS on f72f287: `signoff run
-signoff/lna.toml` (every row and its three planted circuit faults, both
-blocks extracted), `signoff run signoff/lna_core.toml` (DRC, LVS,
-extraction, its own gain row and the planted layout fault) and `signoff run
+All three configurations ended SIGNOFF PASS: `signoff run
+signoff/lna.toml` on b313e2a (every row and its three planted circuit
+faults, both blocks extracted), and on f72f287, whose circuits and layout
+are the same, `signoff run signoff/lna_core.toml` (DRC, LVS, extraction,
+its own gain row and the planted layout fault) and `signoff run
 signoff/lna_bias.toml` (DRC, LVS, extraction, the bias settling row
 `bias_ready` at 87.0 ns against 95 ns at tt, the slowest of its three
 corners, and the planted layout fault). `signoff/pending`, which `make

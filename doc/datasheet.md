@@ -131,7 +131,7 @@ range.
 | Wake-up to within 1 dB of final gain, 47 and 100 pF | high | at most 200 | 70.0 (ff_hot) | 95.0 | 136.7 (ss_cold) | ns | extracted core and bias block | `wake` |
 | Wake-up to within 1 dB of final gain, 47 and 100 pF | low | at most 200 | 68.3 (ff_hot) | 93.3 | 135.0 (ss_cold) | ns | extracted core and bias block | `wake` |
 | Active power, settled, input tone applied | high | at most 12 at tt | 6.41 (ss_cold) | 11.83 | 20.29 (ff_hot) | mW | extracted core and bias block | `wake` |
-| Active power, settled, input tone applied | low |  | 6.67 (ss_cold) | 12.17 | 21.56 (ff_hot) | mW | extracted core and bias block | `wake` |
+| Active power, settled, input tone applied | low |  | 6.67 (ss_cold) | 12.17 | 21.57 (ff_hot) | mW | extracted core and bias block | `wake` |
 | Active supply current | high |  | 3.96 (ss_cold) | 6.57 | 10.25 (ff_hot) | mA | extracted core and bias block | `wake` |
 | Active supply current | low |  | 4.12 (ss_cold) | 6.76 | 10.89 (ff_hot) | mA | extracted core and bias block | `wake` |
 | Disabled supply current, en low | high | at most 2 at ff_hot |  |  | 0.75 (ff_hot) | uA | extracted core and bias block | `off` |
@@ -240,7 +240,7 @@ high range's.
 | ss_cold | 1.62 V | 3.96 mA | 6.41 mW | 4.12 mA | 6.67 mW |
 | ss_hot | 1.62 V | 6.43 mA | 10.42 mW | 6.60 mA | 10.69 mW |
 | ff_hot_low | 1.62 V | 8.92 mA | 14.45 mW | 9.70 mA | 15.71 mW |
-| ff_hot | 1.98 V | 10.25 mA | 20.29 mW | 10.89 mA | 21.56 mW |
+| ff_hot | 1.98 V | 10.25 mA | 20.29 mW | 10.89 mA | 21.57 mW |
 
 The constant-gm bias holds gm R constant, so the current follows the
 resistor corners and the temperature more than the process.
