@@ -887,9 +887,11 @@ deck, and the clean-clone CI run on 539a238 was green but slow: ``make
 check`` took 1637 s and every process under it 188.5 CPU-minutes of user
 time, against 132.9 on d9e9f1d with KLU, and the simulation runs summed to
 183.5 minutes by their folders' times. ``wake`` took 4711 s of it, and
-``function`` at tt 235 s, where the same deck alone takes 110 to 131 s.
-The sparse solver was slower in its own runs and seems to have slowed the
-runs beside it as well.
+``function`` at tt 235 s, where the same deck takes 109 to 131 s outside
+a sign-off run (82 s with the bias schematic in place of the extracted
+block, run beside it). The sparse solver was slower in its own runs and
+seems to have slowed the runs beside it as well. The clean-clone CI run on
+eee7b97, with ``wake`` on KLU as below, used 148.4 CPU-minutes in all.
 
 The whole low-range 47 pF run at ss_cold, alone and three or four runs
 beside it, took 181 s of CPU on the sparse solver, 139 s on KLU with

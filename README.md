@@ -258,46 +258,52 @@ side), the GDS of both drawn blocks, `signoff run` on each configuration in
 `signoff/` with the run time of each bench after it
 (`benches/runtimes.tcl`), the datasheet check, and then the pending list.
 It ends by printing the time of `make check` and the CPU time of every
-process under it. Every transient deck solves with KLU (`wake` with a 1 Tohm shunt on every
-node, because it stopped on KLU alone once, `doc/failures.rst`), and each
-runs the
-coarsest step that leaves its figures where a run at half the old step puts
-them (`doc/failures.rst`, Run time of continuous integration).
+process under it. Every transient deck solves with KLU (`wake` with a 1
+Tohm shunt on every node, because it stopped on KLU alone once,
+`doc/failures.rst`), and each runs the coarsest step that leaves its
+figures where a run at half the old step puts them (`doc/failures.rst`, Run
+time of continuous integration).
 
-A clean-clone run of `.ci/run` on commit 472d0dd, with an empty HOME and
+A clean-clone run of `.ci/run` on commit eee7b97, with an empty HOME and
 `../shared` beside it, on the idle 8-core machine, passed the 354 tcltest
-cases, ended SIGNOFF PASS on both configurations (19 of 19 rows and 3 of 3
-faults for `lna`, DRC, LVS, extraction, its row and the layout fault for
-`lna_core`) and matched the datasheet. `make check` took 1318 s, of which
-`signoff run signoff/lna.toml` took about 1120 s and `signoff run
-signoff/lna_core.toml` about 60 s. Every process under `make check` used
-145.5 CPU-minutes of user time and 1.7 of system time. The simulation runs,
-timed by their folders, are below. Each is one single-threaded ngspice (or,
-for `model`, ngspice runs and Icarus in turn), so its wall time is at least
-its CPU time, and the ngspice runs of both configurations took at most
-139.3 CPU-minutes.
+cases, ended SIGNOFF PASS on all three configurations (19 of 19 rows and 3
+of 3 faults for `lna`, and DRC, LVS, extraction, the block's row and its
+layout fault for each of `lna_bias` and `lna_core`) and matched the
+datasheet. `make check` took 1337 s, in which the row checks of `signoff
+run signoff/lna.toml` took 1089 s and its planted faults 34 s. The times
+that the checks of `signoff/lna_bias.toml` print add up to 28 s, and those
+of `signoff/lna_core.toml` to 102 s. Every
+process under `make check` used 148.4 CPU-minutes of user time and 1.9 of
+system time. The simulation runs, timed by their folders, are below. Each
+is one single-threaded ngspice (or, for `model`, ngspice runs and Icarus in
+turn), so its wall time is at least its CPU time, and the ngspice runs of
+the three configurations took at most 142.6 CPU-minutes.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| `wake` | 5 | 2711 |
-| `model` | 5 | 2438 |
-| `iip3` | 5 | 1373 |
-| `function` | 5 | 574 |
-| `range` | 5 | 564 |
-| `noise` (5 corners and 90 mismatch samples) | 95 | 317 |
-| `off` | 1 | 161 |
-| `startup` | 5 | 91 |
-| `ac` and the three planted faults' `ac` runs | 20 | 71 |
-| `stab` | 5 | 46 |
-| `core` (`lna_core.toml`) | 3 | 11 |
-| Total | 154 | 8357 (139.3 min) |
+| `wake` | 5 | 3207 |
+| `model` | 5 | 1913 |
+| `iip3` | 5 | 1341 |
+| `function` | 5 | 826 |
+| `range` | 5 | 535 |
+| `noise` (5 corners and 90 mismatch samples) | 95 | 340 |
+| `startup` | 5 | 134 |
+| `off` | 1 | 106 |
+| `ac` and the three planted faults' `ac` runs | 20 | 74 |
+| `stab` | 5 | 57 |
+| `bias` (`lna_bias.toml`) | 3 | 18 |
+| `core` (`lna_core.toml`) | 3 | 9 |
+| Total | 157 | 8558 (142.6 min) |
 
-A machine of 2 cores would need about half the CPU time in wall time, near
-75 minutes, within the 120 minutes that CI is given. It was not run on one.
+With the bias block extracted every transient runs longer than on the
+schematic: `function` at tt took 109 s of CPU against 82 s with the bias
+schematic in its place, the two run side by side (`doc/failures.rst`). A machine of 2 cores would
+need about half the CPU time in wall time, near 75 minutes, within the 120
+minutes that CI is given. It was not run on one.
 
 `make datasheet` also needs gnuplot (`apt-get install -y gnuplot-nox`) for
-its plots. Run on the same clean clone after its `.ci/run`, it left the
-committed datasheet, plots and ratios record unchanged. Its check, `tclsh
+its plots. It ran in the working tree on the run of b313e2a, and the clean
+clone's check matched the committed datasheet. Its check, `tclsh
 doc/datasheet.tcl --check build/signoff/lna`, runs no simulation and draws
 nothing, and fails when `doc/datasheet.md` is not what the last run gives or
 when an input of it is absent.
