@@ -370,7 +370,9 @@ otherwise.
        against a finer or longer run (``doc/failures.rst``, Run time of
        continuous integration): the wake-up bench's on-times, the two-tone
        lead-in of ``iip3`` and of the model, a 25 ps step for ``iip3``, one
-       1 us run a range for ``off``, and twelve fewer decap devices. What
-       stays over the budget is written in the README with its cause.
+       1 us run a range for ``off``, twelve fewer decap devices, and
+       ``wake`` on KLU with a shunt on every node, where the sparse solver
+       had cost 55 CPU-minutes. The clean-clone run on eee7b97 took 1337 s,
+       and its ngspice runs at most 142.6 CPU-minutes.
      - the time of ``make check`` and the CPU time of the sign-off runs,
        which the log of ``.ci/run`` prints, given in the README
