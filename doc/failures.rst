@@ -893,8 +893,8 @@ block, run beside it). The sparse solver was slower in its own runs and
 seems to have slowed the runs beside it as well. The clean-clone CI run on
 eee7b97, with ``wake`` on KLU as below, used 148.4 CPU-minutes in all.
 
-The whole low-range 47 pF run at ss_cold, alone and three or four runs
-beside it, took 181 s of CPU on the sparse solver, 139 s on KLU with
+The whole low-range 47 pF run at ss_cold, each with three or four other
+ngspice runs beside it, took 181 s of CPU on the sparse solver, 139 s on KLU with
 ``method=gear`` and 150 s on KLU with ``rshunt=1e12`` (1 Tohm from every
 node to ground). Gear damps the ringing and moved the final amplitude from
 19.89 to 19.48 mV, so it was dropped. With the shunts every settling time

@@ -192,9 +192,10 @@ With the bias block drawn, `startup` and `wake` ran once more at the four
 crossings with both blocks extracted (`signoff sim benches/crossings.toml
 startup` and `wake`, each with `--corner` naming the four crossings, on
 the circuits and layout of f72f287, with the `wake` deck on KLU without
-the node shunts that it has now). Both ramps came back to 100% at every crossing, and the slowest
-wake-up was 153.3 ns (low range, ff at -40 C and 1.98 V with high
-resistors), then 130.0 ns at ss, -40 C with low resistors. The table gives
+the node shunts that it has now). Both ramps came back to 100% at every
+crossing, and the slowest wake-up was 153.3 ns (low range, ff at -40 C and
+1.98 V with high resistors), then 130.0 ns at ss, -40 C with low
+resistors. The table gives
 those two rows from this run and every other row from the run on cd08f89.
 
 At ff, -40 C, 1.98 V with high resistors the high range's IM3 rose only
@@ -272,12 +273,12 @@ layout fault for each of `lna_bias` and `lna_core`) and matched the
 datasheet. `make check` took 1337 s, in which the row checks of `signoff
 run signoff/lna.toml` took 1089 s and its planted faults 34 s. The times
 that the checks of `signoff/lna_bias.toml` print add up to 28 s, and those
-of `signoff/lna_core.toml` to 102 s. Every
-process under `make check` used 148.4 CPU-minutes of user time and 1.9 of
-system time. The simulation runs, timed by their folders, are below. Each
-is one single-threaded ngspice (or, for `model`, ngspice runs and Icarus in
-turn), so its wall time is at least its CPU time, and the ngspice runs of
-the three configurations took at most 142.6 CPU-minutes.
+of `signoff/lna_core.toml` to 102 s. Every process under `make check` used
+148.4 CPU-minutes of user time and 1.9 of system time. The simulation runs,
+timed by their folders, are below. Each is one single-threaded ngspice (or,
+for `model`, ngspice runs and Icarus in turn), so its wall time is at least
+its CPU time, and the ngspice runs of the three configurations took at most
+142.6 CPU-minutes.
 
 | Bench | Runs | Seconds |
 |---|---|---|
@@ -297,13 +298,15 @@ the three configurations took at most 142.6 CPU-minutes.
 
 With the bias block extracted every transient runs longer than on the
 schematic: `function` at tt took 109 s of CPU against 82 s with the bias
-schematic in its place, the two run side by side (`doc/failures.rst`). A machine of 2 cores would
-need about half the CPU time in wall time, near 75 minutes, within the 120
-minutes that CI is given. It was not run on one.
+schematic in its place, the two run side by side (`doc/failures.rst`). A
+machine of 2 cores would need about half the CPU time in wall time, near
+75 minutes, within the 120 minutes that CI is given. It was not run on
+one.
 
 `make datasheet` also needs gnuplot (`apt-get install -y gnuplot-nox`) for
-its plots. It ran in the working tree on the run of b313e2a, and the clean
-clone's check matched the committed datasheet. Its check, `tclsh
+its plots. It ran in the working tree on the run of b313e2a, and again on
+the clean clone of eee7b97 after its `.ci/run`, where it left the committed
+datasheet, plots and ratios record unchanged. Its check, `tclsh
 doc/datasheet.tcl --check build/signoff/lna`, runs no simulation and draws
 nothing, and fails when `doc/datasheet.md` is not what the last run gives or
 when an input of it is absent.
