@@ -12,8 +12,8 @@ vrange rangex 0 {low_range*vdd}
 Rrange rangex low_gain 100
 vsource emf 0 dc 0 ac 1
 xinput emf rfin 0 fixture_input
-xcore vdd 0 en low_gain rfin rfout vbn3 vbn4 vcg vcasc lna_core
-xbias vdd 0 en low_gain vbn3 vbn4 vcg vcasc lna_bias
+xcore vdd 0 en low_gain rfin rfout vbn3 vbn4 vcg vcasc enable lna_core
+xbias vdd 0 enable low_gain vbn3 vbn4 vcg vcasc lna_bias
 xload rfout 0 fixture_load
 
 .control

@@ -1,24 +1,40 @@
 * watcg enable, precharge pulse and power-down
 
-.subckt lna_enable vdd vss en vbn3 g3 vbn4 g4 nc
+.subckt lna_enable vdd vss en vbn3 g3 vbn4 g4 nc enable
 
-* enable buffers
-XNb1 enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPb1 enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNb2 enbuf enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPb2 enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* enable latch, enable = en and (enable or ready)
+* The core and the bias block follow enable, not en. It falls with en and
+* rises again only once the off-time timer has run out, so a short low pulse
+* on en becomes a whole off time, with Cd empty, the bias nets at vss and the
+* start-up kick armed before the re-enable.
+XPl1 enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enb drives XNr and the power-down pulls
+XNl1 enb en latch_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNl2 latch_n enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNl3 latch_n ready vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPl2 enb enable latch_p latch_p sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well on its source, since its source is not vdd
+XPl3 latch_p ready vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNb2 enable enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPb2 enable enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* off-time timer, ready rises 7 ns after enable falls at tt and 5 to 11 ns
+* over the corners. The bias block needs at most 1.6 ns to pull vcg under
+* its kick threshold, and XNr at most 0.7 ns to empty the delay.
+XPt timer enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRt timer ready vss sky130_fd_pr__res_high_po_0p35 l=40
+XCt ready vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XNt ready enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pulse delay, 145 kohm and 1 pF give about 100 ns to the inverter threshold
-XRd enbuf delay vss sky130_fd_pr__res_high_po_0p35 l=155
+XRd enable delay vss sky130_fd_pr__res_high_po_0p35 l=155
 XCd delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XNr delay enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the delay within a few ns of en falling
+XNr delay enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ empties Cd well inside the minimum off time
 XNd delay_b delay vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPd delay_b delay vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* precharge pulse, pc = enbuf and not delay
-XNn1 pc_b enbuf nand vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* precharge pulse, pc = enable and not delay
+XNn1 pc_b enable nand vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNn2 nand delay_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPn1 pc_b enbuf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPn1 pc_b enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPn2 pc_b delay_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNp pc pc_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPp pc pc_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

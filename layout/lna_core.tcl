@@ -26,7 +26,8 @@ source [file join [file dirname [info script]] draw.tcl]
 # g3, n1, rfin and g4 sit at the top, so their drops cross no other track.
 set tracks {
     g3 0.6 n1 0.6 rfin 0.8 g4 0.6 nc 0.8 rfout 0.8 gate5 0.6 vcasc 0.6 vdd 2.0
-    vbn4 0.6 vcg 0.6 vbn3 0.6 en 0.6 low_gain 0.6 low_gain_b 0.6 enb 0.6 enbuf 0.6
+    vbn4 0.6 vcg 0.6 vbn3 0.6 en 0.6 low_gain 0.6 low_gain_b 0.6 enb 0.6 enable 0.6
+    latch_n 0.6 latch_p 0.6 ready 0.6 timer 0.6
     delay 0.6 delay_b 0.6 pc_b 0.6 nand 0.6 pc 0.6 top3 0.6 foot3 0.6 top4 0.6 foot4 0.6
     top 1.0 vss 3.0
 }
@@ -295,23 +296,32 @@ dict with rf5 { resistor rf5 $l vcasc gate5 1p41 }
 dict with cvcasc { mim cvcasc $w $l vcasc vss }
 dict with rl { stripes rl sky130_fd_pr__res_high_po_5p73 5.73 $l $stripes vdd rfout }
 
-# Range input buffer, then the enable logic, pulse delay and the vbn3 copy
+# Range input buffer, then the enable latch and timer, the pulse delay and
+# the vbn3 copy
 set x [expr {$x + 4.0}]
 enable_fets {
     nlg n 2 1 low_gain_b low_gain vss
     plg p 4 1 low_gain_b low_gain vdd
 }
 enable_fets {
-    nb1 n 1 1 enb en vss
-    pb1 p 2 1 enb en vdd
-    nb2 n 1 1 enbuf enb vss
-    pb2 p 2 1 enbuf enb vdd
-    nr n 2 1 delay enb vss
+    pl1 p 4 1 enb en vdd
+    nl1 n 2 1 enb en latch_n
+    nl2 n 2 1 latch_n enable vss
+    nl3 n 1 1 latch_n ready vss
+}
+transistor xpl2 sky130_fd_pr__pfet_01v8 1 0.15 1 enb enable latch_p latch_p 0
+enable_fets {
+    pl3 p 1 1 latch_p ready vdd
+    nb2 n 2 1 enable enb vss
+    pb2 p 4 1 enable enb vdd
+    pt p 1 1 timer enable vdd
+    nt n 1 1 ready enable vss
+    nr n 8 2 delay enb vss
     nd n 1 1 delay_b delay vss
     pd p 2 1 delay_b delay vdd
-    nn1 n 2 1 pc_b enbuf nand
+    nn1 n 2 1 pc_b enable nand
     nn2 n 2 1 nand delay_b vss
-    pn1 p 2 1 pc_b enbuf vdd
+    pn1 p 2 1 pc_b enable vdd
     pn2 p 2 1 pc_b delay_b vdd
     np n 2 1 pc pc_b vss
     pp p 4 1 pc pc_b vdd
@@ -320,8 +330,10 @@ enable_fets {
     ns3 n 4 1 foot3 pc vss
     nf3 n 0.42 1 foot3 enb vss
 }
-resistor xrd 155 enbuf delay
+resistor xrt 40 timer ready
+resistor xrd 155 enable delay
 resistor xrc3 127.74 top3 vbn3 2p85
+mim xct 10 10 ready vss
 mim xcd 22 22 delay vss
 
 # Decap damping resistor
@@ -397,7 +409,7 @@ foreach busX [list [expr {$vssBusX - 0.5}] [expr {$vssBusRight + 0.5}]] {
 }
 
 # Port labels on the tracks, and vss on the ring
-foreach net {vdd en low_gain rfin rfout vbn3 vbn4 vcg vcasc} {
+foreach net {vdd en low_gain rfin rfout vbn3 vbn4 vcg vcasc enable} {
     set xs [lsort -real [dict get $trackX $net]]
     set y [track_y $net]
     port_label $net metal2 [expr {[lindex $xs 0] - 0.6}] [expr {$y - 0.3}] [expr {[lindex $xs 0] + 0.2}] [expr {$y + 0.3}]
