@@ -16,9 +16,10 @@ XPl3 latch_p ready vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.
 XNb2 enable enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPb2 enable enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* off-time timer, ready rises 7 ns after enable falls at tt and 5 to 11 ns
-* over the corners. The bias block needs at most 1.6 ns to pull vcg under
-* its kick threshold, and XNr at most 0.7 ns to empty the delay.
+* off-time timer, enable stays low for 5 to 11 ns over the corners on the
+* schematic and 8.5 to 17 ns in the drawn core, whose channel loads the
+* timer. The bias block needs at most 1.6 ns to pull vcg under its kick
+* threshold, and XNr at most 0.7 ns to empty the delay.
 XPt timer enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRt timer ready vss sky130_fd_pr__res_high_po_0p35 l=40
 XCt ready vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -1377,9 +1377,15 @@ proc datasheet::markdown {data} {
     paragraph "`rfout` must drive a load on the same die and ground, as the mixer\
         is. With the output return through the vss bond wire instead, mu fell to\
         0.999 at 0.3 nH a rail on the schematic."
-    paragraph "`en` is a CMOS input. The wake-up row covers off times of 20, 100 and\
-        500 ns, and a hand run on the schematic with 2, 5 and 10 ns off settled\
-        within 177 ns. Shorter off times were not run."
+    paragraph "`en` is a CMOS input. The core and the bias block follow it through a\
+        latch that keeps them off for at least 8.5 ns (ff_hot) to 17.3 ns (ss_cold)\
+        once `en` has fallen, so a short low pulse restarts the LNA from a whole\
+        off time, and a pulse of about 1 ns or less may leave it on. These times\
+        come from hand runs of `signoff sim signoff/lna.toml reenable` with both\
+        blocks extracted, not from the run above. The wake-up row covers\
+        re-enables after 1.0, 1.5, 2.0, 2.5, 3.0, 20 and 100 ns off, with `en`\
+        from a 1 ns ramp through 100 ohm and from a kit buffer\
+        (sky130_fd_sc_hd__buf_2 on the chip's rails)."
     paragraph "`low_gain` is a CMOS input as well. Tied low, the IP is the\
         high-range amplifier. Changing it while the LNA receives is covered under\
         Changing range above."

@@ -87,10 +87,9 @@ otherwise.
        ns at ss_hot. A bench that enabled once from the operating point
        could not see it.
      - serious
-     - An NMOS on ``enb`` resets the delay within 3 ns of ``en`` falling,
-       so every re-enable after 5 ns or more off gets a full pulse.
-     - ``wake`` re-enables after 20, 100 and 500 ns off with 47 and 100 pF
-       and reports the slowest edge of all as ``settle_ns``
+     - An NMOS on ``enb`` empties the delay when ``en`` falls.
+     - ``wake`` re-enables after 20 and 100 ns off with 47 and 100 pF and
+       reports the slowest edge of all as ``settle_ns``
    * - After a short off time the bias did not restart at ss_cold. The
        start-up kick waits for ``vcglow``, which recharged through a weak
        pull-up at about 0.4 V per us, so the LNA stayed off for about 2.2
@@ -100,11 +99,13 @@ otherwise.
      - serious
      - A PMOS on ``enp`` holds ``vcglow`` high while ``en`` is low, and
        the ``vcg`` power-down switch went from 1 to 4 um, so ``vcg`` is
-       empty within 2 ns and every re-enable gets a whole kick. A hand run
-       of ``wake`` on the schematic with 2, 5 and 10 ns off times settled
-       in at most 177 ns (ss_cold, first enable), and in 117 ns after 2 ns
-       off.
-     - ``wake`` (20, 100 and 500 ns off) at every corner
+       empty within 2 ns and a re-enable after that gets a whole kick.
+     - ``wake`` (20 and 100 ns off) at every corner
+   * - Re-enables after 2 to 3 ns off took 190 to over 248 ns at ss_cold,
+       because the delay reset raced the bias power-down.
+     - serious
+     - A latch holds core and bias block off for at least 5 ns.
+     - ``wake``, 1.0 to 3.0 ns off
    * - IIP3 was read at -30 dBm per tone, where IM3 rises only 2.75 dB per
        dB, so the figure was 1.3 to 3.7 dB optimistic, and the bench
        settled 30 ns before its window against an R_g4 C_c4 of 40 ns.

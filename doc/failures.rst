@@ -263,6 +263,110 @@ pull-up alone.
      - first enable, 100 pF
      - 86.7 ns
 
+Re-enable after 1 to 3 ns off
+-----------------------------
+
+The ``wake`` bench re-enabled after 20, 100 and 500 ns off, and the hand run
+with 2, 5 and 10 ns off fell on either side of a narrow window. XNr (2 um)
+emptied the 1 pF delay capacitor in one to two ns at the slow corners,
+while the power-down switches pulled vcg, vbn3 and vbn4 down in the same
+nanoseconds. After 1 to 3 ns off the delay was only partly empty, so the
+next precharge pulse ended early with the bias nets already down, and g4 on
+C_c4, rfin on the DC block and vcasc crept back through their bias paths
+for more than 100 ns.
+
+``wake`` now re-enables after 1.0, 1.5, 2.0, 2.5 and 3.0 ns off in every
+run, from the 1 ns ramp in the 47 pF runs and from a kit buffer in the
+100 pF runs. On the enable block of cc19beb at ss_cold, with both blocks
+extracted, its post stopped at the re-enable after 2.5 ns off of the 47 pF
+high-range run, which was within 1 dB only from 248.3 ns after the edge.
+Read without the post's hold, the re-enables after 2.0 and 3.0 ns off took
+190 to 225 ns. The ``reenable`` bench (one re-enable after ``toff``) swept
+0.3 to 3.0 ns in 0.1 ns steps on the schematic of cc19beb, both drives,
+47 pF, high range, at the locked corners and the crossings, without its
+``enable_off`` measure, whose net that circuit lacks. Its worst re-enables
+were:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Enable block
+     - ss_cold
+     - ss_hot
+     - ff, -40 C, 1.98 V, high resistors
+   * - cc19beb, XNr 2 um
+     - 198.3 ns (1.3 ns off)
+     - 166.7 ns (1.3 ns off)
+     - 223.3 ns (0.6 to 0.8 ns off)
+   * - XNr 8 um
+     - 155.0 ns (0.9 ns off)
+     - 81.7 ns (1.2 ns off)
+     - 168.3 ns (0.4 ns off)
+   * - XNr 16 um
+     - 166.7 ns (0.8 ns off)
+     - 81.7 ns (1.2 ns off)
+     - 171.7 ns (0.4 ns off)
+   * - enable latch, kept
+     - 110.0 ns (1.5 ns off)
+     - 111.7 ns (1.2 ns off)
+     - 148.3 ns (1.2 ns off)
+
+A wider XNr empties the delay sooner and moves the window to shorter off
+times, but does not close it, and 16 um was worse than 8 um at ss_cold.
+The re-enables that remain slow are low pulses of 0.4 to 0.9 ns, which
+pull vcg part of the way down and leave the beta multiplier half
+collapsed without arming its kick. It then climbs back in about 100 ns,
+about as long as the precharge pulse lasts, and g4 is left 30 to 40 mV off
+when the pulse ends. Where such a window sits moves with the netlist and
+the edge of ``en``, so a grid of off times cannot show that it is closed.
+Both widths were dropped.
+
+The kept repair stops the race instead of shortening it. A latch in front
+of the enable block gives the internal ``enable``, which falls with ``en``
+and rises with it again only once an off-time timer (38 kohm and 0.2 pF)
+has run out. The bias block now takes its ``en`` from ``enable`` instead of
+the pin. A short low pulse on ``en`` therefore becomes a whole off time, in
+which XNr (now 8 um) empties the delay within 0.7 ns and the bias block
+pulls vcg under its kick threshold within 1.6 ns, so every re-enable gets
+a whole pulse and a whole kick. On the schematic ``enable`` stayed low for
+5.0 ns (ff_hot) to 10.6 ns (ss_cold) after 1.0 ns off from the kit buffer,
+at the nine corners (a copy of ``reenable`` that also saved the inner
+nets). After 1.5 ns off from the buffer with both blocks extracted it
+stayed low for 8.5 ns at ff_hot to 17.3 ns at ss_cold (``reenable``,
+figure ``enable_off``), longer because the timer's nets run along the
+channel.
+
+A low pulse too short to flip the latch leaves the LNA on. At ss_cold with
+both blocks extracted, ramp pulses of 1.1 and 1.1214 ns left the output
+within 1 dB throughout, and at 1.1216, 1.1218, 1.124 and 1.2 ns the
+re-enable settled in 136.7, 131.7, 128.3 and 128.3 ns. Right at the
+threshold the latch resolves slowly, so ``enable`` stayed low for 29.3 ns
+after the 1.1216 ns pulse, and at 1.1214 ns it sat under half the supply
+for 7.2 ns without turning the LNA off. Neither settled later than the
+first enable at that corner (136.7 ns).
+
+A ``reenable`` sweep of the kept circuit on the schematic over 0.2 to 15
+ns off (15 off times), both drives, both DC blocks and both ranges, at the
+nine corners, gave at most 155.0 ns, at ff, -40 C, 1.98 V with high
+resistors (low range, 47 pF, 1.2 ns off from the ramp), where the first
+enable took 143.3 ns. With both blocks extracted, ``wake`` at the locked
+corners (``signoff run signoff/lna.toml`` on cfe7595) gave 136.7 ns at
+ss_cold for the first enable and at most 133.3 ns for a short re-enable. A
+copy of ``wake`` with a 500 ns off edge after the last edge, run at the
+locked corners and the crossings, gave at most 176.7 ns at ff, -40 C,
+1.98 V with high resistors (low range, 47 pF, after 2.0 ns off), and the
+500 ns edge never settled later than the first enable of its run, so the
+bench no longer carries it.
+
+The first LVS of the drawn latch failed: XPl2's source is the stack node
+between it and XPl3, so its n-well, tied to the source by the drawing
+procedure only when the source is the body, floated. XPl2 now has its well
+on its source in the schematic and the drawing.
+
+The longer ``wake`` costs continuous integration time, which the README
+gives with the clean-clone run.
+
 Nets that float while disabled
 ------------------------------
 

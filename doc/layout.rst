@@ -28,7 +28,8 @@ the supply decap and C_f5 below the channel. From left to right the row
 holds the g4 copy and switches, M4 (four sections of 44 fingers), C_c4, R_B,
 M1, R1, C_c3, R_g3, M3 and its switches, the vcg decap, the cascodes M5 and
 M5b with the dump switch above them, R_f5, the vcasc decap, RL, the range
-buffer and the rest of the enable block. The nets that the noise figure is
+buffer, the enable latch and its off-time timer, and the rest of the enable
+block. The nets that the noise figure is
 most sensitive to (g3 and n1, about 3 dB per pF to vss) are local wires
 between neighbours and never enter the long channel, and the rfin and g4
 tracks end left of M1. The range input ``low_gain`` is a CMOS input,
@@ -130,8 +131,8 @@ that row. Trial extractions with other widths and orders of the three bars
 gave 108 to 118 fF in all on rfout. In the high range the switch is off and M5b's channel ties dump
 to nc, so the wiring of dump then loads nc as well.
 
-The core is 303,440 um2 (``lna_core.area_um2`` of ``signoff run
-signoff/lna_core.toml`` on f72f287), 986.1 um by 307.7 um. The 155 um
+The core is 328,700 um2 (``lna_core.area_um2`` of ``signoff run
+signoff/lna_core.toml`` on cfe7595), 1050.5 um by 312.9 um. The 155 um
 resistor of the pulse delay and the decap's 27 um fingers set the height,
 and the row could be folded to shrink it.
 

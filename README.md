@@ -31,10 +31,11 @@ high-range amplifier that the specification's rows judge.
                                                               |   mixer input, 400 fF || 2 kohm (bench)
                                                               +- M5b -- dump -- switch (low_gain) -- vdd
 
- lna_bias    beta multiplier and start-up -> vbn3, vbn4, vcg, vcasc, and
-             replica fingers that lower vcasc in the low range
- lna_enable  en -> buffers, precharge pulse with its reset, gate copies,
-             power-down pulls and holds
+ lna_enable  en -> enable latch with its off-time timer -> enable, which
+             drives the bias block, the precharge pulse and its reset,
+             gate copies, power-down pulls and holds
+ lna_bias    enable -> beta multiplier and start-up -> vbn3, vbn4, vcg,
+             vcasc, and replica fingers that lower vcasc in the low range
  lna_decap   300 pF supply decap with a 1 ohm damping resistor
 ```
 
@@ -51,11 +52,14 @@ The datasheet, `doc/datasheet.md` (`make datasheet`), gives every figure
 with its minimum, typical and maximum over the corners in both ranges, the
 per-corner tables of power, range changes and the cancelling ratio, the
 plots, the model's parameters by corner and the integration notes. It was
-generated from `signoff run signoff/lna.toml` on commit b313e2a, which
+generated from `signoff run signoff/lna.toml` on commit cfe7595, which
 ended SIGNOFF PASS (19 of 19 rows, 3 of 3 planted faults). Every figure
 below is from that run, with both `lna_core` and `lna_bias` extracted from
 their layouts (wiring capacitance, junction areas as drawn), unless a row
-says otherwise. The model row compares the
+says otherwise. signoff marks the wake-up and power rows as met on the
+schematic, because the kit buffer that drives `en` in the `wake` bench's
+100 pF runs has no layout here and is simulated from the kit's SPICE
+netlist. The LNA's own blocks are extracted in that bench as in every other. The model row compares the
 real-number model, with each corner's parameters from its own block runs,
 against the transistors. The worst value over the five locked corners is
 given, except where a row names fewer corners. The margin is the distance
@@ -73,24 +77,24 @@ at the hot corners.
 | Gain, pad node to mixer load, 0.3 to 1.0 GHz | at least 12 dB | 15.91 dB | ss_cold | 3.91 dB | both blocks extracted |
 | S11 at the source, 0.3 to 1.0 GHz, worse range | at most -8 dB | -8.97 dB (low range) | ss_hot | 0.97 dB | both blocks extracted |
 | Spot NF at 600 MHz | at most 4.5 dB | 3.95 dB | ff_hot_low | 0.55 dB | both blocks extracted |
-| Spot NF, 30 mismatch samples at tt | at most 4.5 dB | 3.56 dB | tt, sample 7 | 0.94 dB | both blocks extracted |
+| Spot NF, 30 mismatch samples at tt | at most 4.5 dB | 3.52 dB | tt, sample 28 | 0.98 dB | both blocks extracted |
 | IIP3, tones at 500 and 510 MHz, -45 and -40 dBm, worse range | at least -12 dBm | -8.68 dBm (high range) | ss_cold | 3.32 dB | both blocks extracted |
-| Wake-up to within 1 dB of final gain, four enables, 47 and 100 pF, worse range | at most 200 ns | 136.7 ns (high range, 100 pF) | ss_cold | 63.3 ns | both blocks extracted |
-| Disabled supply current, worse range | at most 2 uA | 0.93 uA (low_gain high) | ff_hot | 1.07 uA | both blocks extracted |
-| Active power | at most 12 mW | 11.83 mW | tt | 0.17 mW | both blocks extracted |
+| Wake-up to within 1 dB of final gain, eight enables a run, 47 and 100 pF, worse range | at most 200 ns | 136.7 ns (high range, 47 pF, first enable) | ss_cold | 63.3 ns | both blocks extracted |
+| Disabled supply current, worse range | at most 2 uA | 0.98 uA (low_gain high) | ff_hot | 1.02 uA | both blocks extracted |
+| Active power | at most 12 mW | 11.84 mW | tt | 0.16 mW | both blocks extracted |
 | Function, whole LNA in transient at tt | at least 12 dB | 19.01 dB | tt | 7.01 dB | both blocks extracted |
 | Function at every corner | at least 12 dB | 17.23 dB | ff_hot_low | 5.23 dB | both blocks extracted |
 | Stability, least mu 10 MHz to 10 GHz, 1 nH a rail, worse range | at least 1 | 1.129 (low range, 10 GHz) | ss_hot | 0.129 | both blocks extracted |
 | Stability, least mu 10 MHz to 100 GHz (the row's figure) | at least 1 | 1.0019 (low range, 100 GHz) | ss_hot | 0.0019 | both blocks extracted |
 | Bias start-up, slow and fast supply ramp | 95 to 105% | 99.9999 to 100% | all | 5% | both blocks extracted |
-| Model gain against transistors, 600 MHz tone at -30 dBm, worse range | at most 0.5 dB | 0.015 dB (high range) | ss_cold | 0.485 dB | model against both blocks extracted |
+| Model gain against transistors, 600 MHz tone at -30 dBm, worse range | at most 0.5 dB | 0.019 dB (high range) | ss_cold | 0.481 dB | model against both blocks extracted |
 | NF stretch at tt | 3.5 dB | 3.41 dB (met) | tt | 0.09 dB | both blocks extracted |
 | IIP3 stretch at tt | -6 dBm | -8.16 dBm (missed) | tt | -2.16 dB | both blocks extracted |
 | Gain step, high less low range at 600 MHz | 11 to 13 dB | 11.40 to 12.78 dB | ff_hot_low, ss_hot | 0.22 dB | both blocks extracted |
 | Spot NF at 600 MHz, low range | at most 10 dB | 8.70 dB | ff_hot_low | 1.30 dB | both blocks extracted |
 | Range change, tone within 1 dB of its final gain, slower edge | at most 100 ns | 6.7 ns | tt | 93.3 ns | both blocks extracted |
 | Low-range gain flatness, 0.3 to 1.0 GHz | at most 3 dB | 2.12 dB | ss_hot | 0.88 dB | both blocks extracted |
-| Spot NF, 30 mismatch samples at ss_hot and at ff_hot_low | at most 4.42 dB | 4.08 dB | ss_hot, sample 7 | 0.34 dB | both blocks extracted |
+| Spot NF, 30 mismatch samples at ss_hot and at ff_hot_low | at most 4.42 dB | 4.06 dB | ss_hot, sample 28 | 0.36 dB | both blocks extracted |
 
 The stability row's wording says 10 MHz to 10 GHz, and `stab` sweeps to
 100 GHz and reports the least mu of the whole sweep as the row's figure. That
@@ -100,10 +104,9 @@ power gain left, so the margin is the in-band figure, `mu_inband_min`, which
 The specification states IIP3 on the schematic. Here it is taken with both
 blocks extracted, which is the harder case.
 
-All three configurations ended SIGNOFF PASS: `signoff run
-signoff/lna.toml` on b313e2a (every row and its three planted circuit
-faults, both blocks extracted), and on f72f287, whose circuits and layout
-are the same, `signoff run signoff/lna_core.toml` (DRC, LVS, extraction,
+All three configurations ended SIGNOFF PASS on cfe7595: `signoff run
+signoff/lna.toml` (every row and its three planted circuit faults, both
+blocks extracted), `signoff run signoff/lna_core.toml` (DRC, LVS, extraction,
 its own gain row and the planted layout fault) and `signoff run
 signoff/lna_bias.toml` (DRC, LVS, extraction, the bias settling row
 `bias_ready` at 87.0 ns against 95 ns at tt, the slowest of its three
@@ -168,12 +171,12 @@ the locked five from the sign-off run, the smallest margins are:
 | S11, worse range | -8.95 dB | ss_hot, and ff at 85 C, 1.62 V with high resistors | 0.95 dB |
 | Spot NF | 4.16 dB | ff, 85 C, 1.62 V, high resistors | 0.34 dB |
 | IIP3, worse range | -8.80 dBm | ss_cold | 3.20 dB, on eight corners |
-| Wake-up, worse range, both blocks extracted | 153.3 ns | ff, -40 C, 1.98 V, high resistors (low range) | 46.7 ns |
+| Wake-up, worse range, both blocks extracted | 176.7 ns | ff, -40 C, 1.98 V, high resistors (low range, 47 pF, after 2.0 ns off) | 23.3 ns |
 | Function | 16.98 dB | ff, 85 C, 1.62 V, high resistors | 4.98 dB |
-| Disabled current, worse range | 0.93 uA | ff_hot | 1.07 uA |
+| Disabled current, worse range | 0.98 uA | ff_hot | 1.02 uA |
 | Stability, least mu 10 MHz to 10 GHz | 1.128 | ss_hot | 0.128 |
 | Stability, least mu to 100 GHz | 1.0018 | ff at 85 C and 1.62 V, and at -40 C and 1.98 V, high resistors | 0.0018 |
-| Bias start-up, both ramps, both blocks extracted | 99.9996% | ss, -40 C, 1.62 V, low resistors | 5% |
+| Bias start-up, both ramps, both blocks extracted | 100% | every corner | 5% |
 | Gain step | 11.40 and 12.83 dB | ff_hot_low, and ff at -40 C, 1.98 V | 0.17 dB |
 | Low-range NF | 9.20 dB | ff, 85 C, 1.62 V, high resistors | 0.80 dB |
 | Range change | 38.3 ns | ff, -40 C, 1.98 V, high resistors | 61.7 ns |
@@ -188,15 +191,17 @@ most current). A range change moves the mixer node by at most 504 mV at the
 crossings, against 498 mV at ff_hot. The resistor density bench was not run
 at the crossings for these sizes.
 
-With the bias block drawn, `startup` and `wake` ran once more at the four
-crossings with both blocks extracted (`signoff sim benches/crossings.toml
-startup` and `wake`, each with `--corner` naming the four crossings, on
-the circuits and layout of f72f287, with the `wake` deck on KLU without
-the node shunts that it has now). Both ramps came back to 100% at every
-crossing, and the slowest wake-up was 153.3 ns (low range, ff at -40 C and
-1.98 V with high resistors), then 130.0 ns at ss, -40 C with low
-resistors. The table gives
-those two rows from this run and every other row from the run on cd08f89.
+With the enable latch, `startup` and `wake` ran once more at all nine
+corners with both blocks extracted, on the circuits and layout of cfe7595:
+`signoff sim benches/crossings.toml startup` with `--corner` naming the
+nine, and for wake-up a copy of the `wake` deck that adds a 500 ns off edge
+after its last edge, run the same way. Both ramps came back to 100% at
+every corner. The slowest wake-up was 176.7 ns (low range, 47 pF, after
+2.0 ns off, ff at -40 C and 1.98 V with high resistors), where the first
+enable took 155.0 ns, and the next slowest crossing was ff at 85 C and
+1.62 V with high resistors at 133.3 ns. The table gives those two rows
+from these runs, the disabled current from the run on the README's
+commit, and every other row from the run on cd08f89.
 
 At ff, -40 C, 1.98 V with high resistors the high range's IM3 rose only
 1.26 dB per dB between -45 and -40 dBm on cd08f89, and the products at
@@ -228,17 +233,22 @@ fast, hot, low-supply crossing).
   board ground instead, the output return runs through the vss bond wire,
   and on the schematic mu fell to 0.999 at 0.3 nH a rail and 0.96 at 1 nH
   (ss_hot).
-- `en` is a CMOS input. The `wake` row covers off times of 20, 100 and 500
-  ns, and a hand run on the schematic with 2, 5 and 10 ns off settled
-  within 177 ns. Shorter off times were not run.
+- `en` is a CMOS input. The core and the bias block follow it through a
+  latch that keeps them off for at least 8.5 ns (ff_hot) to 17.3 ns
+  (ss_cold) once `en` has fallen, so a short low pulse restarts the LNA
+  from a whole off time, and a pulse of about 1 ns or less may leave it on
+  (`signoff sim signoff/lna.toml reenable`, both blocks extracted). The
+  wake-up row covers re-enables after 1.0, 1.5, 2.0, 2.5, 3.0, 20 and 100
+  ns off, with `en` from a 1 ns ramp through 100 ohm and from a kit buffer
+  (sky130_fd_sc_hd__buf_2 on the chip's rails).
 - `low_gain` is a CMOS input, high for the low range, and must not float.
   The tone settles within 6.7 ns of a change either way (`range`), but the
   step in the DC level of `rfout` passes the mixer's coupling capacitor,
   reaches 0.21 to 0.50 V at the mixer node and decays with about 105 ns in
   the bench's 50 pF and 2 kohm. Change range in a receive gap, or give the mixer a
   coupling time constant that suits the receiver. With `en` low the range
-  input draws no current and the disabled current is 0.93 uA at ff_hot with
-  `low_gain` high (0.75 uA with it low). The LNA wakes in the range that
+  input draws no current and the disabled current is 0.98 uA at ff_hot with
+  `low_gain` high (0.80 uA with it low). The LNA wakes in the range that
   `low_gain` selects.
 
 ## Getting started
@@ -355,7 +365,8 @@ nets only, so that they run on the extracted blocks.
 | `ratios` | design ratio, the ratio that the circuit sets, the null from a test current across M1, and the noise shares (schematic only, no row) |
 | `iip3` | two tones at -45 and then -40 dBm each, read over the last beat period after a 150 ns lead-in, in each range, IIP3 by `benches/post/iip3.tcl`, which fails when IM3 does not rise 3 +/- 0.2 dB per dB |
 | `function` | enable rises, a 600 MHz tone reaches the mixer load, and the DC points of `rfin`, `n1` and M1's Vds, then the low range's gain from the same run |
-| `wake` | enable rises from off and again after 20, 100 and 500 ns off, with 47 and 100 pF DC blocks, in each range, the slowest edge by `benches/post/settle.tcl`, and active power |
+| `wake` | enable rises from off and again after seven off times (see Integration), `en` from a 1 ns ramp with the 47 pF DC block and from a kit buffer with 100 pF, in each range, the slowest edge by `benches/post/settle.tcl`, and active power |
+| `reenable` | one re-enable after an off time `toff`, from the ramp or the kit buffer, and how long the core and bias block stayed off (no row, `--at toff=... --at buffer=0,1`) |
 | `off` | supply current with enable low, over the second half of a 1 us transient, with `low_gain` low and high |
 | `startup` | bias reference, the voltage across the beta multiplier's resistor, after a 100 us and a 1 ns supply ramp |
 | `stab` | Edwards-Sinsky mu from the pad node to the loaded output, 10 MHz to 100 GHz, with a bond wire on each rail, in each range, with the least mu up to 10 GHz as a figure of its own |

@@ -104,7 +104,7 @@ range.
 |---|---|---|---|---|---|---|---|---|
 | Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | high | at least 12 | 15.91 (ss_cold) | 17.61 | 17.61 (tt) | dB | extracted core and bias block | `ac` |
 | Gain, pad node to mixer load, least over 0.3 to 1.0 GHz | low |  | 3.81 (ss_cold) | 5.30 | 6.19 (ff_hot) | dB | extracted core and bias block | `ac` |
-| Gain at 600 MHz | high |  | 17.26 (ff_hot_low) | 19.04 | 19.49 (ss_hot) | dB | extracted core and bias block | `ac` |
+| Gain at 600 MHz | high |  | 17.26 (ff_hot_low) | 19.05 | 19.49 (ss_hot) | dB | extracted core and bias block | `ac` |
 | Gain at 600 MHz | low |  | 5.18 (ss_cold) | 6.32 | 6.87 (ff_hot) | dB | extracted core and bias block | `ac` |
 | Gain step at 600 MHz, high range less low range | both | at least 11, at most 13 | 11.40 (ff_hot_low) | 12.73 | 12.78 (ss_hot) | dB | extracted core and bias block | `ac` |
 | Gain flatness, greatest less least over 0.3 to 1.0 GHz | low | at most 3 | 1.00 (ff_hot) | 1.50 | 2.12 (ss_hot) | dB | extracted core and bias block | `ac` |
@@ -116,37 +116,37 @@ range.
 | Noise figure at 0.3 GHz | low |  | 7.47 (ss_cold) | 8.01 | 8.79 (ff_hot_low) | dB | extracted core and bias block | `noise` |
 | Noise figure at 1.0 GHz | high |  | 3.64 (ss_cold) | 3.75 | 4.46 (ss_hot) | dB | extracted core and bias block | `noise` |
 | Noise figure at 1.0 GHz | low |  | 8.31 (ss_cold) | 8.53 | 9.47 (ss_hot) | dB | extracted core and bias block | `noise` |
-| Spot noise figure, 30 mismatch samples at tt | high | at most 4.5 | 3.25 (tt sample 27) | 3.41 | 3.56 (tt sample 7) | dB | extracted core and bias block | `noise` |
-| Spot noise figure, 30 mismatch samples at ss_hot and ff_hot_low | high | at most 4.42 | 3.76 (ss_hot sample 25) | 3.94 | 4.08 (ss_hot sample 7) | dB | extracted core and bias block | `noise` |
+| Spot noise figure, 30 mismatch samples at tt | high | at most 4.5 | 3.20 (tt sample 24) | 3.41 | 3.52 (tt sample 28) | dB | extracted core and bias block | `noise` |
+| Spot noise figure, 30 mismatch samples at ss_hot and ff_hot_low | high | at most 4.42 | 3.70 (ss_hot sample 24) | 3.94 | 4.06 (ss_hot sample 28) | dB | extracted core and bias block | `noise` |
 | IIP3, tones at 500 and 510 MHz | high | at least -12 | -8.68 (ss_cold) | -8.16 | -6.99 (ff_hot_low) | dBm | extracted core and bias block | `iip3` |
-| IIP3, tones at 500 and 510 MHz | low | at least -12 | -7.74 (ss_cold) | -7.60 | -5.75 (ff_hot_low) | dBm | extracted core and bias block | `iip3` |
+| IIP3, tones at 500 and 510 MHz | low | at least -12 | -7.73 (ss_cold) | -7.60 | -5.74 (ff_hot_low) | dBm | extracted core and bias block | `iip3` |
 | Input 1 dB compression point, 600 MHz tone | high |  |  | -11.10 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |
 | Input 1 dB compression point, 600 MHz tone | low |  |  | 1.93 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |
 | Gain in transient, enable rising, 600 MHz tone | high | at least 12 | 17.23 (ff_hot_low) | 19.01 | 19.44 (ss_hot) | dB | extracted core and bias block | `function` |
-| Gain in transient, enable rising, 600 MHz tone | low |  | 5.10 (ss_cold) | 6.28 | 6.84 (ff_hot) | dB | extracted core and bias block | `function` |
+| Gain in transient, enable rising, 600 MHz tone | low |  | 5.11 (ss_cold) | 6.28 | 6.84 (ff_hot) | dB | extracted core and bias block | `function` |
 | M1 drain-source voltage | high |  | 0.45 (ff_hot_low) | 0.79 | 0.88 (ss_cold) | V | extracted core and bias block | `function` |
 | DC level of rfin | high |  | 0.33 (ss_cold) | 0.45 | 0.58 (ff_hot) | V | extracted core and bias block | `function` |
 | DC level of rfout | high |  | 0.99 (ff_hot_low) | 1.28 | 1.28 (tt) | V | extracted core and bias block | `function` |
 | DC level of rfout | low |  | 1.48 (ff_hot_low) | 1.69 | 1.82 (ff_hot) | V | extracted core and bias block | `function` |
-| Wake-up to within 1 dB of final gain, 47 and 100 pF | high | at most 200 | 70.0 (ff_hot) | 95.0 | 136.7 (ss_cold) | ns | extracted core and bias block | `wake` |
-| Wake-up to within 1 dB of final gain, 47 and 100 pF | low | at most 200 | 68.3 (ff_hot) | 93.3 | 135.0 (ss_cold) | ns | extracted core and bias block | `wake` |
-| Active power, settled, input tone applied | high | at most 12 at tt | 6.41 (ss_cold) | 11.83 | 20.29 (ff_hot) | mW | extracted core and bias block | `wake` |
-| Active power, settled, input tone applied | low |  | 6.67 (ss_cold) | 12.17 | 21.57 (ff_hot) | mW | extracted core and bias block | `wake` |
-| Active supply current | high |  | 3.96 (ss_cold) | 6.57 | 10.25 (ff_hot) | mA | extracted core and bias block | `wake` |
-| Active supply current | low |  | 4.12 (ss_cold) | 6.76 | 10.89 (ff_hot) | mA | extracted core and bias block | `wake` |
-| Disabled supply current, en low | high | at most 2 at ff_hot |  |  | 0.75 (ff_hot) | uA | extracted core and bias block | `off` |
-| Disabled supply current, en low | low | at most 2 at ff_hot |  |  | 0.93 (ff_hot) | uA | extracted core and bias block | `off` |
+| Wake-up to within 1 dB of final gain, 47 and 100 pF | high | at most 200 | 85.0 (ff_hot) | 105.0 | 136.7 (ss_cold) | ns | extracted core and bias block | `wake` |
+| Wake-up to within 1 dB of final gain, 47 and 100 pF | low | at most 200 | 81.7 (ff_hot) | 103.3 | 135.0 (ss_cold) | ns | extracted core and bias block | `wake` |
+| Active power, settled, input tone applied | high | at most 12 at tt | 6.44 (ss_cold) | 11.84 | 20.31 (ff_hot) | mW | extracted core and bias block | `wake` |
+| Active power, settled, input tone applied | low |  | 6.69 (ss_cold) | 12.18 | 21.57 (ff_hot) | mW | extracted core and bias block | `wake` |
+| Active supply current | high |  | 3.97 (ss_cold) | 6.58 | 10.26 (ff_hot) | mA | extracted core and bias block | `wake` |
+| Active supply current | low |  | 4.13 (ss_cold) | 6.76 | 10.89 (ff_hot) | mA | extracted core and bias block | `wake` |
+| Disabled supply current, en low | high | at most 2 at ff_hot |  |  | 0.80 (ff_hot) | uA | extracted core and bias block | `off` |
+| Disabled supply current, en low | low | at most 2 at ff_hot |  |  | 0.98 (ff_hot) | uA | extracted core and bias block | `off` |
 | Range change, tone within 1 dB of final gain, slower edge | both | at most 100 | 3.3 (ff_hot_low) | 6.7 | 6.7 (tt) | ns | extracted core and bias block | `range` |
 | Range change, DC step at the mixer node, larger edge | both |  | 240 (ss_cold) | 361 | 499 (ff_hot) | mV | extracted core and bias block | `range` |
-| Least mu, 10 MHz to 10 GHz, 1 nH a rail | both | at least 1 | 1.1286 (ss_hot) | 1.1647 | 1.2099 (ff_hot_low) |  | extracted core and bias block | `stab` |
+| Least mu, 10 MHz to 10 GHz, 1 nH a rail | both | at least 1 | 1.1285 (ss_hot) | 1.1647 | 1.2098 (ff_hot_low) |  | extracted core and bias block | `stab` |
 | Least mu, 10 MHz to 100 GHz, 1 nH a rail | both | at least 1 | 1.0019 (ss_hot) | 1.0022 | 1.0028 (ff_hot_low) |  | extracted core and bias block | `stab` |
 | Bias reference after a 100 us supply ramp | high | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core and bias block | `startup` |
 | Bias reference after a 1 ns supply ramp | high | at least 95, at most 105 | 100.0 | 100.0 | 100.0 | % | extracted core and bias block | `startup` |
-| Model gain less transistor gain at 600 MHz | high | at most 0.5 | 0.00 (ff_hot) | 0.01 | 0.01 (ss_cold) | dB | model | `model` |
+| Model gain less transistor gain at 600 MHz | high | at most 0.5 | 0.00 (ff_hot) | 0.01 | 0.02 (ss_cold) | dB | model | `model` |
 | Model gain less transistor gain at 600 MHz | low | at most 0.5 | 0.00 (ff_hot) | 0.01 | 0.01 (ff_hot_low) | dB | model | `model` |
 
 The stability margin is read from 10 MHz to 10 GHz, where the least mu of
-either range is 1.1286 (ss_hot, at 10 GHz), 0.1286 above the limit. The
+either range is 1.1285 (ss_hot, at 10 GHz), 0.1285 above the limit. The
 stability row judges the whole sweep to 100 GHz, whose least mu is 1.0019
 (ss_hot, at 100 GHz). Near the end of the sweep mu tends to 1 because the
 devices have no power gain left, so that figure says little about the
@@ -236,11 +236,11 @@ high range's.
 
 | Corner | Supply | Current, high range | Power, high range | Current, low range | Power, low range |
 |---|---|---|---|---|---|
-| tt | 1.80 V | 6.57 mA | 11.83 mW | 6.76 mA | 12.17 mW |
-| ss_cold | 1.62 V | 3.96 mA | 6.41 mW | 4.12 mA | 6.67 mW |
-| ss_hot | 1.62 V | 6.43 mA | 10.42 mW | 6.60 mA | 10.69 mW |
-| ff_hot_low | 1.62 V | 8.92 mA | 14.45 mW | 9.70 mA | 15.71 mW |
-| ff_hot | 1.98 V | 10.25 mA | 20.29 mW | 10.89 mA | 21.57 mW |
+| tt | 1.80 V | 6.58 mA | 11.84 mW | 6.76 mA | 12.18 mW |
+| ss_cold | 1.62 V | 3.97 mA | 6.44 mW | 4.13 mA | 6.69 mW |
+| ss_hot | 1.62 V | 6.44 mA | 10.43 mW | 6.60 mA | 10.69 mW |
+| ff_hot_low | 1.62 V | 8.92 mA | 14.46 mW | 9.70 mA | 15.71 mW |
+| ff_hot | 1.98 V | 10.26 mA | 20.31 mW | 10.89 mA | 21.57 mW |
 
 The constant-gm bias holds gm R constant, so the current follows the
 resistor corners and the temperature more than the process.
@@ -308,11 +308,11 @@ below are the high range's and those that both ranges share.
 
 | Corner | Gain (dB) | Low corner (MHz) | High corner (GHz) | IIP3 (dBm) | IIP3 (V) | Noise (nV/rtHz) | Delay (ns) | Tau (ns) | On (mA) | Off (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20.14 | 4.0 | 1.12 | -8.08 | 0.130 | 4.50 | 13.2 | 33.4 | 6.54 | 0.01 |
-| ss_cold | 19.27 | 3.6 | 0.95 | -8.08 | 0.136 | 3.89 | 27.9 | 51.6 | 4.00 | 0.00 |
-| ss_hot | 21.00 | 3.4 | 0.93 | -8.37 | 0.134 | 5.62 | 18.5 | 45.5 | 6.45 | 0.01 |
-| ff_hot_low | 18.17 | 4.7 | 1.24 | -6.88 | 0.146 | 4.01 | 13.3 | 31.9 | 8.91 | 0.40 |
-| ff_hot | 19.47 | 4.6 | 1.32 | -7.18 | 0.137 | 4.34 | 9.4 | 21.2 | 10.23 | 0.76 |
+| tt | 20.14 | 4.0 | 1.12 | -8.08 | 0.130 | 4.50 | 14.8 | 33.4 | 6.55 | 0.02 |
+| ss_cold | 19.27 | 3.6 | 0.95 | -8.14 | 0.135 | 3.89 | 30.1 | 46.3 | 4.00 | 0.00 |
+| ss_hot | 21.00 | 3.4 | 0.93 | -8.37 | 0.134 | 5.62 | 20.3 | 44.8 | 6.45 | 0.01 |
+| ff_hot_low | 18.17 | 4.7 | 1.24 | -6.88 | 0.146 | 4.01 | 13.3 | 31.9 | 8.91 | 0.43 |
+| ff_hot | 19.47 | 4.6 | 1.32 | -7.17 | 0.137 | 4.34 | 9.4 | 21.2 | 10.23 | 0.81 |
 
 In the low range the model has a gain, an upper corner, a cubic term and a
 noise of its own, and keeps the lower corner of the high range. A range
@@ -321,10 +321,10 @@ and the rest with a time constant.
 
 | Corner | Gain (dB) | High corner (GHz) | IIP3 (dBm) | IIP3 (V) | Noise (nV/rtHz) | Range delay (ns) | Range jump | Range tau (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7.06 | 1.39 | -7.52 | 0.141 | 2.24 | 0.8 | 0.929 | 37.3 |
-| ss_cold | 6.19 | 1.17 | -7.14 | 0.154 | 1.95 | 0.8 | 0.950 | 44.9 |
-| ss_hot | 7.79 | 1.13 | -7.38 | 0.153 | 2.75 | 0.8 | 0.947 | 40.9 |
-| ff_hot_low | 6.38 | 1.69 | -5.72 | 0.171 | 2.31 | 0.8 | 0.910 | 25.2 |
+| tt | 7.06 | 1.39 | -7.51 | 0.141 | 2.24 | 0.8 | 0.929 | 37.4 |
+| ss_cold | 6.19 | 1.17 | -7.14 | 0.154 | 1.95 | 0.8 | 0.950 | 45.6 |
+| ss_hot | 7.79 | 1.13 | -7.38 | 0.153 | 2.75 | 0.8 | 0.947 | 40.7 |
+| ff_hot_low | 6.38 | 1.69 | -5.71 | 0.171 | 2.31 | 0.8 | 0.910 | 25.2 |
 | ff_hot | 7.36 | 1.74 | -6.43 | 0.153 | 2.43 | 0.8 | 0.905 | 27.9 |
 
 The error must be at most 0.5 dB at every corner, in each range.
@@ -332,7 +332,7 @@ The error must be at most 0.5 dB at every corner, in each range.
 | Corner | Model gain, high | Transistor gain, high | Error, high | Model gain, low | Transistor gain, low | Error, low |
 |---|---|---|---|---|---|---|
 | tt | 18.99 dB | 19.00 dB | 0.01 dB | 6.27 dB | 6.26 dB | 0.01 dB |
-| ss_cold | 17.74 dB | 17.72 dB | 0.01 dB | 5.13 dB | 5.13 dB | 0.00 dB |
+| ss_cold | 17.75 dB | 17.73 dB | 0.02 dB | 5.13 dB | 5.13 dB | 0.00 dB |
 | ss_hot | 19.43 dB | 19.43 dB | 0.01 dB | 6.67 dB | 6.66 dB | 0.01 dB |
 | ff_hot_low | 17.22 dB | 17.22 dB | 0.00 dB | 5.84 dB | 5.83 dB | 0.01 dB |
 | ff_hot | 18.62 dB | 18.62 dB | 0.00 dB | 6.83 dB | 6.83 dB | 0.00 dB |
@@ -357,9 +357,15 @@ lrail=0.5n,2n,3n`, not from the run above.
 the output return through the vss bond wire instead, mu fell to 0.999 at 0.3
 nH a rail on the schematic.
 
-`en` is a CMOS input. The wake-up row covers off times of 20, 100 and 500
-ns, and a hand run on the schematic with 2, 5 and 10 ns off settled within
-177 ns. Shorter off times were not run.
+`en` is a CMOS input. The core and the bias block follow it through a latch
+that keeps them off for at least 8.5 ns (ff_hot) to 17.3 ns (ss_cold) once
+`en` has fallen, so a short low pulse restarts the LNA from a whole off
+time, and a pulse of about 1 ns or less may leave it on. These times come
+from hand runs of `signoff sim signoff/lna.toml reenable` with both blocks
+extracted, not from the run above. The wake-up row covers re-enables after
+1.0, 1.5, 2.0, 2.5, 3.0, 20 and 100 ns off, with `en` from a 1 ns ramp
+through 100 ohm and from a kit buffer (sky130_fd_sc_hd__buf_2 on the chip's
+rails).
 
 `low_gain` is a CMOS input as well. Tied low, the IP is the high-range
 amplifier. Changing it while the LNA receives is covered under Changing
@@ -367,7 +373,7 @@ range above.
 
 ## Layout
 
-`lna_core` is 303,400 um2 (`lna_core.area_um2` of `signoff run
+`lna_core` is 328,700 um2 (`lna_core.area_um2` of `signoff run
 signoff/lna_core.toml`, which ended SIGNOFF PASS). The picture is drawn by
 `make layout` from the GDS of the core. The bias block is drawn too and
 signed off alone by `signoff run signoff/lna_bias.toml`, and
