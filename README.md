@@ -275,47 +275,49 @@ Tohm shunt on every node, because it stopped on KLU alone once,
 figures where a run at half the old step puts them (`doc/failures.rst`, Run
 time of continuous integration).
 
-A clean-clone run of `.ci/run` on commit eee7b97, with an empty HOME and
-`../shared` beside it, on the idle 8-core machine, passed the 354 tcltest
+A clean-clone run of `.ci/run` on commit 88e44f9, with an empty HOME and
+`../shared` beside it, on the idle 8-core machine, passed the 355 tcltest
 cases, ended SIGNOFF PASS on all three configurations (19 of 19 rows and 3
 of 3 faults for `lna`, and DRC, LVS, extraction, the block's row and its
 layout fault for each of `lna_bias` and `lna_core`) and matched the
-datasheet. `make check` took 1337 s, in which the row checks of `signoff
-run signoff/lna.toml` took 1089 s and its planted faults 34 s. The times
-that the checks of `signoff/lna_bias.toml` print add up to 28 s, and those
-of `signoff/lna_core.toml` to 102 s. Every process under `make check` used
-148.4 CPU-minutes of user time and 1.9 of system time. The simulation runs,
+datasheet. `make check` took 1402 s, in which the row checks of `signoff
+run signoff/lna.toml` took 1144 s and its planted faults 30 s. The times
+that the checks of `signoff/lna_bias.toml` print add up to 23 s, and those
+of `signoff/lna_core.toml` to 86 s. Every process under `make check` used
+152.1 CPU-minutes of user time and 2.1 of system time. The simulation runs,
 timed by their folders, are below. Each is one single-threaded ngspice (or,
 for `model`, ngspice runs and Icarus in turn), so its wall time is at least
 its CPU time, and the ngspice runs of the three configurations took at most
-142.6 CPU-minutes.
+145.1 CPU-minutes.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| `wake` | 5 | 3207 |
-| `model` | 5 | 1913 |
-| `iip3` | 5 | 1341 |
-| `function` | 5 | 826 |
-| `range` | 5 | 535 |
-| `noise` (5 corners and 90 mismatch samples) | 95 | 340 |
-| `startup` | 5 | 134 |
-| `off` | 1 | 106 |
-| `ac` and the three planted faults' `ac` runs | 20 | 74 |
+| `wake` | 5 | 3857 |
+| `model` | 5 | 1845 |
+| `iip3` | 5 | 1121 |
+| `function` | 5 | 678 |
+| `range` | 5 | 482 |
+| `noise` (5 corners and 90 mismatch samples) | 95 | 367 |
+| `startup` | 5 | 104 |
+| `off` | 1 | 99 |
+| `ac` and the three planted faults' `ac` runs | 20 | 83 |
 | `stab` | 5 | 57 |
-| `bias` (`lna_bias.toml`) | 3 | 18 |
-| `core` (`lna_core.toml`) | 3 | 9 |
-| Total | 157 | 8558 (142.6 min) |
+| `bias` (`lna_bias.toml`) | 3 | 12 |
+| `core` (`lna_core.toml`) | 3 | 6 |
+| Total | 157 | 8708 (145.1 min) |
 
-With the bias block extracted every transient runs longer than on the
-schematic: `function` at tt took 109 s of CPU against 82 s with the bias
-schematic in its place, the two run side by side (`doc/failures.rst`). A
-machine of 2 cores would need about half the CPU time in wall time, near
-75 minutes, within the 120 minutes that CI is given. It was not run on
-one.
+`wake` simulates 8.8 us a corner against 6.8 us before the short re-enables
+were added, and it is the longest bench. The same folder times are not a
+firm measure: a run of `signoff run signoff/lna.toml` in the working tree
+of the same commit, on the same machine with nothing else running, summed
+to 163.5 minutes (`wake` 4467 s), so the 150 CPU-minutes that CI is held to
+may be exceeded on a slower day. A machine of 2 cores would need about half
+the CPU time in wall time, near 80 minutes, within the 120 minutes that CI
+is given. It was not run on one.
 
 `make datasheet` also needs gnuplot (`apt-get install -y gnuplot-nox`) for
-its plots. It ran in the working tree on the run of b313e2a, and again on
-the clean clone of eee7b97 after its `.ci/run`, where it left the committed
+its plots. It ran in the working tree on the run of cfe7595, and again on
+the clean clone of 88e44f9 after its `.ci/run`, where it left the committed
 datasheet, plots and ratios record unchanged. Its check, `tclsh
 doc/datasheet.tcl --check build/signoff/lna`, runs no simulation and draws
 nothing, and fails when `doc/datasheet.md` is not what the last run gives or
