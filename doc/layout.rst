@@ -25,15 +25,16 @@ Floor plan
 
 The devices sit in one row above a metal2 channel, one track a net, with
 the supply decap and C_f5 below the channel. From left to right the row
-holds the g4 copy and switches, M4 (four sections of 44 fingers), C_c4, R_B,
-M1, R1, C_c3, R_g3, M3 and its switches, the vcg decap, the cascodes M5 and
-M5b with the dump switch above them, R_f5, the vcasc decap, RL, the range
-buffer, the enable latch and its off-time timer, and the rest of the enable
-block. The nets that the noise figure is
-most sensitive to (g3 and n1, about 3 dB per pF to vss) are local wires
-between neighbours and never enter the long channel, and the rfin and g4
-tracks end left of M1. The range input ``low_gain`` is a CMOS input,
-labelled on its own track like the other ports.
+holds the g4 copy and switches, M4 (four sections of 44 fingers), C_c4,
+R_B, M1, R1, C_c3, R_g3, M3 and its switches, the vcg decap, the cascodes
+M5 and M5b with the dump switch above them, R_f5, the vcasc decap, RL, the
+range buffer, the enable latch and its off-time timer, and the rest of the
+enable block. The nets that the noise figure is most sensitive to (g3 and
+n1, about 3 dB per pF to vss) are local wires between neighbours and never
+enter the long channel, and the rfin and g4 tracks end left of M1. The
+range input ``low_gain`` is a CMOS input, labelled on its own track like
+the other ports, and so is ``enable``, the latched enable that the bias
+block takes as its ``en``.
 
 A few choices are not what a reader would expect:
 

@@ -59,11 +59,11 @@ their layouts (wiring capacitance, junction areas as drawn), unless a row
 says otherwise. signoff marks the wake-up and power rows as met on the
 schematic, because the kit buffer that drives `en` in the `wake` bench's
 100 pF runs has no layout here and is simulated from the kit's SPICE
-netlist. The LNA's own blocks are extracted in that bench as in every other. The model row compares the
-real-number model, with each corner's parameters from its own block runs,
-against the transistors. The worst value over the five locked corners is
-given, except where a row names fewer corners. The margin is the distance
-to the limit.
+netlist. The LNA's own blocks are extracted in that bench as in every
+other. The model row compares the real-number model, with each corner's
+parameters from its own block runs, against the transistors. The worst
+value over the five locked corners is given, except where a row names fewer
+corners. The margin is the distance to the limit.
 
 Where a row of the specification states no range, its bench runs both
 ranges and the row takes the worse one: S11, IIP3, wake-up, disabled
@@ -176,7 +176,7 @@ the locked five from the sign-off run, the smallest margins are:
 | Disabled current, worse range | 0.98 uA | ff_hot | 1.02 uA |
 | Stability, least mu 10 MHz to 10 GHz | 1.128 | ss_hot | 0.128 |
 | Stability, least mu to 100 GHz | 1.0018 | ff at 85 C and 1.62 V, and at -40 C and 1.98 V, high resistors | 0.0018 |
-| Bias start-up, both ramps, both blocks extracted | 100% | every corner | 5% |
+| Bias start-up, both ramps, both blocks extracted | 99.99% or more | every corner | 5% |
 | Gain step | 11.40 and 12.83 dB | ff_hot_low, and ff at -40 C, 1.98 V | 0.17 dB |
 | Low-range NF | 9.20 dB | ff, 85 C, 1.62 V, high resistors | 0.80 dB |
 | Range change | 38.3 ns | ff, -40 C, 1.98 V, high resistors | 61.7 ns |
@@ -195,8 +195,8 @@ With the enable latch, `startup` and `wake` ran once more at all nine
 corners with both blocks extracted, on the circuits and layout of cfe7595:
 `signoff sim benches/crossings.toml startup` with `--corner` naming the
 nine, and for wake-up a copy of the `wake` deck that adds a 500 ns off edge
-after its last edge, run the same way. Both ramps came back to 100% at
-every corner. The slowest wake-up was 176.7 ns (low range, 47 pF, after
+after its last edge, run the same way. Both ramps came back to within
+0.01% of the operating point at every corner. The slowest wake-up was 176.7 ns (low range, 47 pF, after
 2.0 ns off, ff at -40 C and 1.98 V with high resistors), where the first
 enable took 155.0 ns, and the next slowest crossing was ff at 85 C and
 1.62 V with high resistors at 133.3 ns. The table gives those two rows
