@@ -799,7 +799,7 @@ proc datasheet::worse {direction first second} {
 }
 
 proc datasheet::netlistWords {netlist} {
-    expr {$netlist eq "extracted" ? "extracted core with the bias schematic" : "schematic"}
+    expr {$netlist eq "extracted" ? "extracted core and bias block" : "schematic"}
 }
 
 proc datasheet::netlistOf {data bench {source {}}} {
@@ -1055,7 +1055,7 @@ proc datasheet::markdown {data} {
         row names fewer places. For the mismatch rows, min and max are over their\
         samples and typ is the mean of them all. Every figure comes from the bench named in\
         its row in the run above, except the compression points, which come from\
-        the linearity records of `make model` at tt (`doc/records/linearity.md`\
+        the linearity records of `make model` on ca351bb at tt (`doc/records/linearity.md`\
         and `doc/records/linearity_low.md`). A limit is the specification's or\
         the project's own."
     paragraph "The range column names the gain range of a row. A row of both ranges\
@@ -1293,8 +1293,11 @@ proc datasheet::markdown {data} {
     if {[dict exists $data model]} {
         paragraph "The real-number model takes its parameters from block simulations\
             at each corner, in the `model` bench of the run. Its gain at 600 MHz is\
-            compared with the transistors' at the same corner, in each range. The\
-            parameters below are the high range's and those that both ranges share."
+            compared with the transistors' at the same corner, in each range. Its\
+            cubic compresses earlier than the transistors\
+            (`doc/records/model_linearity.md`), so the model is not meant for\
+            levels above about -25 dBm per tone. The parameters below are the high\
+            range's and those that both ranges share."
         set rows {}
         foreach corner $corners {
             set figures [dict get $data model $corner]

@@ -193,12 +193,20 @@ otherwise.
        fails at ss_cold (10.50 dB).
      - ``[[fault]]`` on spec:gain in ``signoff/lna.toml``
    * - A cubic compresses 1 dB about 9.6 dB under its intercept, earlier
-       than the transistors, whose IM3 has a null near -20 dBm per tone.
+       than the transistors, whose IM3 grows by less than 3 dB per dB from
+       -35 to -20 dBm per tone.
      - minor
      - Kept as the specified cubic. The record states where the model
        departs from the transistors, and the datasheet limits its use to
        about -25 dBm per tone.
      - ``make model`` (``doc/records/model_linearity.md``)
+   * - The datasheet's compression points came from an earlier sizing
+       (-11.10 dBm in the high range, against -12.84 dBm) and named the
+       bias schematic.
+     - moderate
+     - ``make model`` reran on ca351bb, and the records read both blocks'
+       netlists.
+     - ``make model``, and ``records-4.8.1`` in ``tests/sweep.test``
    * - The stability figure was read where the sweep ends. ``stab``
        reported mu_min = 1.0022 at 100 GHz, where mu tends to 1 because
        the devices have no power gain left, and the README gave 0.0022 as

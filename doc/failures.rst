@@ -501,12 +501,23 @@ there. At -45 dBm the product read 1.8 uV, against 2.5 uV over 720 to 820 ns
 and 2.6 uV on the transistors. The model's sweep is now read over 720 to
 820 ns.
 
-The cubic model compresses 1 dB at about -16 dBm per tone, and the
-transistors at -11.2 dBm, because IM3 on the transistors falls to a null near
--20 dBm before it grows again (``make model``,
-``doc/records/model_linearity.md``). The model is the cubic that the
+The cubic model compresses 1 dB at -17.27 dBm per tone, and the
+transistors at -12.84 dBm, because IM3 on the transistors grows by less than
+3 dB per dB from -35 to -20 dBm before it steepens again (``make model`` on
+ca351bb, ``doc/records/model_linearity.md``). The model is the cubic that the
 specification asks for, so this is recorded and not fixed, and the datasheet
 limits the model to about -25 dBm per tone.
+
+The linearity records and the datasheet's compression points stayed those
+of ``make model`` on 4919de5 when the sizing changed after it: -11.10 dBm in
+the high range and 1.93 dBm in the low range, where ``make model`` on
+ca351bb gives -12.84 and 1.57 dBm. Their netlist, the core extracted with
+the bias schematic, was right on 4919de5, but the bias block was drawn
+after it, and every ``signoff sim`` run has extracted both blocks since;
+``model/records.tcl`` read only the core's header, so a rerun would have
+kept the old words. ``make model`` reran on ca351bb, and the records now
+read the headers of both blocks and fail on a run that extracts one of
+them alone.
 
 Gain step
 ---------

@@ -218,9 +218,10 @@ eight broken copies, among them the low range's gain ignored, a range step
 that never settles, X or Z taken as the low range and a range that does not
 follow ``low_gain`` while ``en`` is low. It also lints the model with
 Verilator. ``make model`` runs the model bench at every corner, the
-testbench at every corner's parameters, the linearity sweep on transistors
-at tt and the model over the same sweep, and writes ``doc/records/``. The
-cubic model compresses about 5 dB earlier than the transistors, whose IM3
-has a null near -20 dBm per tone (``doc/records/model_linearity.md``), so
-the model is not meant for blocking studies above about -25 dBm per tone.
-The linearity records cover the high range only.
+testbench at every corner's parameters, the linearity sweeps on transistors
+at tt in each range and the model over the high range's sweep, and writes
+``doc/records/``. On ca351bb the cubic model compresses 1 dB at -17.27 dBm
+per tone and the transistors at -12.84 dBm, whose IM3 grows by less than 3
+dB per dB from -35 to -20 dBm (``doc/records/model_linearity.md``), so the
+model is not meant for blocking studies above about -25 dBm per tone. The
+model is compared with the transistors in the high range only.

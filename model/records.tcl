@@ -254,8 +254,13 @@ proc records::origin {folder} {
     set channel [open $cells]
     set text [read $channel]
     close $channel
-    if {[regexp -line {^\* lna_core, extracted\M} $text]} {
+    # signoff sim extracts every drawn block, or none with --schematic
+    set core [regexp -line {^\* lna_core, extracted\M} $text]
+    set bias [regexp -line {^\* lna_bias, extracted\M} $text]
+    if {$core && $bias} {
         set netlist extracted
+    } elseif {$core || $bias} {
+        wave::fail "[file tail $folder]/cells.spice extracts one of lna_core and lna_bias, not both"
     } elseif {[regexp -line {^\.subckt lna_core\M} $text]} {
         set netlist schematic
     } else {
@@ -537,7 +542,7 @@ proc records::make {sweep spectrumLevels aggregate {range high}} {
         set conditions [string range $cornerWords [string length "$corner, "] end]
     }
     set netlistWords [expr {$netlist eq "extracted"
-        ? "lna_core extracted from its layout and the lna_bias schematic"
+        ? "lna_core and lna_bias, each extracted from its layout"
         : "the schematics of lna_core and lna_bias"}]
 
     set simulate [command $sweep $corner $netlist \

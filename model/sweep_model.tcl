@@ -157,8 +157,9 @@ proc sweepModel::report {transistorRows modelRows parameters command aggregate} 
             [dict get $t pin_dbm] [dict get $t gain_db] [dict get $m gain_db] $im3 [dict get $m im3_dbm]]
     }
     lappend lines "" "A cubic compresses 1 dB about 9.6 dB under its intercept. The transistors\
-        hold their gain to a higher level, because their IM3 falls to a null near -20 dBm\
-        before it grows again, so the model is pessimistic above about -25 dBm per tone." ""
+        hold their gain to a higher level, because their IM3 grows by less than 3 dB per dB\
+        from -35 to -20 dBm before it steepens again, so the model is pessimistic above\
+        about -25 dBm per tone." ""
     return "[join $lines \n]"
 }
 

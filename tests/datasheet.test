@@ -680,8 +680,8 @@ test datasheet-12.8 {compression points of both ranges, typ at tt alone, from ma
     list [linesWith $text "| Input 1 dB"] \
         [says $text "compression point at 0.69 dBm against -11.24 dBm in the high range, and its IIP3 in the 3:1 region at -7.68 to -0.29 dBm against -7.75 to -6.48 dBm, both at tt."]
 } -result [list [list \
-    {| Input 1 dB compression point, 600 MHz tone | high |  |  | -11.24 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |} \
-    {| Input 1 dB compression point, 600 MHz tone | low |  |  | 0.69 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |}] 1]
+    {| Input 1 dB compression point, 600 MHz tone | high |  |  | -11.24 |  | dBm | extracted core and bias block | `sweep`, `make model` |} \
+    {| Input 1 dB compression point, 600 MHz tone | low |  |  | 0.69 |  | dBm | extracted core and bias block | `sweep`, `make model` |}] 1]
 
 test datasheet-12.9 {absent results are named and the rows say so} -body {
     set folder [file join $scratch noResults]

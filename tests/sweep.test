@@ -121,7 +121,7 @@ proc sweepRuns {folder levels {tones {1 2}} {corner tt} {range ""}} {
             signals::sweepRun [file join $run sweep.dat] $count $level \
                 $::f0 $::f1 $::f2 $::rs $a1 $a3 $a5 $extra
             set channel [open [file join $run cells.spice] w]
-            puts $channel "* The cells of bench sweep\n* lna_core, extracted by Magic\n.subckt lna_core vdd vss"
+            puts $channel "* The cells of bench sweep\n* lna_core, extracted by Magic\n.subckt lna_core vdd vss\n.ends lna_core\n\n* lna_bias, extracted by Magic\n.subckt lna_bias vdd vss"
             close $channel
             set channel [open [file join $run run.sp] w]
             puts $channel "* run at $corner, 1.8 V, 27 C"
@@ -478,6 +478,14 @@ test records-4.8 {a spectrum level outside the sweep and a run without its netli
     list $level [refused [recordsScript] $folder [file join $scratch none] -30] \
         [refused [recordsScript] $folder [file join $scratch none]]
 } -match glob -result {{failed: records: the sweep has no run at -45 dBm for the spectrum} {failed: records: run folder tt_level_dbm_-20.0_tones_2.0 has no cells.spice} {failed: records: usage*}}
+
+test records-4.8.1 {a run that extracts lna_core alone fails} -body {
+    set folder [sweepFolder half {-60 -30 -20 -15 -10}]
+    set channel [open [file join $folder tt_level_dbm_-20.0_tones_1.0 cells.spice] w]
+    puts $channel "* The cells of bench sweep\n* lna_core, extracted by Magic\n.subckt lna_core vdd vss\n.ends lna_core\n\n.subckt lna_bias vdd vss"
+    close $channel
+    refused [recordsScript] $folder [file join $scratch none] -30
+} -result {failed: records: tt_level_dbm_-20.0_tones_1.0/cells.spice extracts one of lna_core and lna_bias, not both}
 
 test records-4.9 {a failed record writes no file} -body {
     glob -nocomplain -directory [file join $scratch none] *

@@ -134,10 +134,9 @@ it the worst spot figure is 4.05 dB at ff_hot_low and 4.23 dB over the
 crossings, and the low range's is 9.34 dB.
 
 The model's gain agrees with the transistors within 0.02 dB at every corner
-in both ranges. `make model`, which also records the input sweeps of both
-ranges and the model against them, was not rerun for these sizes. Its
-records in `doc/records/` and the compression points in the datasheet come
-from `make model` on 4919de5, the previous sizing (`doc/model.rst`).
+in both ranges. The records in `doc/records/` of the input sweeps of both
+ranges and of the model against them, and the compression points in the
+datasheet, come from `make model` on ca351bb (`doc/model.rst`).
 
 Per corner, the datasheet gives the gain, noise figure at 0.3, 0.6 and 1.0
 GHz and IIP3 of each range (Characteristics), the supply current and power
@@ -335,7 +334,7 @@ when an input of it is absent.
 | `layout` | draws every drawn cell afresh, redraws `doc/lna_core.png` and `doc/lna_bias.png` and runs `signoff run` on `signoff/lna_core.toml` and `signoff/lna_bias.toml` (DRC, LVS, extraction, each block's row and its planted layout fault) |
 | `post` | `ac` and `noise` on the extracted blocks at every corner |
 | `check` | `test`, the GDS, then `signoff run` on each configuration, then the pending list |
-| `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweeps on transistors at tt in each range and the model over the high range's sweep (`doc/records/`), 112 min on 8 cores that other runs were sharing (clean clone of 4919de5, whose records matched the committed ones) |
+| `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweeps on transistors at tt in each range and the model over the high range's sweep (`doc/records/`), 65 min on an idle 8-core machine (ca351bb) |
 | `datasheet` | runs `ratios` on the schematic into `doc/records/ratios.csv`, then writes `doc/datasheet.md` and its plots from the last `signoff run signoff/lna.toml` (needs gnuplot, `apt-get install -y gnuplot-nox`) |
 
 ## Project layout

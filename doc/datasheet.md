@@ -89,9 +89,9 @@ Min and max are taken over the five corners and typ is tt, unless a row
 names fewer places. For the mismatch rows, min and max are over their
 samples and typ is the mean of them all. Every figure comes from the bench
 named in its row in the run above, except the compression points, which come
-from the linearity records of `make model` at tt (`doc/records/linearity.md`
-and `doc/records/linearity_low.md`). A limit is the specification's or the
-project's own.
+from the linearity records of `make model` on ca351bb at tt
+(`doc/records/linearity.md` and `doc/records/linearity_low.md`). A limit is
+the specification's or the project's own.
 
 The range column names the gain range of a row. A row of both ranges gives
 the worse of the two, or the difference for the step. Where one row of the
@@ -120,8 +120,8 @@ range.
 | Spot noise figure, 30 mismatch samples at ss_hot and ff_hot_low | high | at most 4.42 | 3.70 (ss_hot sample 24) | 3.94 | 4.06 (ss_hot sample 28) | dB | extracted core and bias block | `noise` |
 | IIP3, tones at 500 and 510 MHz | high | at least -12 | -8.68 (ss_cold) | -8.16 | -6.99 (ff_hot_low) | dBm | extracted core and bias block | `iip3` |
 | IIP3, tones at 500 and 510 MHz | low | at least -12 | -7.73 (ss_cold) | -7.60 | -5.74 (ff_hot_low) | dBm | extracted core and bias block | `iip3` |
-| Input 1 dB compression point, 600 MHz tone | high |  |  | -11.10 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |
-| Input 1 dB compression point, 600 MHz tone | low |  |  | 1.93 |  | dBm | extracted core with the bias schematic | `sweep`, `make model` |
+| Input 1 dB compression point, 600 MHz tone | high |  |  | -12.84 |  | dBm | extracted core and bias block | `sweep`, `make model` |
+| Input 1 dB compression point, 600 MHz tone | low |  |  | 1.57 |  | dBm | extracted core and bias block | `sweep`, `make model` |
 | Gain in transient, enable rising, 600 MHz tone | high | at least 12 | 17.23 (ff_hot_low) | 19.01 | 19.44 (ss_hot) | dB | extracted core and bias block | `function` |
 | Gain in transient, enable rising, 600 MHz tone | low |  | 5.11 (ss_cold) | 6.28 | 6.84 (ff_hot) | dB | extracted core and bias block | `function` |
 | M1 drain-source voltage | high |  | 0.45 (ff_hot_low) | 0.79 | 0.88 (ss_cold) | V | extracted core and bias block | `function` |
@@ -204,8 +204,8 @@ gnuplot from `post.log` of the `iip3` run at tt.
 
 The low range keeps the input stages of the high range, and its own record
 (`doc/records/linearity_low.md`, transistors alone) gives its compression
-point at 1.93 dBm against -11.10 dBm in the high range, and its IIP3 in the
-3:1 region at -7.14 to -5.93 dBm against -7.55 to -6.40 dBm, both at tt. The
+point at 1.57 dBm against -12.84 dBm in the high range, and its IIP3 in the
+3:1 region at -8.41 to -7.17 dBm against -8.71 to -7.88 dBm, both at tt. The
 model is compared over the sweep in the high range only.
 
 ### Wake-up
@@ -303,8 +303,10 @@ core renumbers, so it runs on the schematic.
 
 The real-number model takes its parameters from block simulations at each
 corner, in the `model` bench of the run. Its gain at 600 MHz is compared
-with the transistors' at the same corner, in each range. The parameters
-below are the high range's and those that both ranges share.
+with the transistors' at the same corner, in each range. Its cubic
+compresses earlier than the transistors (`doc/records/model_linearity.md`),
+so the model is not meant for levels above about -25 dBm per tone. The
+parameters below are the high range's and those that both ranges share.
 
 | Corner | Gain (dB) | Low corner (MHz) | High corner (GHz) | IIP3 (dBm) | IIP3 (V) | Noise (nV/rtHz) | Delay (ns) | Tau (ns) | On (mA) | Off (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|

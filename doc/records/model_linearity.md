@@ -6,39 +6,39 @@ The model ran with the tt parameters of the model bench and its noise off, so th
 
 | Parameter | Value |
 |---|---|
-| `GAIN_DB` | 19.2655 |
-| `F_LOW_HZ` | 3.82781e+06 |
-| `F_HIGH_HZ` | 1.18328e+09 |
-| `IIP3_V` | 0.151551 |
+| `GAIN_DB` | 20.1364 |
+| `F_LOW_HZ` | 4.04096e+06 |
+| `F_HIGH_HZ` | 1.12269e+09 |
+| `IIP3_V` | 0.129974 |
 | `NOISE_V_RTHZ` | 0 |
-| `DELAY_S` | 1.06844e-08 |
-| `TAU_S` | 4.09608e-08 |
-| `IDD_ON_A` | 0.00640774 |
-| `IDD_OFF_A` | 1.77316e-08 |
+| `DELAY_S` | 1.48169e-08 |
+| `TAU_S` | 3.33754e-08 |
+| `IDD_ON_A` | 0.00654528 |
+| `IDD_OFF_A` | 1.50681e-08 |
 
 | Figure | Transistors | Model |
 |---|---|---|
-| Small-signal gain at 600 MHz, pad node to mixer node | 18.28 dB | 18.27 dB |
-| Input 1 dB compression point | -11.10 dBm | -15.98 dBm |
-| IIP3 in the 3:1 region, worst to best | -7.55 to -6.40 dBm | -7.13 to -6.82 dBm |
+| Small-signal gain at 600 MHz, pad node to mixer node | 19.05 dB | 19.05 dB |
+| Input 1 dB compression point | -12.84 dBm | -17.27 dBm |
+| IIP3 in the 3:1 region, worst to best | -8.71 to -7.88 dBm | -8.43 to -8.10 dBm |
 
 | Input per tone | Gain, transistors | Gain, model | IM3, transistors | IM3, model |
 |---|---|---|---|---|
-| -60.00 dBm | 18.28 dB | 18.27 dB | -162.00 dBm | -163.44 dBm |
-| -55.00 dBm | 18.28 dB | 18.27 dB | -147.43 dBm | -148.43 dBm |
-| -50.00 dBm | 18.28 dB | 18.27 dB | -132.82 dBm | -133.43 dBm |
-| -45.00 dBm | 18.27 dB | 18.27 dB | -118.13 dBm | -118.43 dBm |
-| -40.00 dBm | 18.27 dB | 18.27 dB | -103.49 dBm | -103.42 dBm |
-| -35.00 dBm | 18.26 dB | 18.26 dB | -89.29 dBm | -88.41 dBm |
-| -30.00 dBm | 18.23 dB | 18.23 dB | -76.55 dBm | -73.36 dBm |
-| -25.00 dBm | 18.15 dB | 18.14 dB | -67.50 dBm | -58.22 dBm |
-| -20.00 dBm | 17.96 dB | 17.85 dB | -61.62 dBm | -42.81 dBm |
-| -17.00 dBm | 17.79 dB | 17.39 dB | -48.26 dBm | -34.16 dBm |
-| -15.00 dBm | 17.62 dB | 16.80 dB | -38.97 dBm | -30.60 dBm |
-| -14.00 dBm | 17.50 dB | 16.35 dB | -35.61 dBm | -29.36 dBm |
-| -13.00 dBm | 17.34 dB | 15.73 dB | -32.93 dBm | -28.37 dBm |
-| -12.00 dBm | 17.09 dB | 14.93 dB | -30.79 dBm | -27.59 dBm |
-| -11.00 dBm | 16.73 dB | 14.03 dB | -29.05 dBm | -26.98 dBm |
-| -10.00 dBm | 16.24 dB | 13.05 dB | -27.64 dBm | -26.50 dBm |
+| -60.00 dBm | 19.05 dB | 19.05 dB | -158.94 dBm | -160.13 dBm |
+| -55.00 dBm | 19.05 dB | 19.05 dB | -144.14 dBm | -145.13 dBm |
+| -50.00 dBm | 19.05 dB | 19.04 dB | -129.44 dBm | -130.13 dBm |
+| -45.00 dBm | 19.05 dB | 19.04 dB | -114.68 dBm | -115.13 dBm |
+| -40.00 dBm | 19.04 dB | 19.04 dB | -99.96 dBm | -100.12 dBm |
+| -35.00 dBm | 19.03 dB | 19.03 dB | -85.59 dBm | -85.11 dBm |
+| -30.00 dBm | 18.99 dB | 18.99 dB | -72.38 dBm | -70.06 dBm |
+| -25.00 dBm | 18.88 dB | 18.87 dB | -62.00 dBm | -54.91 dBm |
+| -20.00 dBm | 18.62 dB | 18.47 dB | -53.49 dBm | -39.48 dBm |
+| -17.00 dBm | 18.37 dB | 17.84 dB | -43.03 dBm | -32.39 dBm |
+| -15.00 dBm | 18.12 dB | 17.01 dB | -36.30 dBm | -29.75 dBm |
+| -14.00 dBm | 17.95 dB | 16.35 dB | -33.64 dBm | -28.81 dBm |
+| -13.00 dBm | 17.72 dB | 15.54 dB | -31.44 dBm | -28.06 dBm |
+| -12.00 dBm | 17.40 dB | 14.63 dB | -29.62 dBm | -27.46 dBm |
+| -11.00 dBm | 16.97 dB | 13.66 dB | -28.10 dBm | -26.99 dBm |
+| -10.00 dBm | 16.41 dB | 12.64 dB | -26.85 dBm | -26.63 dBm |
 
-A cubic compresses 1 dB about 9.6 dB under its intercept. The transistors hold their gain to a higher level, because their IM3 falls to a null near -20 dBm before it grows again, so the model is pessimistic above about -25 dBm per tone.
+A cubic compresses 1 dB about 9.6 dB under its intercept. The transistors hold their gain to a higher level, because their IM3 grows by less than 3 dB per dB from -35 to -20 dBm before it steepens again, so the model is pessimistic above about -25 dBm per tone.
