@@ -194,13 +194,13 @@ With the enable latch, `startup` and `wake` ran once more at all nine
 corners with both blocks extracted, on the circuits and layout of cfe7595:
 `signoff sim benches/crossings.toml startup` with `--corner` naming the
 nine, and for wake-up a copy of the `wake` deck that adds a 500 ns off edge
-after its last edge, run the same way. Both ramps came back to within
-0.01% of the operating point at every corner. The slowest wake-up was 176.7 ns (low range, 47 pF, after
-2.0 ns off, ff at -40 C and 1.98 V with high resistors), where the first
-enable took 155.0 ns, and the next slowest crossing was ff at 85 C and
-1.62 V with high resistors at 133.3 ns. The table gives those two rows
-from these runs, the disabled current from the run on the README's
-commit, and every other row from the run on cd08f89.
+after its last edge, run the same way. Both ramps came back to within 0.01%
+of the operating point at every corner. The slowest wake-up was 176.7 ns
+(low range, 47 pF, after 2.0 ns off, ff at -40 C and 1.98 V with high
+resistors), where the first enable took 155.0 ns, and the next slowest
+crossing was ff at 85 C and 1.62 V with high resistors at 133.3 ns. The
+table gives those two rows from these runs, the disabled current from the
+run on the README's commit, and every other row from the run on cd08f89.
 
 At ff, -40 C, 1.98 V with high resistors the high range's IM3 rose only
 1.26 dB per dB between -45 and -40 dBm on cd08f89, and the products at
@@ -274,49 +274,49 @@ Tohm shunt on every node, because it stopped on KLU alone once,
 figures where a run at half the old step puts them (`doc/failures.rst`, Run
 time of continuous integration).
 
-A clean-clone run of `.ci/run` on commit 88e44f9, with an empty HOME and
-`../shared` beside it, on the idle 8-core machine, passed the 355 tcltest
+A clean-clone run of `.ci/run` on commit 00d4a14, with an empty HOME and
+`../shared` beside it, on the idle 8-core machine, passed the 356 tcltest
 cases, ended SIGNOFF PASS on all three configurations (19 of 19 rows and 3
 of 3 faults for `lna`, and DRC, LVS, extraction, the block's row and its
 layout fault for each of `lna_bias` and `lna_core`) and matched the
-datasheet. `make check` took 1402 s, in which the row checks of `signoff
-run signoff/lna.toml` took 1144 s and its planted faults 30 s. The times
-that the checks of `signoff/lna_bias.toml` print add up to 23 s, and those
-of `signoff/lna_core.toml` to 86 s. Every process under `make check` used
-152.1 CPU-minutes of user time and 2.1 of system time. The simulation runs,
+datasheet. `make check` took 1349 s, in which the row checks of `signoff
+run signoff/lna.toml` took 1114 s and its planted faults 26 s. The times
+that the checks of `signoff/lna_bias.toml` print add up to 22 s, and those
+of `signoff/lna_core.toml` to 93 s. Every process under `make check` used
+147.2 CPU-minutes of user time and 2.0 of system time. The simulation runs,
 timed by their folders, are below. Each is one single-threaded ngspice (or,
 for `model`, ngspice runs and Icarus in turn), so its wall time is at least
 its CPU time, and the ngspice runs of the three configurations took at most
-145.1 CPU-minutes.
+141.0 CPU-minutes.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| `wake` | 5 | 3857 |
-| `model` | 5 | 1845 |
-| `iip3` | 5 | 1121 |
-| `function` | 5 | 678 |
-| `range` | 5 | 482 |
-| `noise` (5 corners and 90 mismatch samples) | 95 | 367 |
-| `startup` | 5 | 104 |
-| `off` | 1 | 99 |
-| `ac` and the three planted faults' `ac` runs | 20 | 83 |
+| `wake` | 5 | 3824 |
+| `model` | 5 | 1811 |
+| `iip3` | 5 | 992 |
+| `function` | 5 | 685 |
+| `range` | 5 | 466 |
+| `noise` (5 corners and 90 mismatch samples) | 95 | 332 |
+| `startup` | 5 | 106 |
+| `off` | 1 | 90 |
+| `ac` and the three planted faults' `ac` runs | 20 | 75 |
 | `stab` | 5 | 57 |
 | `bias` (`lna_bias.toml`) | 3 | 12 |
-| `core` (`lna_core.toml`) | 3 | 6 |
-| Total | 157 | 8708 (145.1 min) |
+| `core` (`lna_core.toml`) | 3 | 8 |
+| Total | 157 | 8457 (141.0 min) |
 
 `wake` simulates 8.8 us a corner against 6.8 us before the short re-enables
 were added, and it is the longest bench. The same folder times are not a
 firm measure: a run of `signoff run signoff/lna.toml` in the working tree
-of the same commit, on the same machine with nothing else running, summed
-to 163.5 minutes (`wake` 4467 s), so the 150 CPU-minutes that CI is held to
-may be exceeded on a slower day. A machine of 2 cores would need about half
-the CPU time in wall time, near 80 minutes, within the 120 minutes that CI
-is given. It was not run on one.
+with the circuits of cfe7595, on the same machine with nothing else
+running, summed to 163.5 minutes (`wake` 4467 s), so the 150 CPU-minutes
+that CI is held to may be exceeded on a slower day. A machine of 2 cores
+would need about half the CPU time in wall time, near 80 minutes, within
+the 120 minutes that CI is given. It was not run on one.
 
 `make datasheet` also needs gnuplot (`apt-get install -y gnuplot-nox`) for
 its plots. It ran in the working tree on the run of cfe7595, and again on
-the clean clone of 88e44f9 after its `.ci/run`, where it left the committed
+the clean clone of 00d4a14 after its `.ci/run`, where it left the committed
 datasheet, plots and ratios record unchanged. Its check, `tclsh
 doc/datasheet.tcl --check build/signoff/lna`, runs no simulation and draws
 nothing, and fails when `doc/datasheet.md` is not what the last run gives or
