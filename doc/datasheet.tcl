@@ -317,9 +317,9 @@ proc datasheet::readNetlist {path} {
         fail "$path has an extracted lna_bias with the lna_core schematic"
     }
     if {$bias} {
-        return "extracted core and bias block"
+        return [netlistWords extracted]
     }
-    expr {$core ? "extracted core with the bias schematic" : "schematic"}
+    expr {$core ? "extracted core with the bias schematic" : [netlistWords schematic]}
 }
 
 # A committed record: "#" comment lines, a header of the given columns, then
@@ -798,6 +798,8 @@ proc datasheet::worse {direction first second} {
     fail "direction must be min or max, got \"$direction\""
 }
 
+# Words for a netlist as a linearity record names it, extracted or schematic;
+# readNetlist gives a run's netlist in the same words
 proc datasheet::netlistWords {netlist} {
     expr {$netlist eq "extracted" ? "extracted core and bias block" : "schematic"}
 }
