@@ -201,8 +201,8 @@ otherwise.
        about -25 dBm per tone.
      - ``make model`` (``doc/records/model_linearity.md``)
    * - The datasheet's compression points came from an earlier sizing
-       (-11.10 dBm in the high range, against -12.84 dBm) and named the
-       bias schematic.
+       (-11.10 dBm in the high range on 4919de5, against -12.84 dBm on
+       ca351bb, extracted) and named the bias schematic.
      - moderate
      - ``make model`` reran on ca351bb, and the records read both blocks'
        netlists.

@@ -502,7 +502,7 @@ and 2.6 uV on the transistors. The model's sweep is now read over 720 to
 820 ns.
 
 The cubic model compresses 1 dB at -17.27 dBm per tone, and the
-transistors at -12.84 dBm, because IM3 on the transistors grows by less than
+transistors (both blocks extracted) at -12.84 dBm, because IM3 on the transistors grows by less than
 3 dB per dB from -35 to -20 dBm before it steepens again (``make model`` on
 ca351bb, ``doc/records/model_linearity.md``). The model is the cubic that the
 specification asks for, so this is recorded and not fixed, and the datasheet
@@ -511,7 +511,7 @@ limits the model to about -25 dBm per tone.
 The linearity records and the datasheet's compression points stayed those
 of ``make model`` on 4919de5 when the sizing changed after it: -11.10 dBm in
 the high range and 1.93 dBm in the low range, where ``make model`` on
-ca351bb gives -12.84 and 1.57 dBm. Their netlist, the core extracted with
+ca351bb gives -12.84 and 1.57 dBm with both blocks extracted. Their netlist, the core extracted with
 the bias schematic, was right on 4919de5, but the bias block was drawn
 after it, and every ``signoff sim`` run has extracted both blocks since;
 ``model/records.tcl`` read only the core's header, so a rerun would have

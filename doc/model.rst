@@ -221,7 +221,8 @@ Verilator. ``make model`` runs the model bench at every corner, the
 testbench at every corner's parameters, the linearity sweeps on transistors
 at tt in each range and the model over the high range's sweep, and writes
 ``doc/records/``. On ca351bb the cubic model compresses 1 dB at -17.27 dBm
-per tone and the transistors at -12.84 dBm, whose IM3 grows by less than 3
-dB per dB from -35 to -20 dBm (``doc/records/model_linearity.md``), so the
-model is not meant for blocking studies above about -25 dBm per tone. The
-model is compared with the transistors in the high range only.
+per tone and the transistors, both blocks extracted, at -12.84 dBm, whose
+IM3 grows by less than 3 dB per dB from -35 to -20 dBm
+(``doc/records/model_linearity.md``), so the model is not meant for
+blocking studies above about -25 dBm per tone. The model is compared with
+the transistors in the high range only.

@@ -136,7 +136,8 @@ crossings, and the low range's is 9.34 dB.
 The model's gain agrees with the transistors within 0.02 dB at every corner
 in both ranges. The records in `doc/records/` of the input sweeps of both
 ranges and of the model against them, and the compression points in the
-datasheet, come from `make model` on ca351bb (`doc/model.rst`).
+datasheet, come from `make model` on ca351bb with both blocks extracted
+(`doc/model.rst`).
 
 Per corner, the datasheet gives the gain, noise figure at 0.3, 0.6 and 1.0
 GHz and IIP3 of each range (Characteristics), the supply current and power
@@ -274,36 +275,37 @@ Tohm shunt on every node, because it stopped on KLU alone once,
 figures where a run at half the old step puts them (`doc/failures.rst`, Run
 time of continuous integration).
 
-A clean-clone run of `.ci/run` on commit 00d4a14, with an empty HOME and
-`../shared` beside it, on the idle 8-core machine, passed the 356 tcltest
+A clean-clone run of `.ci/run` on commit 490e20a, with `CI=true` and
+`../shared` beside it, on the idle 8-core machine (the run on 00d4a14
+before it passed the same way with an empty HOME), passed the 356 tcltest
 cases, ended SIGNOFF PASS on all three configurations (19 of 19 rows and 3
 of 3 faults for `lna`, and DRC, LVS, extraction, the block's row and its
 layout fault for each of `lna_bias` and `lna_core`) and matched the
-datasheet. `make check` took 1349 s, in which the row checks of `signoff
-run signoff/lna.toml` took 1114 s and its planted faults 26 s. The times
-that the checks of `signoff/lna_bias.toml` print add up to 22 s, and those
-of `signoff/lna_core.toml` to 93 s. Every process under `make check` used
-147.2 CPU-minutes of user time and 2.0 of system time. The simulation runs,
+datasheet. `make check` took 1263 s, in which the row checks of `signoff
+run signoff/lna.toml` took 1038 s and its planted faults 34 s. The times
+that the checks of `signoff/lna_bias.toml` print add up to 24 s, and those
+of `signoff/lna_core.toml` to 95 s. Every process under `make check` used
+136.2 CPU-minutes of user time and 1.9 of system time. The simulation runs,
 timed by their folders, are below. Each is one single-threaded ngspice (or,
 for `model`, ngspice runs and Icarus in turn), so its wall time is at least
 its CPU time, and the ngspice runs of the three configurations took at most
-141.0 CPU-minutes.
+130.0 CPU-minutes.
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| `wake` | 5 | 3824 |
-| `model` | 5 | 1811 |
-| `iip3` | 5 | 992 |
-| `function` | 5 | 685 |
-| `range` | 5 | 466 |
-| `noise` (5 corners and 90 mismatch samples) | 95 | 332 |
-| `startup` | 5 | 106 |
-| `off` | 1 | 90 |
-| `ac` and the three planted faults' `ac` runs | 20 | 75 |
-| `stab` | 5 | 57 |
-| `bias` (`lna_bias.toml`) | 3 | 12 |
-| `core` (`lna_core.toml`) | 3 | 8 |
-| Total | 157 | 8457 (141.0 min) |
+| `wake` | 5 | 3496 |
+| `model` | 5 | 1626 |
+| `iip3` | 5 | 995 |
+| `function` | 5 | 646 |
+| `range` | 5 | 410 |
+| `noise` (5 corners and 90 mismatch samples) | 95 | 296 |
+| `off` | 1 | 104 |
+| `startup` | 5 | 84 |
+| `ac` and the three planted faults' `ac` runs | 20 | 80 |
+| `stab` | 5 | 47 |
+| `bias` (`lna_bias.toml`) | 3 | 13 |
+| `core` (`lna_core.toml`) | 3 | 6 |
+| Total | 157 | 7803 (130.0 min) |
 
 `wake` simulates 8.8 us a corner against 6.8 us before the short re-enables
 were added, and it is the longest bench. The same folder times are not a
@@ -316,11 +318,11 @@ the 120 minutes that CI is given. It was not run on one.
 
 `make datasheet` also needs gnuplot (`apt-get install -y gnuplot-nox`) for
 its plots. It ran in the working tree on the run of cfe7595, and again on
-the clean clone of 00d4a14 after its `.ci/run`, where it left the committed
-datasheet, plots and ratios record unchanged. Its check, `tclsh
-doc/datasheet.tcl --check build/signoff/lna`, runs no simulation and draws
-nothing, and fails when `doc/datasheet.md` is not what the last run gives or
-when an input of it is absent.
+the clean clone of 490e20a after its `.ci/run` and `make model`, where it
+left the committed datasheet, plots and ratios record unchanged. Its check,
+`tclsh doc/datasheet.tcl --check build/signoff/lna`, runs no simulation and
+draws nothing, and fails when `doc/datasheet.md` is not what the last run
+gives or when an input of it is absent.
 
 ## Make targets
 
@@ -334,7 +336,7 @@ when an input of it is absent.
 | `layout` | draws every drawn cell afresh, redraws `doc/lna_core.png` and `doc/lna_bias.png` and runs `signoff run` on `signoff/lna_core.toml` and `signoff/lna_bias.toml` (DRC, LVS, extraction, each block's row and its planted layout fault) |
 | `post` | `ac` and `noise` on the extracted blocks at every corner |
 | `check` | `test`, the GDS, then `signoff run` on each configuration, then the pending list |
-| `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweeps on transistors at tt in each range and the model over the high range's sweep (`doc/records/`), 65 min on an idle 8-core machine (ca351bb) |
+| `model` | the `model` bench at every corner, the model's testbench at each corner's parameters (`doc/records/model_check.md`), the linearity sweeps on transistors at tt in each range and the model over the high range's sweep (`doc/records/`), 65 min on an idle 8-core machine (ca351bb), and 56 min on the clean clone of 490e20a, whose records matched the committed ones |
 | `datasheet` | runs `ratios` on the schematic into `doc/records/ratios.csv`, then writes `doc/datasheet.md` and its plots from the last `signoff run signoff/lna.toml` (needs gnuplot, `apt-get install -y gnuplot-nox`) |
 
 ## Project layout
